@@ -1,5 +1,7 @@
 # naksar: build, demo and test.
-#   make            netlist the xschem leaf cells into build/spice/ and compile the logic for d_cosim
+#   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
+#                   build/gds/ and compile the logic for d_cosim
+#   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench and the product test of the weight table
 #   make test       the CI test: the RTL bench, then `signoff run signoff/naksar.toml`
@@ -12,8 +14,8 @@ NETLISTS    := $(LEAVES:%=build/spice/%.spice)
 RTL         := rtl/naksar_pkg.sv rtl/weight_acc.sv rtl/sar_ctrl.sv rtl/naksar_logic.sv
 COSIM       := $(RTL) rtl/naksar_cosim.sv
 
-.PHONY: all netlists logic demo test test-logic rtl-bench weight-table clean
-all: netlists logic
+.PHONY: all netlists layout logic demo test test-logic rtl-bench weight-table clean
+all: netlists layout logic
 
 netlists: $(NETLISTS)
 
@@ -25,6 +27,17 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 	    -o ../build/spice $*.sch >/dev/null
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# The drawn comparator core: one Magic script draws both cells (run in build/layout/, where Magic
+# leaves its scratch files).
+DRAWN       := naksar_preamp naksar_latch
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/gds/%.gds)
+$(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl
+	@mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl > magic.log 2>&1 \
+	    || { tail -n 30 magic.log; exit 1; }
+	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; done
 
 # The logic compiled for d_cosim (Icarus), through the harness naksar_cosim (see its header):
 # naksar_top names it as $ROOT/build/naksar_cosim.vvp.

@@ -203,12 +203,12 @@ C {lab_pin.sym} 1820 1450 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 1780 1420 0 0 {name=l131 lab=en}
 C {lab_pin.sym} 1820 1420 0 0 {name=l132 lab=vss}
 T {MEIN: minimum inverter} 1860 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1550 0 0 {name=MB L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1550 0 0 {name=MB L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1520 0 0 {name=l133 lab=ibias}
 C {lab_pin.sym} 1820 1580 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1780 1550 0 0 {name=l135 lab=ibias}
 C {lab_pin.sym} 1820 1550 0 0 {name=l136 lab=vss}
-T {MB: bias diode, L 2 as the tail: takes the bench 10 uA at all times, so ibias never floats (0.68-0.78 V over corners, preamp_iq)} 1860 1530 0 0 0.2 0.2 {}
+T {MB: bias diode, W/L 10, the tail's over 2: takes the bench 10 uA at all times, so ibias never floats (preamp_iq); 2 fingers of 10 um} 1860 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -400 0 0 {name=MEP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -430 0 0 {name=l137 lab=ibias}
 C {lab_pin.sym} 3620 -370 0 0 {name=l138 lab=nt}
@@ -221,12 +221,12 @@ C {lab_pin.sym} 3620 -240 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 3580 -270 0 0 {name=l143 lab=enb}
 C {lab_pin.sym} 3620 -270 0 0 {name=l144 lab=vss}
 T {MEO: holds the tail gate at vss while en is low: preamp branches off} 3660 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -140 0 0 {name=MT L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -140 0 0 {name=MT L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -170 0 0 {name=l145 lab=tail}
 C {lab_pin.sym} 3620 -110 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 3580 -140 0 0 {name=l147 lab=nt}
 C {lab_pin.sym} 3620 -140 0 0 {name=l148 lab=vss}
-T {MT: tail, twice the diode: 20 uA; W/L 5 keeps it saturated with the pair sources at 0.18 V (ss_cold, CM 0.89 V)} 3660 -160 0 0 0.2 0.2 {}
+T {MT: tail, twice the diode: 20 uA; W/L 20 for a Vdsat of 74 mV (ss_cold) to 122 mV (ss_hot), so its Vds - Vdsat is 77 mV or more over input CM 0.85-1.0 V (preamp_headroom; W/L 5 left 15 mV at ss_cold); 4 fingers of 10 um} 3660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3600 -10 0 0 {name=RLP W=0.69 L=185 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -40 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 3600 20 0 0 {name=l150 lab=outp}
