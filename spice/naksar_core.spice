@@ -12,6 +12,11 @@
 * Ports: vinp vinn vref ibias clk en len sample bp[13:0] bn[13:0] cmp vdd vss; bit k of bp/bn is
 * weight k in decision order (k = 0 is the 450, k = 13 the 1): 1 = bottom plate at vref.
 
+* The estimated top-plate wiring of a side, 3% of the nominal array (0.03 x 1200 x 9.2 fF); it does
+* not scale with the MIM corner (design-review R5). A parameter, so that benches/top_plate.sp counts
+* the same estimate.
+.param cwire_top = 0.331p
+
 * naksar_linebuf: one logic line into the core, two inverters from vdd (non-inverting).
 * First stage minimum-size so the line sees under 2 fF; second stage sized for about 0.3 pF of
 * gates and wires (the sample line: two switches and the preamp) at well under 1 ns.
@@ -44,8 +49,7 @@ xdacn top_n bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd
 * comparator: cmp = 1 when top_p > top_n ("above")
 xcmp top_p top_n clk_i en_i len_i sample_i ibias cmp cmp_n vdd vss naksar_comparator
 
-* estimated top-plate wiring, 3% of the nominal array (0.03 x 1200 x 9.2 fF); it does not scale
-* with the MIM corner (design-review R5)
-cwire_p top_p vss 0.331p
-cwire_n top_n vss 0.331p
+* estimated top-plate wiring (cwire_top above)
+cwire_p top_p vss {cwire_top}
+cwire_n top_n vss {cwire_top}
 .ends naksar_core
