@@ -4,7 +4,8 @@
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench and the product test of the weight table
-#   make test       the CI test: the RTL bench, then `signoff run signoff/naksar.toml`
+#   make test       the CI test: the RTL bench, then `signoff run` of signoff/comparator.toml and
+#                   of signoff/naksar.toml
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -64,11 +65,16 @@ test-logic: rtl-bench weight-table
 demo: all
 	signoff sim signoff/naksar.toml adc_dc --corner tt
 
-# The CI test: the logic's benches, then the sign-off. Only SIGNOFF PASS is signed off; the last
-# line is signoff's verdict.
+# The CI test: the logic's benches, then the sign-off of the drawn comparator core
+# (signoff/comparator.toml) and of the whole converter (signoff/naksar.toml), both run whatever the
+# first gives; it fails when either fails. Only SIGNOFF PASS is signed off; the last line is
+# naksar.toml's verdict.
 test: all
 	@$(MAKE) -s test-logic
-	signoff run signoff/naksar.toml
+	@status=0; \
+	signoff run signoff/comparator.toml || status=1; \
+	signoff run signoff/naksar.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
