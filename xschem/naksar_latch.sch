@@ -13,6 +13,7 @@ C {opin.sym} -1400 -200 0 0 {name=p6 lab=outn}
 C {iopin.sym} -1400 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -1400 -120 0 0 {name=p8 lab=vss}
 T {naksar_latch: StrongARM (evaluates while ev = NOR(clk, not len) is high) with a NAND SR latch on its outputs} -1400 -480 0 0 0.3 0.3 {}
+T {Layout (layout/naksar_core.tcl): every device of inp's side (MIP, MYP, MXP, MRP, MSP, the lp buffers, MS1P/N, MS2P/N) is the mirror image of its twin of inn's side about the cell's axis, wires included but for the cross wires.} -1400 -60 0 0 0.2 0.2 {}
 T {Nodes: ev = evaluate (clk low and len high); lenb = not len; tl = tail; xp, xn = input pair drains;} -1400 -40 0 0 0.2 0.2 {}
 T {lp, ln = latch outputs, both high in precharge; lp falls when inp > inn; sp, sn = lp, ln buffered; outp = NAND(sp, outn) rises.} -1400 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MLIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,24 +100,24 @@ C {lab_pin.sym} 20 1320 0 0 {name=l62 lab=xn}
 C {lab_pin.sym} -20 1290 0 0 {name=l63 lab=ev}
 C {lab_pin.sym} 20 1290 0 0 {name=l64 lab=vdd}
 T {MSN: precharge xn} 60 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1420 0 0 {name=MIP L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1420 0 0 {name=MIP L=0.3 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1390 0 0 {name=l65 lab=xp}
 C {lab_pin.sym} 20 1450 0 0 {name=l66 lab=tl}
 C {lab_pin.sym} -20 1420 0 0 {name=l67 lab=inp}
 C {lab_pin.sym} 20 1420 0 0 {name=l68 lab=vss}
 T {MIP: input pair, W L 2.4 um2 (>= 1.5): offset sigma under 5 mV with margin (comp_parts); short L and W 8 for gm at the low CM (0.66 V at ss_hot, 0.74 V at ss_cold): 10 mV decided in 1.7 ns at ss_cold (latch_decide)} 60 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1550 0 0 {name=MIN L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1550 0 0 {name=MIN L=0.3 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1520 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 20 1580 0 0 {name=l70 lab=tl}
 C {lab_pin.sym} -20 1550 0 0 {name=l71 lab=inn}
 C {lab_pin.sym} 20 1550 0 0 {name=l72 lab=vss}
-T {MIN: input pair, as MIP} 60 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MTL L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIN: input pair, as MIP; drawn as its mirror image about the cell's axis} 60 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MTL L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l73 lab=tl}
 C {lab_pin.sym} 1820 -370 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1780 -400 0 0 {name=l75 lab=ev}
 C {lab_pin.sym} 1820 -400 0 0 {name=l76 lab=vss}
-T {MTL: clocked tail, W 5: a fast integration at the low CM} 1860 -420 0 0 0.2 0.2 {}
+T {MTL: clocked tail, W 5: a fast integration at the low CM; drawn as two devices of 2.5 um (mult 2), one each side of the axis with its drain inside, so that the tail node reaches MIP and MIN alike} 1860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -270 0 0 {name=MBP1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -300 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1820 -240 0 0 {name=l78 lab=lpb}
