@@ -2,6 +2,7 @@
 #   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
 #                   build/gds/ and compile the logic for d_cosim
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
+#   make layout-png the drawn cells' pictures for the docs (docs/CELL_layout.png)
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench and the product test of the weight table
 #   make test       the CI test: the RTL bench, then `signoff run signoff/naksar.toml`
@@ -14,7 +15,7 @@ NETLISTS    := $(LEAVES:%=build/spice/%.spice)
 RTL         := rtl/naksar_pkg.sv rtl/weight_acc.sv rtl/sar_ctrl.sv rtl/naksar_logic.sv
 COSIM       := $(RTL) rtl/naksar_cosim.sv
 
-.PHONY: all netlists layout logic demo test test-logic rtl-bench weight-table clean
+.PHONY: all netlists layout layout-png logic demo test test-logic rtl-bench weight-table clean
 all: netlists layout logic
 
 netlists: $(NETLISTS)
@@ -38,6 +39,11 @@ $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl > magic.log 2>&1 \
 	    || { tail -n 30 magic.log; exit 1; }
 	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; done
+
+# Pictures of the drawn cells, in the kit's layer colours (KLayout in batch).
+layout-png: $(DRAWN:%=docs/%_layout.png)
+docs/%_layout.png: build/gds/%.gds layout/png.py
+	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 # The logic compiled for d_cosim (Icarus), through the harness naksar_cosim (see its header):
 # naksar_top names it as $ROOT/build/naksar_cosim.vvp.

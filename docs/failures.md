@@ -117,3 +117,24 @@ design's figures are in the README's table of results.
 - Cause: signoff starts a command bench at every corner at once, and all four compiled the bench
   into the same file; one run read it half written.
 - Fix: under signoff, `make rtl-bench` compiles into the run's own folder ($SIGNOFF_DIR).
+
+## naksar_latch layout: the cross wires loaded ln more than lp
+- Seen: in the first extraction (`signoff extract signoff/comparator.toml naksar_latch`) ln carried
+  6.70 fF of wiring and lp 6.10 fF; ln ran 1.11 fF to outp, lp 0.09 fF to outn (sums of the
+  extracted netlist's capacitors on each net, a scratch count).
+- Cause: the wire from lp to the right-hand gates ran on one m3 level across the channel and ln's
+  on the next one up, right under outp's track; two wires on two levels are not each other's
+  mirror image. Moving outp and outn two levels up still left lp 6.08 fF, ln 6.29 fF.
+- Fix: lp and ln change levels at the axis (lp over a short m4 bridge, ln on m3), so each runs half
+  its length on each level; outp runs over the pfets' row and outn over the nfets' row, where each
+  passes both sides' devices alike. Then lp 6.26 fF, ln 6.23 fF, xp 3.09 fF, xn 3.08 fF.
+
+## naksar_latch layout: Magic's DRC on the first draw
+- Seen: 122 errors in the cell's top: met1.6 (minimum area) on every gate contact whose gates are
+  joined on li, met1.2 (spacing) around the via on the NOR's ev bar and at lp's via beside the
+  precharge bar.
+- Cause: the generator's m1 pad on a gate contact (0.29 x 0.23 um) is under 0.083 um2 when nothing
+  else touches it; a 0.32 um via pad on a 0.23 um bar, or 0.035 um from one, leaves notches under
+  0.14 um.
+- Fix: the gate line grows both of its m1 pads by 0.07 um; the ev bar is drawn as high as its via
+  pad; the precharge bar overlaps lp's via pad.
