@@ -121,7 +121,8 @@ proc pin {name layer x y {index {}}} {
 cellname create naksar_latch
 load naksar_latch
 # yn: the pair's gate contacts and the inp via below it clear the vss rail; yp: five levels fit
-# between the gate contacts; levels 0.65 apart for m3 (0.3 wide, 0.3 apart) and via pads
+# between the gate contacts, 0.65 apart for m3 (0.3 wide, 0.3 apart) with its via pads; k4 only
+# 0.6 above k3, so that the ev vias on it clear the pfets' gate contacts
 set yn 5.3;  set yp 9.7
 set k {6.3 6.95 7.6 8.25 8.85}
 foreach v {0 1 2 3 4} { set k$v [lindex $k $v] }
