@@ -15,10 +15,10 @@ C {iopin.sym} -1400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -1400 -80 0 0 {name=p9 lab=vss}
 T {naksar_preamp: input isolation (iso, gp, gn), resistor-loaded NMOS pair, tail mirrored 2:1 from ibias} -1400 -480 0 0 0.3 0.3 {}
 T {Nodes: gp, gn = isolated pair gates; iso (high) / isob = isolation switches on; sh / shb = gate short on;} -1400 0 0 0 0.2 0.2 {}
-T {sd = sample delayed by the RC (RDLY, MCN, MCP; node rc); nt = tail gate; tail = pair sources.} -1400 20 0 0 0.2 0.2 {}
+T {sd = sample delayed by the RC (RDLY1-5, MCN, MCP; node rc); nt = tail gate; tail = pair sources.} -1400 20 0 0 0.2 0.2 {}
 T {sample rise: iso = NOR(sample, sd) falls at once, short = AND(sample, sd) closes after the delay (break before make).} -1400 40 0 0 0.2 0.2 {}
 T {sample fall: short opens at once (AND), iso closes only when sd has fallen (the RC delay).} -1400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MIPN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MIPN L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=gp}
 C {lab_pin.sym} -20 -400 0 0 {name=l12 lab=iso}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -240 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -20 -270 0 0 {name=l16 lab=isob}
 C {lab_pin.sym} 20 -270 0 0 {name=l17 lab=vdd}
 T {MIPP: isolation PMOS half, LVT. With MIPN: Ron at most 8.4 kohm over 0.6-1.45 V at the four corners (DC sweep), an input pole far above 30 MHz with the pair gate; small, as its junction (0.87 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} -20 -140 0 0 {name=l20 lab=iso}
@@ -65,12 +65,7 @@ C {lab_pin.sym} 20 480 0 0 {name=l38 lab=s1b}
 C {lab_pin.sym} 20 540 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -20 510 0 0 {name=l40 lab=sample}
 C {lab_pin.sym} 20 510 0 0 {name=l41 lab=vss}
-T {MD1N: minimum: drives only RDLY} 60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RDLY W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 610 0 0 {name=l42 lab=s1b}
-C {lab_pin.sym} 0 670 0 0 {name=l43 lab=rc}
-C {lab_pin.sym} -20 640 0 0 {name=l44 lab=vss}
-T {RDLY: delay R (about 160 kohm) into MCN+MCP: a poly RC moves little over the corners: iso closes 13.7 ns (ff_hot) to 15.4 ns (ss_cold) after sample falls (preamp_iso)} 60 620 0 0 0.2 0.2 {}
+T {MD1N: minimum: drives only RDLY1-5} 60 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 770 0 0 {name=MCN L=3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 740 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l46 lab=vss}
@@ -227,16 +222,6 @@ C {lab_pin.sym} 3620 -110 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 3580 -140 0 0 {name=l147 lab=nt}
 C {lab_pin.sym} 3620 -140 0 0 {name=l148 lab=vss}
 T {MT: tail, twice the diode: 20 uA; W/L 20 for a Vdsat of 74 mV (ss_cold) to 122 mV (ss_hot), so its Vds - Vdsat is 77 mV or more over input CM 0.85-1.0 V (preamp_headroom; W/L 5 left 15 mV at ss_cold); 4 fingers of 10 um} 3660 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 -10 0 0 {name=RLP W=0.69 L=185 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3600 -40 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 3600 20 0 0 {name=l150 lab=outp}
-C {lab_pin.sym} 3580 -10 0 0 {name=l151 lab=vss}
-T {RLP: load of outp, about 88 kohm: gain >= 12 at ff_hot (R low, gm/Id lowest) yet 38 MHz at ss_cold (preamp_ac); W L = 128 um2 >= 70 for <= 0.3 mV offset} 3660 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 120 0 0 {name=RLN W=0.69 L=185 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3600 90 0 0 {name=l152 lab=vdd}
-C {lab_pin.sym} 3600 150 0 0 {name=l153 lab=outn}
-C {lab_pin.sym} 3580 120 0 0 {name=l154 lab=vss}
-T {RLN: load of outn, as RLP} 3660 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=M1 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 0 {name=l155 lab=outn}
 C {lab_pin.sym} 3620 280 0 0 {name=l156 lab=tail}
@@ -249,3 +234,90 @@ C {lab_pin.sym} 3620 410 0 0 {name=l160 lab=tail}
 C {lab_pin.sym} 3580 380 0 0 {name=l161 lab=gn}
 C {lab_pin.sym} 3620 380 0 0 {name=l162 lab=vss}
 T {M2: input pair, as M1 (gn high pulls outp low)} 3660 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 -400 0 0 {name=RDLY1 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -430 0 0 {name=l200 lab=s1b}
+C {lab_pin.sym} 5400 -370 0 0 {name=l201 lab=rd1}
+C {lab_pin.sym} 5380 -400 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 -270 0 0 {name=RDLY2 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -300 0 0 {name=l203 lab=rd1}
+C {lab_pin.sym} 5400 -240 0 0 {name=l204 lab=rd2}
+C {lab_pin.sym} 5380 -270 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 -140 0 0 {name=RDLY3 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -170 0 0 {name=l206 lab=rd2}
+C {lab_pin.sym} 5400 -110 0 0 {name=l207 lab=rd3}
+C {lab_pin.sym} 5380 -140 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 -10 0 0 {name=RDLY4 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -40 0 0 {name=l209 lab=rd3}
+C {lab_pin.sym} 5400 20 0 0 {name=l210 lab=rd4}
+C {lab_pin.sym} 5380 -10 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 120 0 0 {name=RDLY5 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 90 0 0 {name=l212 lab=rd4}
+C {lab_pin.sym} 5400 150 0 0 {name=l213 lab=rc}
+C {lab_pin.sym} 5380 120 0 0 {name=l214 lab=vss}
+T {RDLY1-5: delay R, about 160 kohm, into MCN+MCP: a poly RC moves little over the corners: iso closes 13.7 ns (ff_hot) to 15.4 ns (ss_cold) after sample falls (preamp_iso). Drawn as five series strips of 0.35 x 31.2 um, the resistance of one 160 um strip within 0.1% at tt} 5460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 250 0 0 {name=RLP1 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 220 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 5400 280 0 0 {name=l216 lab=rlp1}
+C {lab_pin.sym} 5380 250 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 380 0 0 {name=RLP2 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 350 0 0 {name=l218 lab=rlp1}
+C {lab_pin.sym} 5400 410 0 0 {name=l219 lab=rlp2}
+C {lab_pin.sym} 5380 380 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 510 0 0 {name=RLP3 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 480 0 0 {name=l221 lab=rlp2}
+C {lab_pin.sym} 5400 540 0 0 {name=l222 lab=rlp3}
+C {lab_pin.sym} 5380 510 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 640 0 0 {name=RLP4 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 610 0 0 {name=l224 lab=rlp3}
+C {lab_pin.sym} 5400 670 0 0 {name=l225 lab=rlp4}
+C {lab_pin.sym} 5380 640 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 770 0 0 {name=RLP5 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 740 0 0 {name=l227 lab=rlp4}
+C {lab_pin.sym} 5400 800 0 0 {name=l228 lab=rlp5}
+C {lab_pin.sym} 5380 770 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 900 0 0 {name=RLP6 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 870 0 0 {name=l230 lab=rlp5}
+C {lab_pin.sym} 5400 930 0 0 {name=l231 lab=rlp6}
+C {lab_pin.sym} 5380 900 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1030 0 0 {name=RLP7 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1000 0 0 {name=l233 lab=rlp6}
+C {lab_pin.sym} 5400 1060 0 0 {name=l234 lab=rlp7}
+C {lab_pin.sym} 5380 1030 0 0 {name=l235 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1160 0 0 {name=RLP8 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1130 0 0 {name=l236 lab=rlp7}
+C {lab_pin.sym} 5400 1190 0 0 {name=l237 lab=outp}
+C {lab_pin.sym} 5380 1160 0 0 {name=l238 lab=vss}
+T {RLP1-8: load of outp, about 88 kohm: gain >= 12 at ff_hot (R low, gm/Id lowest) yet 38 MHz at ss_cold (preamp_ac); W L = 122 um2 >= 70 for <= 0.3 mV offset. Eight series strips of 0.69 x 22.15 um (the resistance of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), drawn interleaved with RLN's, a dummy strip at each end} 5460 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 1290 0 0 {name=RLN1 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1260 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 5400 1320 0 0 {name=l240 lab=rln1}
+C {lab_pin.sym} 5380 1290 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1420 0 0 {name=RLN2 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1390 0 0 {name=l242 lab=rln1}
+C {lab_pin.sym} 5400 1450 0 0 {name=l243 lab=rln2}
+C {lab_pin.sym} 5380 1420 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1550 0 0 {name=RLN3 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1520 0 0 {name=l245 lab=rln2}
+C {lab_pin.sym} 5400 1580 0 0 {name=l246 lab=rln3}
+C {lab_pin.sym} 5380 1550 0 0 {name=l247 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1680 0 0 {name=RLN4 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1650 0 0 {name=l248 lab=rln3}
+C {lab_pin.sym} 5400 1710 0 0 {name=l249 lab=rln4}
+C {lab_pin.sym} 5380 1680 0 0 {name=l250 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1810 0 0 {name=RLN5 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1780 0 0 {name=l251 lab=rln4}
+C {lab_pin.sym} 5400 1840 0 0 {name=l252 lab=rln5}
+C {lab_pin.sym} 5380 1810 0 0 {name=l253 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 1940 0 0 {name=RLN6 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 1910 0 0 {name=l254 lab=rln5}
+C {lab_pin.sym} 5400 1970 0 0 {name=l255 lab=rln6}
+C {lab_pin.sym} 5380 1940 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 2070 0 0 {name=RLN7 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 2040 0 0 {name=l257 lab=rln6}
+C {lab_pin.sym} 5400 2100 0 0 {name=l258 lab=rln7}
+C {lab_pin.sym} 5380 2070 0 0 {name=l259 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 5400 2200 0 0 {name=RLN8 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 2170 0 0 {name=l260 lab=rln7}
+C {lab_pin.sym} 5400 2230 0 0 {name=l261 lab=outn}
+C {lab_pin.sym} 5380 2200 0 0 {name=l262 lab=vss}
+T {RLN1-8: load of outn, as RLP1-8} 5460 1270 0 0 0.2 0.2 {}
