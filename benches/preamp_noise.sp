@@ -3,10 +3,13 @@
 * Band: 1 kHz to 10 GHz of the differential output noise v(pop, pon), divided by the DC gain; the
 * output falls off beyond the preamp's pole, so the upper end adds nothing; below 1 kHz the noise
 * is slower than 500 conversions and acts as offset.
-* Prints vn_in_mv (mV rms, input-referred), vn_out_mv (mV rms at the preamp output), gain, and
-* rload_frac_pct: the share (percent of output noise power) of the two res_high_po loads' thermal
-* noise, which shows that the poly resistors make noise in .noise (no 4kT/R is added by hand), and
-* rload_nv: one load body's output noise density at 1 kHz (nV/rtHz), near sqrt(4kTR) = 38 nV/rtHz at tt.
+* Prints vn_in_mv (mV rms, input-referred), vn_out_mv (mV rms at the preamp output) and gain. The
+* deck also writes every noise source's integrated output noise (noise_total.txt) and its density
+* at 1 kHz (noise_1k.txt); benches/preamp_noise_parts.py (the bench's post script) finds the load
+* resistors' segments in the run's netlist, whatever extraction named them, and prints
+* rload_frac_pct: their share (percent of output noise power), which shows that the poly resistors
+* make noise in .noise (no 4kT/R is added by hand), and rload_nv: one load's output noise density
+* at 1 kHz (nV/rtHz), near sqrt(4kTR) = 38 nV/rtHz at tt.
 .include $ROOT/spice/naksar_comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
@@ -26,14 +29,12 @@ set gdc = "$&gain"
 noise v(x1.pop,x1.pon) vp dec 20 1e3 1e10 1
 setplot noise2
 let vout = onoise_total
-let rl = onoise_total_r.x1.xpre.xrlp.rbody_thermal^2 + onoise_total_r.x1.xpre.xrln.rbody_thermal^2 + onoise_total_r.x1.xpre.xrlp.rhead_thermal^2 + onoise_total_r.x1.xpre.xrln.rhead_thermal^2
-let rlf = rl/vout^2*100
 let vin = vout/$gdc*1e3
 let vo = vout*1e3
 echo "vn_in_mv = $&vin"
 echo "vn_out_mv = $&vo"
-echo "rload_frac_pct = $&rlf"
-setplot noise1
-let rd = onoise_r.x1.xpre.xrlp.rbody_thermal[0]*1e9
-echo "rload_nv = $&rd"
+print all > noise_total.txt
+noise v(x1.pop,x1.pon) vp lin 1 1e3 1e3 1
+setplot noise3
+print all > noise_1k.txt
 .endc

@@ -67,19 +67,21 @@ proc device {name gen x y args} {
     select clear
 }
 
-# pin: a port label on a metal rectangle drawn in the top cell
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+# pin: a label on the metal drawn at (x, y) in the top cell, a port unless port is 0
+proc pin {name layer x y {port 1}} {
+    box [u $x] [u $y] [u $x] [u $y]
     label $name c $layer
-    port make
+    if {$port} { port make }
 }
 
 # ---- naksar_preamp --------------------------------------------------------------------------
-# Four parts from left to right: the delay resistor RDLY; the logic and switches as a row of
-# PMOS over a row of NMOS with a routing channel between them (metal2 stubs up and down to one
-# metal3 track a net); the input pair and tail mirror; the load resistors.
+# From left to right: the delay resistor RDLY; the logic and switches as a row of PMOS over a row
+# of NMOS with a routing channel between them (metal2 stubs up and down to one metal3 track a
+# net), the tail mirror under them; the input pair; the load resistors. A vss bus runs along the
+# bottom, vdd along the top of the logic and in metal3 to the loads.
+# start from an empty cell, never from a .mag an older run left in build/layout
+file delete -force naksar_preamp.mag
 load naksar_preamp
-cellname writeable naksar_preamp true
 
 # Logic rows. NMOS strips end at y = 0 (tops aligned at the channel), PMOS strips start at
 # y = yP. Every transistor has one finger, gate contacts top and bottom (the one facing the
@@ -88,7 +90,7 @@ cellname writeable naksar_preamp true
 set ntr 13
 set yP [expr {1.0 + 0.7 * $ntr + 0.3}]
 set yVss -4.9
-set yVdd [expr {$yP + 4.9}]
+set yVdd [expr {$yP + 5.4}]
 # track of each net (metal3, 0.7 um apart from y = 1); nets on one track have spans that do not
 # overlap (they are met in column order)
 set tracks {{s1b x2 na no enb} {rc sdb sh} {sample} {sd} {shb} {iso} {isob} {en} {gp} {nt} {gn}
@@ -155,15 +157,15 @@ col 2.0 {MO2P pfet_01v8 1.68 0.15 no iso sd -1} {MO2N nfet_01v8 0.42 0.15 vss is
 col 2.0 {MO3P pfet_01v8 0.84 0.15 vdd isob iso -1} {MO3N nfet_01v8 0.42 0.15 vss isob iso -1}
 # gate short and isolation switches: PMOS and NMOS gates differ, so their stubs go opposite ways
 col 3.2 {MSHP pfet_01v8_lvt 0.84 0.35 gp gn shb -1 0.8} {MSHN nfet_01v8_lvt 0.42 0.15 gp gn sh 1 0.9}
-col 3.2 {MIPP pfet_01v8_lvt 3 0.35 inp gp isob -1 0.8} {MIPN nfet_01v8_lvt 1.68 0.15 inp gp iso 1 0.9}
-col 3.2 {MINP pfet_01v8_lvt 3 0.35 inn gn isob -1 0.8} {MINN nfet_01v8_lvt 1.68 0.15 inn gn iso 1 0.9}
+col 3.2 {MIPP pfet_01v8_lvt 4.5 0.35 inp gp isob -1 0.8} {MIPN nfet_01v8_lvt 3.36 0.15 inp gp iso 1 0.9}
+col 3.2 {MINP pfet_01v8_lvt 4.5 0.35 inn gn isob -1 0.8} {MINN nfet_01v8_lvt 3.36 0.15 inn gn iso 1 0.9}
 # enable: enb = not en; MEP passes the bias diode's gate to the tail (nt), MEO grounds it
 col 2.0 {MEIP pfet_01v8 0.84 0.15 vdd enb en -1} {MEIN nfet_01v8 0.42 0.15 vss enb en -1}
 col 2.0 - {MEP nfet_01v8 0.42 0.15 ibias nt en -1}
 col 2.0 - {MEO nfet_01v8 0.42 0.15 nt vss enb -1}
 set xLogic $cx
 
-# tracks, rails, taps and the n-well of the PMOS row
+# rails on taps, and the n-well of the PMOS row
 tap p 5.6 $xLogic $yVss
 tap n 5.6 $xLogic $yVdd
 rect nwell 5.3 [expr {$yP - 0.75}] [expr {$xLogic + 0.3}] [expr {$yVdd + 0.6}]
@@ -186,11 +188,11 @@ stub rc [xd 4] 16.6
 # taps T1 and T2. The outputs leave row 1 straight to the loads' heads at the same height, and
 # row 2's drains join them by two metal3 verticals: wiring on the outputs is what costs the
 # preamp its bandwidth, so the loads sit next to the pair and the mirror is out of the way.
-set xB [expr {$xLogic + 9.6}]
+set xB [expr {$xLogic + 11.0}]
 set yT1 15.5; set y1 11.5; set yGn 7.5; set yGp 6.7; set y2 2.9; set yT2 -1.1
 set xvNt [expr {$xLogic + 0.7}]; set xvIb [expr {$xLogic + 1.5}]
 set xvGp [expr {$xLogic + 2.3}]; set xvGn [expr {$xLogic + 3.1}]
-set xTail [expr {$xB - 5.6}]; set xOutn [expr {$xB + 6.0}]; set xOutp [expr {$xB + 7.8}]
+set xTail [expr {$xB - 6.5}]; set xOutn [expr {$xB + 7.6}]; set xOutp [expr {$xB + 9.4}]
 set yBus -19.2
 # unit: a two-finger transistor at (x, y): strips L, M, R (-p, 0, p) onto metal2 lines at the
 # given heights (a net "" is left alone), its gate contacts on one side (gs = -1 bottom, 1 top)
@@ -215,16 +217,16 @@ proc dummy {name w l x y gs yt} {
 }
 # pair rows; lines: tail y - 2.4, outn y - 0.4, outp y + 1.4 (outn and outp 1.5 um apart). Gate
 # drops: A's 0.5 um right of its centre, B's 0.5 um left, so that the two of a column pass.
-set xL [expr {$xB - 1.75}]; set xR [expr {$xB + 1.75}]
+set xL [expr {$xB - 2.25}]; set xR [expr {$xB + 2.25}]
 foreach {row y gs A B yt} [list 1 $y1 -1 $xL $xR $yT1  2 $y2 1 $xR $xL $yT2] {
     set lt [expr {$y - 2.4}]; set ln($row) [expr {$y - 0.4}]; set lp($row) [expr {$y + 1.4}]
-    unit M1_$row 6 1 $A $y {tail outn tail} [list $lt $ln($row) $lt] $gs $yGp [expr {$A + 0.5}]
-    unit M2_$row 6 1 $B $y {tail outp tail} [list $lt $lp($row) $lt] $gs $yGn [expr {$B - 0.5}]
-    dummy MDL_$row 6 1 [expr {$xB - 4.65}] $y [expr {-$gs}] $yt
-    dummy MDR_$row 6 1 [expr {$xB + 4.65}] $y [expr {-$gs}] $yt
-    wire m2 0.26 $xTail $lt [expr {$xR + 1.29}] $lt
+    unit M1_$row 6 1.5 $A $y {tail outn tail} [list $lt $ln($row) $lt] $gs $yGp [expr {$A + 0.5}]
+    unit M2_$row 6 1.5 $B $y {tail outp tail} [list $lt $lp($row) $lt] $gs $yGn [expr {$B - 0.5}]
+    dummy MDL_$row 6 1.5 [expr {$xB - 5.95}] $y [expr {-$gs}] $yt
+    dummy MDR_$row 6 1.5 [expr {$xB + 5.95}] $y [expr {-$gs}] $yt
+    wire m2 0.26 $xTail $lt [expr {$xR + 1.79}] $lt
     via $xTail $lt 2 3
-    tap p [expr {$xB - 6.15}] [expr {$xB + 6.15}] $yt
+    tap p [expr {$xB - 7.6}] [expr {$xB + 7.6}] $yt
 }
 wire m2 0.26 $xvGp $yGp [expr {$xR + 0.5}] $yGp
 wire m2 0.26 $xvGn $yGn [expr {$xR - 0.5}] $yGn
@@ -236,8 +238,8 @@ foreach {xv ya yb} [list $xOutn $ln(2) $ln(1) $xOutp $lp(2) $lp(1)] {
     wire m3 0.3 $xv $ya $xv $yb
 }
 # T1 and T2 joined left of the rows, T2 down to the vss bus right of them
-wire m1 0.5 [expr {$xB - 5.9}] $yT1 [expr {$xB - 5.9}] $yT2
-wire m1 0.5 [expr {$xB + 5.9}] $yT2 [expr {$xB + 5.9}] $yBus
+wire m1 0.5 [expr {$xB - 7.35}] $yT1 [expr {$xB - 7.35}] $yT2
+wire m1 0.5 [expr {$xB + 7.35}] $yT2 [expr {$xB + 7.35}] $yBus
 
 # Tail mirror under the logic, below its vss rail (which is the mirror's top tap; the vss bus is
 # its bottom one): dummy, MT half, MB, MT half, dummy, so that the diode sits at the centre of the
@@ -273,12 +275,11 @@ foreach {n xv yl} [list gp $xvGp $yGp gn $xvGn $yGn nt $xvNt $yNt ibias $xvIb $y
 # of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), interleaved
 # D P | N N | P P | N N | P P | N N | P P | N N | P D (dummies D tied to vss) so that both loads
 # have their centroid at the centre. Each pair of strips has its own guard ring (vss): a ring
-# between every P and N strip, whose coupling, anti-phase, cost the first drawing 1.7 MHz of
-# bandwidth at ss_cold. Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2,
+# between every P and N strip, whose anti-phase coupling costs bandwidth (docs/failures.md). Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2,
 # the ones nearest the pair, vdd enters strips 15 and 16; P jumps 4-5, 8-9, 12-13 in metal1, N
 # jumps 3-6, 7-10, 11-14 in metal2. Feet: P jumps 1-4, 5-8, 9-12, 13-16 in metal2, N 2-3, 6-7,
 # 10-11, 14-15 in metal1.
-set xRL [expr {$xB + 22.4}]
+set xRL [expr {$xB + 23.9}]
 for {set g 0} {$g < 9} {incr g} {
     device RL$g sky130_fd_pr__res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] 0 w 0.69 l 22.15 nx 2 viagb 100 viagt 100
 }
@@ -318,15 +319,14 @@ foreach n [array names span] {
 }
 
 # ports on metal in the top cell, and labels on the inner nets that benches probe by name
-foreach n {inp inn en sample ibias} { set xs [lsort -real $span($n)]; box [u [lindex $xs 0]] [u $track($n)] [u [lindex $xs 0]] [u $track($n)]; label $n c m3; port make }
-box [u [expr {[xr 1] - 1}]] [u $lp(1)] [u [expr {[xr 1] - 1}]] [u $lp(1)]; label outp c m2; port make
-box [u [expr {[xr 1] - 1}]] [u $ln(1)] [u [expr {[xr 1] - 1}]] [u $ln(1)]; label outn c m2; port make
-box [u 10] [u $yVdd] [u 10] [u $yVdd]; label vdd c m1; port make
-box [u 10] [u $yBus] [u 10] [u $yBus]; label vss c m1; port make
-foreach n {gp gn iso isob sh shb nt} { set xs [lsort -real $span($n)]; box [u [lindex $xs 0]] [u $track($n)] [u [lindex $xs 0]] [u $track($n)]; label $n c m3 }
-box [u $xTail] [u $y3] [u $xTail] [u $y3]; label tail c m3
+foreach n {inp inn en sample ibias} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) }
+pin outp m2 [expr {[xr 1] - 1}] $lp(1)
+pin outn m2 [expr {[xr 1] - 1}] $ln(1)
+pin vdd m1 10 $yVdd
+pin vss m1 10 $yBus
+foreach n {gp gn iso isob sh shb nt} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) 0 }
+pin tail m3 $xTail $y3 0
 
-save naksar_preamp
 gds write [file join $out naksar_preamp.gds]
 
 # ---- naksar_latch ---------------------------------------------------------------------------

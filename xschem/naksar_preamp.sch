@@ -18,25 +18,25 @@ T {Nodes: gp, gn = isolated pair gates; iso (high) / isob = isolation switches o
 T {sd = sample delayed by the RC (RDLY1-5, MCN, MCP; node rc); nt = tail gate; tail = pair sources.} -1400 20 0 0 0.2 0.2 {}
 T {sample rise: iso = NOR(sample, sd) falls at once, short = AND(sample, sd) closes after the delay (break before make).} -1400 40 0 0 0.2 0.2 {}
 T {sample fall: short opens at once (AND), iso closes only when sd has fallen (the RC delay).} -1400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MIPN L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MIPN L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=gp}
 C {lab_pin.sym} -20 -400 0 0 {name=l12 lab=iso}
 C {lab_pin.sym} 20 -400 0 0 {name=l13 lab=vss}
 T {MIPN: isolation inp-gp, LVT: a standard 1.8 V NMOS or PMOS switch is near off at 0.89 V at ss_cold (DC sweep: over 1 Mohm)} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -270 0 0 {name=MIPP L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -270 0 0 {name=MIPP L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 -240 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -20 -270 0 0 {name=l16 lab=isob}
 C {lab_pin.sym} 20 -270 0 0 {name=l17 lab=vdd}
 T {MIPP: isolation PMOS half, LVT. With MIPN: Ron at most 8.4 kohm over 0.6-1.45 V at the four corners (DC sweep), an input pole far above 30 MHz with the pair gate; small, as its junction (0.87 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} -20 -140 0 0 {name=l20 lab=iso}
 C {lab_pin.sym} 20 -140 0 0 {name=l21 lab=vss}
 T {MINN: isolation inn-gn, as MIPN} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -10 0 0 {name=MINP L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -10 0 0 {name=MINP L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -40 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 20 20 0 0 {name=l23 lab=gn}
 C {lab_pin.sym} -20 -10 0 0 {name=l24 lab=isob}
@@ -222,13 +222,13 @@ C {lab_pin.sym} 3620 -110 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 3580 -140 0 0 {name=l147 lab=nt}
 C {lab_pin.sym} 3620 -140 0 0 {name=l148 lab=vss}
 T {MT: tail, twice the diode: 20 uA; W/L 20 for a Vdsat of 74 mV (ss_cold) to 122 mV (ss_hot), so its Vds - Vdsat is 77 mV or more over input CM 0.85-1.0 V (preamp_headroom; W/L 5 left 15 mV at ss_cold); 4 fingers of 10 um} 3660 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=M1 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=M1 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 0 {name=l155 lab=outn}
 C {lab_pin.sym} 3620 280 0 0 {name=l156 lab=tail}
 C {lab_pin.sym} 3580 250 0 0 {name=l157 lab=gp}
 C {lab_pin.sym} 3620 250 0 0 {name=l158 lab=vss}
 T {M1: input pair: W L = 24 um2 >= 23 for offset sigma <= 1.0 mV (Avt 3.356 mV um); W/L 24 puts 10 uA in weak inversion, gm/Id 20 at tt, 16.6 at 125 C; 4 fingers} 3660 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 380 0 0 {name=M2 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 380 0 0 {name=M2 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 350 0 0 {name=l159 lab=outp}
 C {lab_pin.sym} 3620 410 0 0 {name=l160 lab=tail}
 C {lab_pin.sym} 3580 380 0 0 {name=l161 lab=gn}

@@ -117,3 +117,52 @@ design's figures are in the README's table of results.
 - Cause: signoff starts a command bench at every corner at once, and all four compiled the bench
   into the same file; one run read it half written.
 - Fix: under signoff, `make rtl-bench` compiles into the run's own folder ($SIGNOFF_DIR).
+
+## naksar_preamp drawn: the loads' length against the schematic (LVS)
+- Seen: `signoff extract` on the first drawing (with a copy of signoff/comparator.toml that lists
+  only the preamp): "XRLP is res_high_po W=0.69 L=185 in the schematic and W=0.69 L=179.4 in the
+  layout" (and RLN, RDLY).
+- Cause: the loads and RDLY were drawn as series strips, each with its own two heads, while the
+  schematic held one long strip each.
+- Fix: the schematic follows the drawing, with each strip's length chosen so that the series
+  chain has the single strip's resistance (DC operating point, scratch run): RLP and RLN eight
+  strips of 0.69 x 22.15 um (within 0.01% at tt), RDLY five of 0.35 x 31.2 um (within 0.1%).
+
+## naksar_preamp drawn: bandwidth lost to the layout
+- Seen: on the first drawing's extracted cell, preamp_ac gave bw_089_mhz = 28.0 at ss_cold (row:
+  at least 30; 38.1 on the schematic) and bw_099_mhz = 36.8 at tt (57.4 on the schematic), with
+  `signoff sim signoff/naksar.toml preamp_ac --corner C`.
+- Cause: wiring capacitance, found by deleting groups of extracted capacitors from a copy of the
+  run's netlist (scratch runs at ss_cold): on the outputs, which ran 20 um side by side to the
+  loads' far strips with tail beside them; between the loads' P and N strips, anti-phase (about
+  0.8 fF a pair; 1.7 MHz); and between the pair's drain contacts and its gates, 1.5 fF a side,
+  which the gain multiplies onto the input pole behind the isolation switch (2.2 MHz).
+- Fix, in steps (preamp_ac bw_089_mhz at ss_cold): the mirror moved under the logic and the loads
+  next to the pair, the outputs leaving from the strips nearest the pair at row 1's height, 1.5 um
+  apart, tail on the far side (28.9 MHz); each pair of load strips in its own guard ring, so a
+  grounded ring lies between every P and N strip (29.4 MHz); the isolation NMOS MIPN and MINN from
+  0.84 to 1.68 um wide, which lowers the switch's resistance at 0.89 V (32.1 MHz). The drain-to-gate
+  coupling stays: contacts along a 24 um pair's fingers have it however they are drawn.
+
+## naksar_preamp drawn: nt shorted to ibias (LVS)
+- Seen: `signoff extract`: "port ibias also has 1 nfet_01v8 gate, 2 nfet_01v8 source/drain;
+  unmatched nets of the schematic: nt".
+- Cause: with the mirror moved under the logic, its gate lines run left from their metal2
+  verticals, and the nt line crossed the ibias vertical, which reached further down.
+- Fix: the two verticals swapped places, so that each line crosses no foreign vertical.
+
+## preamp_noise: the load resistors' names were gone after extraction
+- Seen: on the extracted preamp the deck stopped: "vector
+  onoise_total_r.x1.xpre.xrlp.rbody_thermal is not available".
+- Cause: the extracted netlist numbers its devices anew (x0, x1, ...), and ngspice has no pattern
+  for vector names.
+- Fix: the deck writes every noise source's contribution to a file, and its post script
+  (benches/preamp_noise_parts.py) finds the load segments in the run's own netlist (res_high_po
+  0.69 um wide, not a dummy) and sums theirs; the check that the poly resistors make noise stays.
+
+## naksar_core.tcl: a stale cell in build/layout
+- Seen: a GDS with the preamp's wires and no devices, after a run in a build/layout where an
+  earlier run had saved naksar_preamp.mag.
+- Cause: `load naksar_preamp` read that file, whose device cells were never saved, instead of
+  starting an empty cell.
+- Fix: the script deletes the file before it loads the cell, and saves no .mag.
