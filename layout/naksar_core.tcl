@@ -21,7 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# wire: a path of horizontal and vertical segments of width w through the points x1 y1 x2 y2 ...
+# wire: a path of horizontal and vertical segments of width w through x1 y1 x2 y2 ... (ends run on w/2)
 proc wire {layer w args} {
     set h [expr {$w / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {

@@ -14,6 +14,7 @@ C {ipin.sym} -1400 -160 0 0 {name=p7 lab=sample}
 C {iopin.sym} -1400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -1400 -80 0 0 {name=p9 lab=vss}
 T {naksar_preamp: input isolation (iso, gp, gn), resistor-loaded NMOS pair, tail mirrored 2:1 from ibias} -1400 -480 0 0 0.3 0.3 {}
+T {Drawn by layout/naksar_core.tcl (section naksar_preamp); the benches run on its extracted netlist, and the figures in these notes are from there unless a note says otherwise.} -1400 -440 0 0 0.2 0.2 {}
 T {Nodes: gp, gn = isolated pair gates; iso (high) / isob = isolation switches on; sh / shb = gate short on;} -1400 0 0 0 0.2 0.2 {}
 T {sd = sample delayed by the RC (RDLY1-5, MCN, MCP; node rc); nt = tail gate; tail = pair sources.} -1400 20 0 0 0.2 0.2 {}
 T {sample rise: iso = NOR(sample, sd) falls at once, short = AND(sample, sd) closes after the delay (break before make).} -1400 40 0 0 0.2 0.2 {}
@@ -23,13 +24,13 @@ C {lab_pin.sym} 20 -430 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=gp}
 C {lab_pin.sym} -20 -400 0 0 {name=l12 lab=iso}
 C {lab_pin.sym} 20 -400 0 0 {name=l13 lab=vss}
-T {MIPN: isolation inp-gp, LVT: a standard 1.8 V NMOS or PMOS switch is near off at 0.89 V at ss_cold (DC sweep: over 1 Mohm)} 60 -420 0 0 0.2 0.2 {}
+T {MIPN: isolation inp-gp, LVT: a standard 1.8 V NMOS or PMOS switch is near off at 0.89 V at ss_cold (DC sweep: over 1 Mohm). W 3.36: on the drawn cell the pair's drain-to-gate coupling (1.8 fF a side, times the gain) and its L of 1.5 load gp; at 0.84 (with L 1) the extracted preamp reached 29.4 MHz at ss_cold, CM 0.89 V (preamp_ac; row 30), now 35.6} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -270 0 0 {name=MIPP L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 -240 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -20 -270 0 0 {name=l16 lab=isob}
 C {lab_pin.sym} 20 -270 0 0 {name=l17 lab=vdd}
-T {MIPP: isolation PMOS half, LVT. With MIPN: Ron at most 8.4 kohm over 0.6-1.45 V at the four corners (DC sweep), an input pole far above 30 MHz with the pair gate; small, as its junction (0.87 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
+T {MIPP: isolation PMOS half, LVT, W 4.5 for the bandwidth at CM 0.99 V (preamp_ac: 33.7 MHz at ss_hot). With MIPN: Ron at most 3.9 kohm over 0.6-1.45 V at the four corners (scratch DC sweep); not larger, as its junction (1.3 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=gn}
@@ -203,7 +204,7 @@ C {lab_pin.sym} 1820 1520 0 0 {name=l133 lab=ibias}
 C {lab_pin.sym} 1820 1580 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1780 1550 0 0 {name=l135 lab=ibias}
 C {lab_pin.sym} 1820 1550 0 0 {name=l136 lab=vss}
-T {MB: bias diode, W/L 10, the tail's over 2: takes the bench 10 uA at all times, so ibias never floats (preamp_iq); 2 fingers of 10 um} 1860 1530 0 0 0.2 0.2 {}
+T {MB: bias diode, W/L 10, the tail's over 2: takes the bench 10 uA at all times, so ibias never floats (preamp_iq); 2 fingers of 10 um, drawn between MT's halves} 1860 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -400 0 0 {name=MEP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -430 0 0 {name=l137 lab=ibias}
 C {lab_pin.sym} 3620 -370 0 0 {name=l138 lab=nt}
@@ -221,13 +222,13 @@ C {lab_pin.sym} 3620 -170 0 0 {name=l145 lab=tail}
 C {lab_pin.sym} 3620 -110 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 3580 -140 0 0 {name=l147 lab=nt}
 C {lab_pin.sym} 3620 -140 0 0 {name=l148 lab=vss}
-T {MT: tail, twice the diode: 20 uA; W/L 20 for a Vdsat of 74 mV (ss_cold) to 122 mV (ss_hot), so its Vds - Vdsat is 77 mV or more over input CM 0.85-1.0 V (preamp_headroom; W/L 5 left 15 mV at ss_cold); 4 fingers of 10 um} 3660 -160 0 0 0.2 0.2 {}
+T {MT: tail, twice the diode: 20 uA; W/L 20 for a Vdsat of 74 mV (ss_cold) to 122 mV (ss_hot), so its Vds - Vdsat is 72.7 mV or more over input CM 0.85-1.0 V (preamp_headroom; W/L 5 left 15 mV at ss_cold); 4 fingers of 10 um, drawn as two halves either side of MB} 3660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=M1 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 0 {name=l155 lab=outn}
 C {lab_pin.sym} 3620 280 0 0 {name=l156 lab=tail}
 C {lab_pin.sym} 3580 250 0 0 {name=l157 lab=gp}
 C {lab_pin.sym} 3620 250 0 0 {name=l158 lab=vss}
-T {M1: input pair: W L = 24 um2 >= 23 for offset sigma <= 1.0 mV (Avt 3.356 mV um); W/L 24 puts 10 uA in weak inversion, gm/Id 20 at tt, 16.6 at 125 C; 4 fingers} 3660 230 0 0 0.2 0.2 {}
+T {M1: input pair: W L = 36 um2 (L 1.5): the plan's 23 um2 (offset sigma 1.0 mV, Avt 3.356 mV um) left no margin; with 24 um2 the drawn cell's preamp alone had 1.13 mV sigma (comp_parts, 40 seeds, tt; row 1.05), with 36 it has 0.88. W/L 16: gain 15.0 at tt, 11.6 at ff_hot (preamp_ac). 4 fingers, drawn with M2 as a cross-coupled quad of two-finger units (row 1: M1 M2, row 2: M2 M1), a dummy at each row end} 3660 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 380 0 0 {name=M2 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 350 0 0 {name=l159 lab=outp}
 C {lab_pin.sym} 3620 410 0 0 {name=l160 lab=tail}
@@ -254,7 +255,7 @@ C {sky130_fd_pr/res_high_po.sym} 5400 120 0 0 {name=RDLY5 W=0.35 L=31.2 model=re
 C {lab_pin.sym} 5400 90 0 0 {name=l212 lab=rd4}
 C {lab_pin.sym} 5400 150 0 0 {name=l213 lab=rc}
 C {lab_pin.sym} 5380 120 0 0 {name=l214 lab=vss}
-T {RDLY1-5: delay R, about 160 kohm, into MCN+MCP: a poly RC moves little over the corners: iso closes 13.7 ns (ff_hot) to 15.4 ns (ss_cold) after sample falls (preamp_iso). Drawn as five series strips of 0.35 x 31.2 um, the resistance of one 160 um strip within 0.1% at tt} 5460 -420 0 0 0.2 0.2 {}
+T {RDLY1-5: delay R, about 160 kohm, into MCN+MCP: a poly RC moves little over the corners: on the drawn cell iso closes 16.1 ns (ff_hot) to 21.1 ns (ss_hot) after sample falls (preamp_iso). Drawn as five series strips of 0.35 x 31.2 um, the resistance of one 160 um strip within 0.1% at tt} 5460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 250 0 0 {name=RLP1 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 220 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 5400 280 0 0 {name=l216 lab=rlp1}
@@ -287,7 +288,7 @@ C {sky130_fd_pr/res_high_po.sym} 5400 1160 0 0 {name=RLP8 W=0.69 L=22.15 model=r
 C {lab_pin.sym} 5400 1130 0 0 {name=l236 lab=rlp7}
 C {lab_pin.sym} 5400 1190 0 0 {name=l237 lab=outp}
 C {lab_pin.sym} 5380 1160 0 0 {name=l238 lab=vss}
-T {RLP1-8: load of outp, about 88 kohm: gain >= 12 at ff_hot (R low, gm/Id lowest) yet 38 MHz at ss_cold (preamp_ac); W L = 122 um2 >= 70 for <= 0.3 mV offset. Eight series strips of 0.69 x 22.15 um (the resistance of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), drawn interleaved with RLN's, a dummy strip at each end} 5460 230 0 0 0.2 0.2 {}
+T {RLP1-8: load of outp, about 88 kohm: gain >= 11.6 at ff_hot (R low, gm/Id lowest) yet 33.7 MHz at ss_hot and 35.4 at ss_cold (preamp_ac, drawn cell); W L = 122 um2 >= 70 for <= 0.3 mV offset. Eight series strips of 0.69 x 22.15 um (the resistance of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), drawn interleaved with RLN's, a guard ring between each P and N pair of strips, a dummy strip at each end} 5460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 1290 0 0 {name=RLN1 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 1260 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 5400 1320 0 0 {name=l240 lab=rln1}

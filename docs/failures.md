@@ -142,7 +142,24 @@ design's figures are in the README's table of results.
   apart, tail on the far side (28.9 MHz); each pair of load strips in its own guard ring, so a
   grounded ring lies between every P and N strip (29.4 MHz); the isolation NMOS MIPN and MINN from
   0.84 to 1.68 um wide, which lowers the switch's resistance at 0.89 V (32.1 MHz). The drain-to-gate
-  coupling stays: contacts along a 24 um pair's fingers have it however they are drawn.
+  coupling stays: contacts along a 24 um pair's fingers have it however they are drawn. The
+  switches grew again for the offset fix below.
+
+## naksar_preamp drawn: the preamp's offset over its row
+- Seen: comp_parts on the drawn cell, with the bandwidth fixes above: preamp_offset_mv sigma 1.133
+  mV over 40 seeds at tt (row comp_preamp_offset: at most 1.05; 0.97 on the first-cut schematic),
+  `signoff sim signoff/naksar.toml comp_parts --corner tt --samples 40`. The latch alone, not
+  changed, went from 3.58 to 4.11 mV.
+- Cause: the plan's pair (W L 24 um2 for 1.0 mV, loads 0.3 mV: 1.04 mV expected) had no margin
+  against a 40-seed estimate, and two things moved it. Extraction gives one device a finger, whose
+  threshold mismatch the kit's model scales by (0.035 x 7 / w + 0.965), 3% more at w = 6 um than
+  for one 24 um device; and the extracted netlist's device order deals the seeds' draws anew, as the
+  latch's change shows.
+- Fix: pair L from 1 to 1.5 um (W L 36 um2; W/L 16): 0.88 mV. The larger gate cost bandwidth (a
+  scratch run with the extracted netlist's pair lengthened: 30.5 MHz at ss_cold, CM 0.89 V), so
+  the isolation switches grew to N 3.36 um and P 4.5 um (Ron at most 3.9 kohm over 0.6-1.45 V, a
+  scratch DC sweep at the four corners): preamp_ac's smallest bandwidth is 33.7 MHz (ss_hot, CM
+  0.99 V), its smallest gain 11.6 (ff_hot).
 
 ## naksar_preamp drawn: nt shorted to ibias (LVS)
 - Seen: `signoff extract`: "port ibias also has 1 nfet_01v8 gate, 2 nfet_01v8 source/drain;
