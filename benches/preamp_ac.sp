@@ -1,5 +1,5 @@
 * preamp_ac: the preamp's differential gain and -3 dB bandwidth, in its place in the comparator
-* (loaded by the latch, precharged as while the DAC settles, and the 5 fF wire estimates),
+* (loaded by the latch, precharged as while the DAC settles; both cells extracted with their wiring),
 * driven by ideal sources through its isolation switches (sample low, en high).
 * Prints gain_089, bw_089_mhz, gain_099, bw_099_mhz (input CM 0.89 and 0.99 V), gain_1125 (CM 1.125 V,
 * decision 1: only its sign is asked for), and cin_ff: the differential input capacitance of one

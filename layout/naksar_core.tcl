@@ -10,48 +10,368 @@ set out [file normalize [file join [pwd] .. gds]]
 file mkdir $out
 
 # ---- common ---------------------------------------------------------------------------------
-# Lengths are in um; Magic's internal grid is 5 nm.
+# Coordinates are in um; Magic's grid is 5 nm (200 steps to the um).
 
-# a length as Magic reads it
-proc um {v} { return [format %.3fum $v] }
+# u: a length in um as Magic's internal units
+proc u {v} { return "[expr {round($v * 200)}]i" }
 
-# a rectangle of a layer
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
-               [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
+# rect: one rectangle of a layer
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
     paint $layer
 }
 
-# a straight wire from (x0,y0) to (x1,y1), its ends stretched by half its width so corners join
+# wire: a path of horizontal and vertical segments of width w through x1 y1 x2 y2 ... (ends run on w/2)
+proc wire {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+    }
+}
+
+# via: the stack of vias from metal `from` up to metal `to` (1 to 3) at (x, y), with landing pads
+proc via {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        if {$k == 1} {
+            rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+            rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+            rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+        } else {
+            rect m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+            rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+            rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+        }
+    }
+}
+
+# tap: a substrate (p) or well (n) tap strip from x1 to x2 on y, contacted up to a metal1 rail
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
+    rect li [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
+    rect $cont [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
+    rect m1 [expr {$x1+0.04}] [expr {$y-0.25}] [expr {$x2-0.04}] [expr {$y+0.25}]
+    rect mcon [expr {$x1+0.15}] [expr {$y-0.085}] [expr {$x2-0.15}] [expr {$y+0.085}]
+}
+
+# device: a device of the kit's generator gen with the given parameters, its origin at (x, y)
+proc device {name gen x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [u $x] [u $y]
+    identify $name
+    select clear
+}
+
+# pin: a label on the metal drawn at (x, y) in the top cell, a port unless port is 0
+proc pin {name layer x y {port 1}} {
+    box [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# ---- naksar_preamp --------------------------------------------------------------------------
+# From left to right: the delay resistor RDLY; the logic and switches as a row of PMOS over a row
+# of NMOS with a routing channel between them (metal2 stubs up and down to one metal3 track a
+# net), the tail mirror under them; the input pair; the load resistors. A vss bus runs along the
+# bottom, vdd along the top of the logic and in metal3 to the loads.
+# start from an empty cell, never from a .mag an older run left in build/layout
+file delete -force naksar_preamp.mag
+load naksar_preamp
+
+# Logic rows. NMOS strips end at y = 0 (tops aligned at the channel), PMOS strips start at
+# y = yP. Every transistor has one finger, gate contacts top and bottom (the one facing the
+# channel is used); a diffusion strip on a supply goes by metal2 to its rail, any other strip and
+# the gate go by metal2 to their net's track.
+set ntr 13
+set yP [expr {1.0 + 0.7 * $ntr + 0.3}]
+set yVss -4.9
+set yVdd [expr {$yP + 5.4}]
+# track of each net (metal3, 0.7 um apart from y = 1); nets on one track have spans that do not
+# overlap (they are met in column order)
+set tracks {{s1b x2 na no enb} {rc sdb sh} {sample} {sd} {shb} {iso} {isob} {en} {gp} {nt} {gn}
+            {ibias} {inp inn}}
+set k 0
+foreach t $tracks { foreach n $t { set track($n) [expr {1.0 + 0.7 * $k}] }; incr k }
+
+# stub: a metal2 stub from (x, y) to the track of net, with the via onto the track
+proc stub {net x y} {
+    global track span
+    wire m2 0.26 $x $y $x $track($net)
+    via $x $track($net) 2 3
+    lappend span($net) $x
+}
+
+# fet: one transistor of the logic rows at x; left and right are its strips' nets, gate its gate
+# net; side (-1 or 1) puts the gate stub left or right, gx away from the strip
+proc fet {row name gen w l x left right gate side {gx 0.45}} {
+    global yP yVss yVdd
+    set p [expr {($l + 0.29) / 2.0}]
+    if {$row eq "N"} { set yc [expr {-$w/2.0}]; set d 1; set rail vss; set yr $yVss
+    } else { set yc [expr {$yP + $w/2.0}]; set d -1; set rail vdd; set yr $yVdd }
+    device $name sky130_fd_pr__$gen $x $yc w $w l $l nf 1 guard 0
+    foreach net [list $left $right] sx [list [expr {$x-$p}] [expr {$x+$p}]] {
+        via $sx $yc 1 2
+        if {$net eq $rail} {
+            wire m2 0.26 $sx $yc $sx $yr
+            via $sx $yr 1 2
+        } else { stub $net $sx $yc }
+    }
+    set gy [expr {$yc + $d * ($w/2.0 + 0.30)}]
+    set xg [expr {$x + $side * ($p + $gx)}]
+    rect m1 $x [expr {$gy-0.09}] $xg [expr {$gy+0.09}]
+    via $xg $gy 1 2
+    stub $gate $xg $gy
+    # the unused gate contact, widened to metal1's minimum area
+    set gu [expr {$yc - $d * ($w/2.0 + 0.30)}]
+    rect m1 [expr {$x-0.25}] [expr {$gu-0.09}] [expr {$x+0.25}] [expr {$gu+0.09}]
+}
+
+# col: a column of width w at the cursor, a PMOS over an NMOS (either may be "-")
+set cx 6.0
+proc col {w pspec nspec} {
+    global cx
+    set x [expr {$cx + $w/2.0}]
+    if {$pspec ne "-"} { fet P {*}[linsert $pspec 4 $x] }
+    if {$nspec ne "-"} { fet N {*}[linsert $nspec 4 $x] }
+    set cx [expr {$cx + $w}]
+}
+# MCP, MCN: the delay capacitors, next to RDLY
+col 4.6 {MCP pfet_01v8 4 3 vdd vdd rc 1} {MCN nfet_01v8 4 3 vss vss rc 1}
+# delay chain: sample -> s1b -> (RDLY) rc -> x2 -> sdb -> sd
+col 2.0 {MD1P pfet_01v8 0.84 0.15 vdd s1b sample -1} {MD1N nfet_01v8 0.42 0.15 vss s1b sample -1}
+col 2.8 {MD2P pfet_01v8 0.42 1 vdd x2 rc -1} {MD2N nfet_01v8 0.42 1 vss x2 rc -1}
+col 2.0 {MD3P pfet_01v8 0.84 0.15 vdd sdb x2 -1} {MD3N nfet_01v8 0.42 0.15 vss sdb x2 -1}
+col 2.0 {MD4P pfet_01v8 0.84 0.15 vdd sd sdb -1} {MD4N nfet_01v8 0.42 0.15 vss sd sdb -1}
+# shb = NAND(sample, sd); sh = not shb
+col 2.0 {MA1P pfet_01v8 0.84 0.15 vdd shb sample -1} {MA1N nfet_01v8 0.84 0.15 na shb sample -1}
+col 2.0 {MA2P pfet_01v8 0.84 0.15 shb vdd sd -1} {MA2N nfet_01v8 0.84 0.15 vss na sd -1}
+col 2.0 {MA3P pfet_01v8 0.84 0.15 vdd sh shb -1} {MA3N nfet_01v8 0.42 0.15 vss sh shb -1}
+# iso = NOR(sample, sd); isob = not iso
+col 2.0 {MO1P pfet_01v8 1.68 0.15 vdd no sample -1} {MO1N nfet_01v8 0.42 0.15 iso vss sample -1}
+col 2.0 {MO2P pfet_01v8 1.68 0.15 no iso sd -1} {MO2N nfet_01v8 0.42 0.15 vss iso sd -1}
+col 2.0 {MO3P pfet_01v8 0.84 0.15 vdd isob iso -1} {MO3N nfet_01v8 0.42 0.15 vss isob iso -1}
+# gate short and isolation switches: PMOS and NMOS gates differ, so their stubs go opposite ways
+col 3.2 {MSHP pfet_01v8_lvt 0.84 0.35 gp gn shb -1 0.8} {MSHN nfet_01v8_lvt 0.42 0.15 gp gn sh 1 0.9}
+col 3.2 {MIPP pfet_01v8_lvt 4.5 0.35 inp gp isob -1 0.8} {MIPN nfet_01v8_lvt 3.36 0.15 inp gp iso 1 0.9}
+col 3.2 {MINP pfet_01v8_lvt 4.5 0.35 inn gn isob -1 0.8} {MINN nfet_01v8_lvt 3.36 0.15 inn gn iso 1 0.9}
+# enable: enb = not en; MEP passes the bias diode's gate to the tail (nt), MEO grounds it
+col 2.0 {MEIP pfet_01v8 0.84 0.15 vdd enb en -1} {MEIN nfet_01v8 0.42 0.15 vss enb en -1}
+col 2.0 - {MEP nfet_01v8 0.42 0.15 ibias nt en -1}
+col 2.0 - {MEO nfet_01v8 0.42 0.15 nt vss enb -1}
+set xLogic $cx
+
+# rails on taps, and the n-well of the PMOS row
+tap p 5.6 $xLogic $yVss
+tap n 5.6 $xLogic $yVdd
+rect nwell 5.3 [expr {$yP - 0.75}] [expr {$xLogic + 0.3}] [expr {$yVdd + 0.6}]
+
+# Delay resistor RDLY (0.35 x 160 um as five series strips of 31.2 um, the same resistance at tt
+# within 0.1%), left of the logic, its ring a substrate tap. s1b enters at strip 0's foot, rc
+# leaves at strip 4's head; both climb in metal2 to their tracks.
+set xD 2.5
+device RDLY sky130_fd_pr__res_high_po_0p35 $xD 0 w 0.35 l 31.2 nx 5 viagb 100 viagt 100
+proc xd {i} { return [expr {$::xD + ($i - 2) * 0.83}] }
+foreach {a b y} {0 1 16.6  1 2 -16.6  2 3 16.6  3 4 -16.6} { wire m1 0.26 [xd $a] $y [xd $b] $y }
+via [xd 0] -16.6 1 2
+stub s1b [xd 0] -16.6
+via [xd 4] 16.6 1 2
+stub rc [xd 4] 16.6
+
+# Input pair right of the logic, tail mirror under it, loads right of the pair. The pair is a
+# cross-coupled quad of two-finger units (row 1: A B, row 2: B A; A = M1, B = M2), each row
+# ended by a dummy; the two rows face each other across their gate lines (gn above gp), between
+# taps T1 and T2. The outputs leave row 1 straight to the loads' heads at the same height, and
+# row 2's drains join them by two metal3 verticals: wiring on the outputs is what costs the
+# preamp its bandwidth, so the loads sit next to the pair and the mirror is out of the way.
+set xB [expr {$xLogic + 11.0}]
+set yT1 15.5; set y1 11.5; set yGn 7.5; set yGp 6.7; set y2 2.9; set yT2 -1.1
+set xvNt [expr {$xLogic + 0.7}]; set xvIb [expr {$xLogic + 1.5}]
+set xvGp [expr {$xLogic + 2.3}]; set xvGn [expr {$xLogic + 3.1}]
+set xTail [expr {$xB - 6.5}]; set xOutn [expr {$xB + 7.6}]; set xOutp [expr {$xB + 9.4}]
+set yBus -19.2
+# unit: a two-finger transistor at (x, y): strips L, M, R (-p, 0, p) onto metal2 lines at the
+# given heights (a net "" is left alone), its gate contacts on one side (gs = -1 bottom, 1 top)
+# strapped and taken down or up to its gate line at xg
+proc unit {name w l x y nets lines gs gline xg} {
+    device $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 2 guard 0
+    set p [expr {$l + 0.29}]
+    foreach dx [list [expr {-$p}] 0 $p] net $nets ly $lines {
+        if {$net ne ""} { via [expr {$x+$dx}] $ly 1 2 }
+    }
+    set gy [expr {$y + $gs * ($w/2.0 + 0.275)}]
+    rect m1 [expr {$x-$p+0.165}] [expr {$gy-0.115}] [expr {$x+$p-0.165}] [expr {$gy+0.115}]
+    wire m1 0.26 $xg $gy $xg $gline
+    via $xg $gline 1 2
+}
+# dummy: a one-finger transistor at (x, y), strips and gate tied in metal1 on the side gs and
+# taken to the tap at yt
+proc dummy {name w l x y gs yt} {
+    device $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 1 guard 0
+    set p [expr {($l + 0.29) / 2.0}]
+    rect m1 [expr {$x-$p-0.115}] [expr {$y + $gs*($w/2.0-0.5)}] [expr {$x+$p+0.115}] $yt
+}
+# pair rows; lines: tail y - 2.4, outn y - 0.4, outp y + 1.4 (outn and outp 1.5 um apart). Gate
+# drops: A's 0.5 um right of its centre, B's 0.5 um left, so that the two of a column pass.
+set xL [expr {$xB - 2.25}]; set xR [expr {$xB + 2.25}]
+foreach {row y gs A B yt} [list 1 $y1 -1 $xL $xR $yT1  2 $y2 1 $xR $xL $yT2] {
+    set lt [expr {$y - 2.4}]; set ln($row) [expr {$y - 0.4}]; set lp($row) [expr {$y + 1.4}]
+    unit M1_$row 6 1.5 $A $y {tail outn tail} [list $lt $ln($row) $lt] $gs $yGp [expr {$A + 0.5}]
+    unit M2_$row 6 1.5 $B $y {tail outp tail} [list $lt $lp($row) $lt] $gs $yGn [expr {$B - 0.5}]
+    dummy MDL_$row 6 1.5 [expr {$xB - 5.95}] $y [expr {-$gs}] $yt
+    dummy MDR_$row 6 1.5 [expr {$xB + 5.95}] $y [expr {-$gs}] $yt
+    wire m2 0.26 $xTail $lt [expr {$xR + 1.79}] $lt
+    via $xTail $lt 2 3
+    tap p [expr {$xB - 7.6}] [expr {$xB + 7.6}] $yt
+}
+wire m2 0.26 $xvGp $yGp [expr {$xR + 0.5}] $yGp
+wire m2 0.26 $xvGn $yGn [expr {$xR - 0.5}] $yGn
+# row 2's drains up to row 1's lines
+wire m2 0.26 $xR $ln(2) $xOutn $ln(2)
+wire m2 0.26 $xL $lp(2) $xOutp $lp(2)
+foreach {xv ya yb} [list $xOutn $ln(2) $ln(1) $xOutp $lp(2) $lp(1)] {
+    via $xv $ya 2 3; via $xv $yb 2 3
+    wire m3 0.3 $xv $ya $xv $yb
+}
+# T1 and T2 joined left of the rows, T2 down to the vss bus right of them
+wire m1 0.5 [expr {$xB - 7.35}] $yT1 [expr {$xB - 7.35}] $yT2
+wire m1 0.5 [expr {$xB + 7.35}] $yT2 [expr {$xB + 7.35}] $yBus
+
+# Tail mirror under the logic, below its vss rail (which is the mirror's top tap; the vss bus is
+# its bottom one): dummy, MT half, MB, MT half, dummy, so that the diode sits at the centre of the
+# tail it sets. Sources on the vss line (y3 + 3), MT drains on the tail line (y3), gates down to
+# nt and ibias; MB's drain joins its own gate strap (the diode). tail runs in metal3 to the pair.
+set xM 30.0; set y3 -11.3; set yNt -17.3; set yIb -18.1
+set xMTa [expr {$xM - 5.6}]; set xMTb [expr {$xM + 5.6}]
+set lv [expr {$y3 + 3}]
+unit MTa 10 2 $xMTa $y3 {vss tail vss} [list $lv $y3 $lv] -1 $yNt $xMTa
+unit MB 10 2 $xM $y3 {vss "" vss} [list $lv $y3 $lv] -1 $yIb $xM
+unit MTb 10 2 $xMTb $y3 {vss tail vss} [list $lv $y3 $lv] -1 $yNt $xMTb
+rect m1 [expr {$xM-0.115}] [expr {$y3-4.9}] [expr {$xM+0.115}] [expr {$y3-5.2}]
+dummy MDL_3 10 2 [expr {$xM - 10.0}] $y3 1 $yVss
+dummy MDR_3 10 2 [expr {$xM + 10.0}] $y3 1 $yVss
+wire m2 0.26 [expr {$xM - 8.855}] $lv [expr {$xM + 8.855}] $lv
+via [expr {$xM - 8.855}] $lv 1 2
+via [expr {$xM + 8.855}] $lv 1 2
+set xTm [expr {$xM + 12.5}]
+wire m2 0.26 $xMTa $y3 $xTm $y3
+via $xTm $y3 2 3
+wire m3 0.3 $xTm $y3 $xTail $y3 $xTail [expr {$y1 - 2.4}]
+wire m2 0.26 $xvNt $yNt $xMTa $yNt
+wire m2 0.26 $xvIb $yIb $xM $yIb
+# the gate nets from the channel's tracks, down or up in metal2 right of the logic (ordered so
+# that no line crosses a foreign vertical)
+foreach {n xv yl} [list gp $xvGp $yGp gn $xvGn $yGn nt $xvNt $yNt ibias $xvIb $yIb] {
+    wire m2 0.26 $xv $track($n) $xv $yl
+    via $xv $track($n) 2 3
+    lappend span($n) $xv
+}
+
+# Load resistors RLP, RLN: 18 strips of 0.69 x 22.15 um (eight in series a load: the resistance
+# of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), interleaved
+# D P | N N | P P | N N | P P | N N | P P | N N | P D (dummies D tied to vss) so that both loads
+# have their centroid at the centre. Each pair of strips has its own guard ring (vss): a ring
+# between every P and N strip, whose anti-phase coupling costs bandwidth (docs/failures.md). Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2,
+# the ones nearest the pair, vdd enters strips 15 and 16; P jumps 4-5, 8-9, 12-13 in metal1, N
+# jumps 3-6, 7-10, 11-14 in metal2. Feet: P jumps 1-4, 5-8, 9-12, 13-16 in metal2, N 2-3, 6-7,
+# 10-11, 14-15 in metal1.
+set xRL [expr {$xB + 23.9}]
+for {set g 0} {$g < 9} {incr g} {
+    device RL$g sky130_fd_pr__res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] 0 w 0.69 l 22.15 nx 2 viagb 100 viagt 100
+}
+proc xr {i} { return [expr {$::xRL + ($i / 2 - 4) * 3.56 + ($i % 2 ? 0.585 : -0.585)}] }
+foreach i {0 17} {
+    rect m1 [expr {[xr $i]-0.295}] 13.0 [expr {[xr $i]+0.295}] 13.7
+    rect m1 [expr {[xr $i]-0.295}] -13.0 [expr {[xr $i]+0.295}] -13.7
+}
+wire m1 0.23 [expr {$xRL - 15.5}] -13.72 [expr {$xRL + 15.5}] -13.72
+foreach {a b} {4 5  8 9  12 13} { wire m1 0.26 [xr $a] 12.2 [xr $b] 12.2 }
+foreach {a b} {2 3  6 7  10 11  14 15} { wire m1 0.26 [xr $a] -11.6 [xr $b] -11.6 }
+foreach {a b} {3 6  7 10  11 14} { via [xr $a] 12.2 1 2; via [xr $b] 12.2 1 2; wire m2 0.26 [xr $a] 12.2 [xr $b] 12.2 }
+foreach {a b} {1 4  5 8  9 12  13 16} { via [xr $a] -12.4 1 2; via [xr $b] -12.4 1 2; wire m2 0.26 [xr $a] -12.4 [xr $b] -12.4 }
+wire m2 0.26 $xR $lp(1) [xr 1] $lp(1)
+via [xr 1] $lp(1) 1 2
+wire m2 0.26 $xL $ln(1) [xr 2] $ln(1)
+via [xr 2] $ln(1) 1 2
+wire m1 0.26 [xr 15] 12.6 [xr 16] 12.6
+via [xr 16] 12.6 1 3
+set xVdd [expr {$xLogic - 0.6}]
+via $xVdd $yVdd 1 3
+wire m3 0.3 $xVdd $yVdd [xr 16] $yVdd [xr 16] 12.6
+
+# the vss bus along the bottom, a tap itself: the rings, the logic's rail and the pair's taps
+tap p 5.6 [expr {[xr 17] + 1.0}] $yBus
+wire m1 0.5 0.2 $yBus 5.8 $yBus
+wire m1 0.5 [xr 0] -13.7 [xr 0] $yBus
+wire m1 0.5 $xD -18.2 $xD $yBus
+wire m1 0.5 5.85 $yVss 5.85 $yBus
+
+# tracks: each net's metal3 from its first stub to its last (at least 0.9 um, metal3's area)
+foreach n [array names span] {
+    set xs [lsort -real $span($n)]
+    set a [lindex $xs 0]; set b [lindex $xs end]
+    if {$b - $a < 0.6} { set m [expr {($a+$b)/2.0}]; set a [expr {$m-0.3}]; set b [expr {$m+0.3}] }
+    wire m3 0.3 $a $track($n) $b $track($n)
+}
+
+# ports on metal in the top cell, and labels on the inner nets that benches probe by name
+foreach n {inp inn en sample ibias} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) }
+pin outp m2 [expr {[xr 1] - 1}] $lp(1)
+pin outn m2 [expr {[xr 1] - 1}] $ln(1)
+pin vdd m1 10 $yVdd
+pin vss m1 10 $yBus
+foreach n {gp gn iso isob sh shb nt} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) 0 }
+pin tail m3 $xTail $y3 0
+
+gds write [file join $out naksar_preamp.gds]
+
+# ---- common of naksar_latch (temporary names, to be unified) -----------------------------
+# Lengths are in um; Magic's internal grid is 5 nm.
+
+# a length as Magic reads it
+proc l_um {v} { return [format %.3fum $v] }
+
+# a rectangle of a layer
+proc l_rect {layer x0 y0 x1 y1} {
+    box values [l_um [expr {min($x0,$x1)}]] [l_um [expr {min($y0,$y1)}]] \
+               [l_um [expr {max($x0,$x1)}]] [l_um [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+# a straight l_wire from (x0,y0) to (x1,y1), its ends stretched by half its width so corners join
 array set wide {li 0.17 m1 0.23 m2 0.23 m3 0.3 m4 0.3}
-proc wire {layer x0 y0 x1 y1} {
+proc l_wire {layer x0 y0 x1 y1} {
     set h [expr {$::wide($layer)/2.0}]
-    rect $layer [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] \
+    l_rect $layer [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] \
                 [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
 }
 
 # a via stack at (x,y) from layer a up to layer b (li m1 m2 m3 m4): metal pads first, then cuts
-proc vias {x y a b} {
+proc l_vias {x y a b} {
     set order {li m1 m2 m3 m4}
-    # pad sides: under a cut above (first) and as the top of the stack (second)
+    # pad sides: under a cut above (first) and as the l_top of the stack (second)
     set pads {li {0.23 0.23} m1 {0.32 0.32} m2 {0.4 0.32} m3 {0.38 0.33} m4 {0.33 0.33}}
     set cuts {li {viali 0.17} m1 {via1 0.26} m2 {via2 0.28} m3 {via3 0.32}}
     set i [lsearch $order $a]; set j [lsearch $order $b]
     for {set k $i} {$k <= $j} {incr k} {
         set l [lindex $order $k]
         set p [expr {[lindex [dict get $pads $l] [expr {$k == $j}]]/2.0}]
-        rect $l [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
+        l_rect $l [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
     }
     for {set k $i} {$k < $j} {incr k} {
         lassign [dict get $cuts [lindex $order $k]] c s; set p [expr {$s/2.0}]
-        rect $c [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
+        l_rect $c [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
     }
 }
 
-# a kit device at a place: the generator's cell with its diffusion centred on (x,y); records in
-# ::D(name) the centres of its source/drain strips (left to right), its diffusion's bottom and top
+# a kit l_device at a place: the generator's cell with its diffusion centred on (x,y); records in
+# ::D(name) the centres of its source/drain strips (left to right), its diffusion's bottom and l_top
 # and the height of its gate contacts, all measured on the generated cell
-proc device {name type x y args} {
+proc l_device {name type x y args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name guard 0 {*}$args
     pushstack [instance list celldef $name]
@@ -71,48 +391,46 @@ proc device {name type x y args} {
     set s0 [expr {$ox + [lindex $sb 0]/200.0 + 0.085}]; set s1 [expr {$ox + [lindex $sb 2]/200.0 - 0.085}]
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$s0 + ($s1-$s0)*$i/$nf}] }
-    set ::D($name) [dict create x $xs bot [expr {$oy+[lindex $db 1]/200.0}] \
-        top [expr {$oy+[lindex $db 3]/200.0}] gate [expr {$oy+([lindex $pb 1]+[lindex $pb 3])/400.0}]]
+    set ::D($name) [dict create x $xs l_bot [expr {$oy+[lindex $db 1]/200.0}] \
+        l_top [expr {$oy+[lindex $db 3]/200.0}] gate [expr {$oy+([lindex $pb 1]+[lindex $pb 3])/400.0}]]
 }
 # a strip's centre (index from the left), the diffusion's edges, the gate contacts' height
-proc sx {name i} { return [lindex [dict get $::D($name) x] $i] }
-proc bot {name} { return [dict get $::D($name) bot] }
-proc top {name} { return [dict get $::D($name) top] }
-proc gy {name} { return [dict get $::D($name) gate] }
+proc l_sx {name i} { return [lindex [dict get $::D($name) x] $i] }
+proc l_bot {name} { return [dict get $::D($name) l_bot] }
+proc l_top {name} { return [dict get $::D($name) l_top] }
+proc l_gy {name} { return [dict get $::D($name) gate] }
 
-# a tap row from x0 to x1 centred on y under its m1 rail (h tall): ptap ties the substrate, ntap
+# a l_tap row from x0 to x1 centred on y under its m1 rail (h tall): ptap ties the substrate, ntap
 # the n-well
-proc tap {kind x0 x1 y h} {
+proc l_tap {kind x0 x1 y h} {
     set d [dict get {ptap psd ntap nsd} $kind]; set c [dict get {ptap psc ntap nsc} $kind]
-    rect m1 $x0 [expr {$y-$h/2.0}] $x1 [expr {$y+$h/2.0}]
-    rect $d $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
-    rect li [expr {$x0+0.1}] [expr {$y-0.085}] [expr {$x1-0.1}] [expr {$y+0.085}]
-    rect $c [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
-    rect viali [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
+    l_rect m1 $x0 [expr {$y-$h/2.0}] $x1 [expr {$y+$h/2.0}]
+    l_rect $d $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
+    l_rect li [expr {$x0+0.1}] [expr {$y-0.085}] [expr {$x1-0.1}] [expr {$y+0.085}]
+    l_rect $c [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
+    l_rect viali [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
 }
 
 # one gate line: li from a gate contact at (x,y0) to one at (x,y1); each contact's m1 pad, left
-# alone, is under met1's minimum area and is grown by 0.07 um away from its device
-proc gateline {x y0 y1} {
-    wire li $x $y0 $x $y1
+# alone, is under met1's minimum area and is grown by 0.07 l_um away from its l_device
+proc l_gateline {x y0 y1} {
+    l_wire li $x $y0 $x $y1
     set d [expr {$y1 > $y0 ? 0.07 : -0.07}]
-    rect m1 [expr {$x-0.145}] [expr {$y0-0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y0+0.115*($d/0.07)+$d}]
-    rect m1 [expr {$x-0.145}] [expr {$y1+0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y1-0.115*($d/0.07)-$d}]
+    l_rect m1 [expr {$x-0.145}] [expr {$y0-0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y0+0.115*($d/0.07)+$d}]
+    l_rect m1 [expr {$x-0.145}] [expr {$y1+0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y1-0.115*($d/0.07)-$d}]
 }
 
 # a label on metal at (x,y); with an index, a port of the cell in the schematic's order
-proc pin {name layer x y {index {}}} {
-    box values [um $x] [um $y] [um $x] [um $y]
+proc l_pin {name layer x y {index {}}} {
+    box values [l_um $x] [l_um $y] [l_um $x] [l_um $y]
     label $name c $layer
     if {$index ne {}} { port make $index }
 }
 
-# ---- naksar_preamp --------------------------------------------------------------------------
-
 # ---- naksar_latch ---------------------------------------------------------------------------
 # Two rows about one axis of mirror symmetry (x = 0): the nfets (diffusions top-aligned at yn,
-# gate contacts on top) over the substrate tap and vss rail, the pfets in one n-well
-# (bottom-aligned at yp, gate contacts below) under the well tap and vdd rail. Sources go straight
+# gate contacts on top) over the substrate l_tap and vss rail, the pfets in one n-well
+# (bottom-aligned at yp, gate contacts below) under the well l_tap and vdd rail. Sources go straight
 # to their rail on m1, as no gate contact stands on that side. Between the rows a channel: li
 # joins the gates of each n/p column, m1 runs at levels k0..k4, m2 climbs from row to row. inp's
 # side (lp, xp, outp) is at x < 0, inn's its mirror image at x > 0; the clock gate sits on the
@@ -122,18 +440,18 @@ cellname create naksar_latch
 load naksar_latch
 # yn: the pair's gate contacts and the inp via below it clear the vss rail; yp: five levels fit
 # between the gate contacts, 0.65 apart for m3 (0.3 wide, 0.3 apart) with its via pads; k4 only
-# 0.6 above k3, so that the ev vias on it clear the pfets' gate contacts
+# 0.6 above k3, so that the ev l_vias on it clear the pfets' gate contacts
 set yn 5.3;  set yp 9.7
 set k {6.3 6.95 7.6 8.25 8.85}
 foreach v {0 1 2 3 4} { set k$v [lindex $k $v] }
 
-# the rails with their taps over the whole width (ports vss and vdd); the well tap 0.3 inside
+# the rails with their taps over the whole width (ports vss and vdd); the well l_tap 0.3 inside
 # the n-well's ends
 set xw 12.1
-tap ptap -$xw $xw 0.24 0.48
-tap ntap [expr {-$xw+0.3}] [expr {$xw-0.3}] 12.24 0.48
-rect m1 -$xw 12.0 $xw 12.48
-rect nwell -$xw [expr {$yp-0.5}] $xw 12.8
+l_tap ptap -$xw $xw 0.24 0.48
+l_tap ntap [expr {-$xw+0.3}] [expr {$xw-0.3}] 12.24 0.48
+l_rect m1 -$xw 12.0 $xw 12.48
+l_rect nwell -$xw [expr {$yp-0.5}] $xw 12.8
 
 foreach s {-1 1} {
     # names of this side's devices and nets
@@ -146,142 +464,142 @@ foreach s {-1 1} {
             I Y X R S B1N B1P B2N B2P S1N S1P S2N S2P T
         lassign {inn xn ln 2} in x l port
     }
-    # outer and inner strips of a one-finger device on this side
+    # outer and inner strips of a one-finger l_device on this side
     set o_ [expr {$s < 0 ? 0 : 1}]; set i_ [expr {1 - $o_}]
 
     # tail half T: next to the axis, drain (tl) inside, source out to vss; the two halves make
     # MTL and keep the tail node symmetric
-    device $T nfet_01v8 [expr {$s*2.3}] [expr {$yn-1.25}] w 2.5 l 0.15 botc 0
+    l_device $T nfet_01v8 [expr {$s*2.3}] [expr {$yn-1.25}] w 2.5 l 0.15 botc 0
     # input pair: two fingers of 4 um, S D S (tail, xp, tail), gate contacts below, towards its
-    # port; 0.3 um from the tail's diffusion, the least the rules give
-    device $I nfet_01v8 [expr {$s*3.7}] [expr {$yn-2}] w 4 l 0.3 nf 2 topc 0
+    # port; 0.3 l_um from the tail's diffusion, the least the rules give
+    l_device $I nfet_01v8 [expr {$s*3.7}] [expr {$yn-2}] w 4 l 0.3 nf 2 topc 0
     # cross-coupled nfet: beside the pair (xp strip inside), under its pfet partner so that the
     # two share one gate line
-    device $Y nfet_01v8 [expr {$s*5.2}] [expr {$yn-1}] w 2 l 0.3 botc 0
-    device $X pfet_01v8 [expr {$s*5.2}] [expr {$yp+1}] w 2 l 0.3 topc 0
+    l_device $Y nfet_01v8 [expr {$s*5.2}] [expr {$yn-1}] w 2 l 0.3 botc 0
+    l_device $X pfet_01v8 [expr {$s*5.2}] [expr {$yp+1}] w 2 l 0.3 topc 0
     # precharge of xp over the pair's drain strip, of lp beside X's lp strip
-    device $S pfet_01v8 [expr {$s*3.92}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
-    device $R pfet_01v8 [expr {$s*6.3}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+    l_device $S pfet_01v8 [expr {$s*3.92}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+    l_device $R pfet_01v8 [expr {$s*6.3}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
     # the two buffer inverters and the NAND half, outwards, each an n/p column on one gate line
     foreach {dn dp xc wn} [list $B1N $B1P 7.4 0.42 $B2N $B2P 8.7 0.42 $S1N $S1P 10.0 0.84 $S2N $S2P 11.3 0.84] {
-        device $dn nfet_01v8 [expr {$s*$xc}] [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
-        device $dp pfet_01v8 [expr {$s*$xc}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
-        gateline [expr {$s*$xc}] [gy $dn] [gy $dp]
+        l_device $dn nfet_01v8 [expr {$s*$xc}] [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
+        l_device $dp pfet_01v8 [expr {$s*$xc}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+        l_gateline [expr {$s*$xc}] [l_gy $dn] [l_gy $dp]
     }
-    gateline [expr {$s*5.2}] [gy $Y] [gy $X]
+    l_gateline [expr {$s*5.2}] [l_gy $Y] [l_gy $X]
 
     # sources to the rails, straight on m1
     foreach d [list $T $B1N $B2N $S2N] j [list $o_ $i_ $i_ $o_] {
-        wire m1 [sx $d $j] [bot $d] [sx $d $j] 0.48
+        l_wire m1 [l_sx $d $j] [l_bot $d] [l_sx $d $j] 0.48
     }
     foreach d [list $X $S $R $B1P $B2P $S1P $S2P] j [list $i_ $o_ $o_ $i_ $i_ $o_ $o_] {
-        wire m1 [sx $d $j] [top $d] [sx $d $j] 12.0
+        l_wire m1 [l_sx $d $j] [l_top $d] [l_sx $d $j] 12.0
     }
 
     # tail node: the pair's outer strips and the tail half's inner strip on one m2 track
-    foreach xx [list [sx $I 0] [sx $I 2] [sx $T $i_]] { vias $xx 3.3 m1 m2 }
+    foreach xx [list [l_sx $I 0] [l_sx $I 2] [l_sx $T $i_]] { l_vias $xx 3.3 m1 m2 }
     # xp: Y's inner strip to the pair's drain strip, then up to S's drain
-    vias [sx $Y $i_] 4.3 m1 m2; vias [sx $I 1] 4.3 m1 m2
-    wire m2 [sx $Y $i_] 4.3 [sx $I 1] 4.3
-    vias [sx $S $i_] [expr {$yp+0.19}] m1 m2
-    wire m2 [sx $I 1] 4.3 [sx $S $i_] [expr {$yp+0.19}]
-    pin $x m2 [sx $I 1] 6.0
+    l_vias [l_sx $Y $i_] 4.3 m1 m2; l_vias [l_sx $I 1] 4.3 m1 m2
+    l_wire m2 [l_sx $Y $i_] 4.3 [l_sx $I 1] 4.3
+    l_vias [l_sx $S $i_] [expr {$yp+0.19}] m1 m2
+    l_wire m2 [l_sx $I 1] 4.3 [l_sx $S $i_] [expr {$yp+0.19}]
+    l_pin $x m2 [l_sx $I 1] 6.0
     # input: the pair's two gate contacts joined below it, down on m2 to the cell's bottom edge
-    set g [gy $I]
-    wire m1 [expr {[sx $I 0]+0.295}] $g [expr {[sx $I 2]-0.295}] $g
-    wire m1 [sx $I 1] $g [sx $I 1] [expr {$g-0.2}]
-    vias [sx $I 1] [expr {$g-0.2}] m1 m2
-    wire m2 [sx $I 1] [expr {$g-0.2}] [sx $I 1] 0
-    pin $in m2 [sx $I 1] 0.1 $port
+    set g [l_gy $I]
+    l_wire m1 [expr {[l_sx $I 0]+0.295}] $g [expr {[l_sx $I 2]-0.295}] $g
+    l_wire m1 [l_sx $I 1] $g [l_sx $I 1] [expr {$g-0.2}]
+    l_vias [l_sx $I 1] [expr {$g-0.2}] m1 m2
+    l_wire m2 [l_sx $I 1] [expr {$g-0.2}] [l_sx $I 1] 0
+    l_pin $in m2 [l_sx $I 1] 0.1 $port
 
     # latch node l: Y's and X's outer strips on an m2 line, R's drain joined to X's on m1
-    set xl [sx $Y $o_]
-    vias $xl [expr {$yn-0.19}] m1 m2; vias $xl [expr {$yp+0.19}] m1 m2
-    wire m2 $xl [expr {$yn-0.19}] $xl [expr {$yp+0.19}]
-    wire m1 [sx $R $i_] [expr {$yp+0.3}] [sx $X $o_] [expr {$yp+0.3}]
-    pin $l m2 $xl 7.3
+    set xl [l_sx $Y $o_]
+    l_vias $xl [expr {$yn-0.19}] m1 m2; l_vias $xl [expr {$yp+0.19}] m1 m2
+    l_wire m2 $xl [expr {$yn-0.19}] $xl [expr {$yp+0.19}]
+    l_wire m1 [l_sx $R $i_] [expr {$yp+0.3}] [l_sx $X $o_] [expr {$yp+0.3}]
+    l_pin $l m2 $xl 7.3
     # l to the first buffer's gate line (k1)
-    vias $xl $k1 m1 m2; vias [expr {$s*7.4}] $k1 li m1
-    wire m1 $xl $k1 [expr {$s*7.4}] $k1
+    l_vias $xl $k1 m1 m2; l_vias [expr {$s*7.4}] $k1 li m1
+    l_wire m1 $xl $k1 [expr {$s*7.4}] $k1
     # the other side's l arrives on m3 (below) and drops to k0 beside this side's gate line
-    vias [expr {$s*5.2}] $k0 li m1; wire m1 [expr {$s*4.6}] $k0 [expr {$s*5.2}] $k0
+    l_vias [expr {$s*5.2}] $k0 li m1; l_wire m1 [expr {$s*4.6}] $k0 [expr {$s*5.2}] $k0
 
     # buffers: drains (outer strips) up to the pfets and over to the next gate line
     foreach {dn dp xc kk} [list $B1N $B1P 8.7 $k2 $B2N $B2P 10.0 $k3] {
-        set xd [sx $dn $o_]
-        vias $xd [expr {$yn-0.19}] m1 m2; vias $xd [expr {$yp+0.19}] m1 m2
-        wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
-        vias $xd $kk m1 m2; vias [expr {$s*$xc}] $kk li m1
-        wire m1 $xd $kk [expr {$s*$xc}] $kk
+        set xd [l_sx $dn $o_]
+        l_vias $xd [expr {$yn-0.19}] m1 m2; l_vias $xd [expr {$yp+0.19}] m1 m2
+        l_wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
+        l_vias $xd $kk m1 m2; l_vias [expr {$s*$xc}] $kk li m1
+        l_wire m1 $xd $kk [expr {$s*$xc}] $kk
     }
     # NAND half: S1's drains (inner) are the output, S2N's drain joins S1N's source (sa or sb),
     # S2P's drain joins the output on m2
-    set xo [sx $S1N $i_]
-    vias $xo [expr {$yn-0.19}] m1 m2; vias $xo [expr {$yp+0.19}] m1 m2
-    wire m2 $xo [expr {$yn-0.19}] $xo [expr {$yp+0.19}]
-    wire m1 [sx $S2N $i_] [expr {$yn-0.42}] [sx $S1N $o_] [expr {$yn-0.42}]
-    vias [sx $S2P $i_] [expr {$yp+0.19}] m1 m2
-    wire m2 [sx $S2P $i_] [expr {$yp+0.19}] $xo [expr {$yp+0.19}]
+    set xo [l_sx $S1N $i_]
+    l_vias $xo [expr {$yn-0.19}] m1 m2; l_vias $xo [expr {$yp+0.19}] m1 m2
+    l_wire m2 $xo [expr {$yn-0.19}] $xo [expr {$yp+0.19}]
+    l_wire m1 [l_sx $S2N $i_] [expr {$yn-0.42}] [l_sx $S1N $o_] [expr {$yn-0.42}]
+    l_vias [l_sx $S2P $i_] [expr {$yp+0.19}] m1 m2
+    l_wire m2 [l_sx $S2P $i_] [expr {$yp+0.19}] $xo [expr {$yp+0.19}]
 
     # precharge gates (R, S) and the tail's gate to ev on k4
-    foreach d [list $R $S] { wire m1 [expr {([sx $d 0]+[sx $d 1])/2}] [gy $d] [expr {([sx $d 0]+[sx $d 1])/2}] $k4 }
-    wire m1 [expr {$s*2.3}] [gy $T] [expr {$s*2.3}] $k4
+    foreach d [list $R $S] { l_wire m1 [expr {([l_sx $d 0]+[l_sx $d 1])/2}] [l_gy $d] [expr {([l_sx $d 0]+[l_sx $d 1])/2}] $k4 }
+    l_wire m1 [expr {$s*2.3}] [l_gy $T] [expr {$s*2.3}] $k4
 }
 
 # the cross wires. lp runs to the right gate line on k0 left of the axis and k1 right of it, ln
 # the mirror image, so each sees the same neighbours; they change places at the axis, lp over a
 # short m4 bridge, ln on m3. Each drops on m2 to k0 beside the far gate line (x = 4.6).
-vias [sx MYP 0] $k0 m2 m3; wire m3 [sx MYP 0] $k0 -0.8 $k0
-vias -0.8 $k0 m3 m4; wire m4 -0.8 $k0 0.8 $k0; wire m4 0.8 $k0 0.8 $k1; vias 0.8 $k1 m3 m4
-wire m3 0.8 $k1 4.6 $k1
-vias [sx MYN 1] $k0 m2 m3; wire m3 [sx MYN 1] $k0 0 $k0; wire m3 0 $k0 0 $k1; wire m3 0 $k1 -4.6 $k1
+l_vias [l_sx MYP 0] $k0 m2 m3; l_wire m3 [l_sx MYP 0] $k0 -0.8 $k0
+l_vias -0.8 $k0 m3 m4; l_wire m4 -0.8 $k0 0.8 $k0; l_wire m4 0.8 $k0 0.8 $k1; l_vias 0.8 $k1 m3 m4
+l_wire m3 0.8 $k1 4.6 $k1
+l_vias [l_sx MYN 1] $k0 m2 m3; l_wire m3 [l_sx MYN 1] $k0 0 $k0; l_wire m3 0 $k0 0 $k1; l_wire m3 0 $k1 -4.6 $k1
 foreach s {-1 1} {
-    vias [expr {$s*4.6}] $k1 m2 m3; vias [expr {$s*4.6}] $k0 m1 m2
-    wire m2 [expr {$s*4.6}] $k0 [expr {$s*4.6}] $k1
+    l_vias [expr {$s*4.6}] $k1 m2 m3; l_vias [expr {$s*4.6}] $k0 m1 m2
+    l_wire m2 [expr {$s*4.6}] $k0 [expr {$s*4.6}] $k1
 }
 # outp and outn: each NAND's output goes to the other side's second gate (x = -+11.3, dropping
 # on m3 to k2) and to its port at the cell's edge, outp on m3 over the pfets' row, outn over the
 # nfets' row, where each passes both sides' devices alike
 set yo 10.6; set yq 2.0
-vias [sx MS1N 1] [expr {$yp+0.19}] m2 m3; wire m3 [sx MS1N 1] [expr {$yp+0.19}] [sx MS1N 1] $yo
-wire m3 -$xw $yo 11.3 $yo; wire m3 11.3 $yo 11.3 $k2; vias 11.3 $k2 li m3
-vias [sx MS3N 0] [expr {$yn-0.19}] m2 m3; wire m3 [sx MS3N 0] [expr {$yn-0.19}] [sx MS3N 0] $yq
-wire m3 -11.3 $yq $xw $yq; wire m3 -11.3 $yq -11.3 $k2; vias -11.3 $k2 li m3
-pin outp m3 [expr {-$xw+0.2}] $yo 5
-pin outn m3 [expr {$xw-0.2}] $yq 6
+l_vias [l_sx MS1N 1] [expr {$yp+0.19}] m2 m3; l_wire m3 [l_sx MS1N 1] [expr {$yp+0.19}] [l_sx MS1N 1] $yo
+l_wire m3 -$xw $yo 11.3 $yo; l_wire m3 11.3 $yo 11.3 $k2; l_vias 11.3 $k2 li m3
+l_vias [l_sx MS3N 0] [expr {$yn-0.19}] m2 m3; l_wire m3 [l_sx MS3N 0] [expr {$yn-0.19}] [l_sx MS3N 0] $yq
+l_wire m3 -11.3 $yq $xw $yq; l_wire m3 -11.3 $yq -11.3 $k2; l_vias -11.3 $k2 li m3
+l_pin outp m3 [expr {-$xw+0.2}] $yo 5
+l_pin outn m3 [expr {$xw-0.2}] $yq 6
 
 # the clock gate at the centre, three n/p columns: not len (x = -1.2), then the NOR's lenb input
 # (x = 0) and clk input (x = 1.2); ev is the NOR's output
 foreach {dn dp xc wn wp} {MLIN MLIP -1.2 0.42 0.84 MG2N MG2P 0 0.84 2 MG1N MG1P 1.2 0.84 2} {
-    device $dn nfet_01v8 $xc [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
-    device $dp pfet_01v8 $xc [expr {$yp+$wp/2}] w $wp l 0.15 topc 0
-    gateline $xc [gy $dn] [gy $dp]
+    l_device $dn nfet_01v8 $xc [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
+    l_device $dp pfet_01v8 $xc [expr {$yp+$wp/2}] w $wp l 0.15 topc 0
+    l_gateline $xc [l_gy $dn] [l_gy $dp]
 }
-foreach {d j} {MLIN 0 MG2N 0 MG1N 1} { wire m1 [sx $d $j] [bot $d] [sx $d $j] 0.48 }
-foreach {d j} {MLIP 0 MG1P 1} { wire m1 [sx $d $j] [top $d] [sx $d $j] 12.0 }
+foreach {d j} {MLIN 0 MG2N 0 MG1N 1} { l_wire m1 [l_sx $d $j] [l_bot $d] [l_sx $d $j] 0.48 }
+foreach {d j} {MLIP 0 MG1P 1} { l_wire m1 [l_sx $d $j] [l_top $d] [l_sx $d $j] 12.0 }
 # lenb: the inverter's drains up on m2, over on k1 to the NOR's lenb gate line
-set xd [sx MLIN 1]
-vias $xd [expr {$yn-0.19}] m1 m2; vias $xd [expr {$yp+0.19}] m1 m2
-wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
-vias $xd $k1 m1 m2; vias 0 $k1 li m1; wire m1 $xd $k1 0 $k1
+set xd [l_sx MLIN 1]
+l_vias $xd [expr {$yn-0.19}] m1 m2; l_vias $xd [expr {$yp+0.19}] m1 m2
+l_wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
+l_vias $xd $k1 m1 m2; l_vias 0 $k1 li m1; l_wire m1 $xd $k1 0 $k1
 # ng: the NOR's series pfets joined on m1; ev: the nfets' drains joined on m1, both up or down
 # to the ev track k4
-wire m1 [sx MG2P 1] [expr {$yp+1}] [sx MG1P 0] [expr {$yp+1}]
-rect m1 [sx MG2N 1] [expr {$yn-0.58}] [sx MG1N 0] [expr {$yn-0.26}]
-vias 0.6 [expr {$yn-0.42}] m1 m2; vias 0.6 $k4 m1 m2; wire m2 0.6 [expr {$yn-0.42}] 0.6 $k4
-vias [sx MG2P 0] [expr {$yp+0.19}] m1 m2; vias [sx MG2P 0] $k4 m1 m2
-wire m2 [sx MG2P 0] [expr {$yp+0.19}] [sx MG2P 0] $k4
-wire m1 -6.3 $k4 6.3 $k4
-pin ev m1 0 $k4
-# clk and len up on m2 to the top edge
-vias 1.2 $k2 li m2; wire m2 1.2 $k2 1.2 12.8
-vias -1.2 $k2 li m1; wire m1 -1.2 $k2 -1.75 $k2; vias -1.75 $k2 m1 m2; wire m2 -1.75 $k2 -1.75 12.8
-pin clk m2 1.2 12.7 3
-pin len m2 -1.75 12.7 4
-pin tl m2 0 3.3
-wire m2 [sx MIP 0] 3.3 [sx MIN 2] 3.3
-pin vdd m1 [expr {-$xw+0.15}] 12.24 7
-pin vss m1 [expr {-$xw+0.1}] 0.24 8
+l_wire m1 [l_sx MG2P 1] [expr {$yp+1}] [l_sx MG1P 0] [expr {$yp+1}]
+l_rect m1 [l_sx MG2N 1] [expr {$yn-0.58}] [l_sx MG1N 0] [expr {$yn-0.26}]
+l_vias 0.6 [expr {$yn-0.42}] m1 m2; l_vias 0.6 $k4 m1 m2; l_wire m2 0.6 [expr {$yn-0.42}] 0.6 $k4
+l_vias [l_sx MG2P 0] [expr {$yp+0.19}] m1 m2; l_vias [l_sx MG2P 0] $k4 m1 m2
+l_wire m2 [l_sx MG2P 0] [expr {$yp+0.19}] [l_sx MG2P 0] $k4
+l_wire m1 -6.3 $k4 6.3 $k4
+l_pin ev m1 0 $k4
+# clk and len up on m2 to the l_top edge
+l_vias 1.2 $k2 li m2; l_wire m2 1.2 $k2 1.2 12.8
+l_vias -1.2 $k2 li m1; l_wire m1 -1.2 $k2 -1.75 $k2; l_vias -1.75 $k2 m1 m2; l_wire m2 -1.75 $k2 -1.75 12.8
+l_pin clk m2 1.2 12.7 3
+l_pin len m2 -1.75 12.7 4
+l_pin tl m2 0 3.3
+l_wire m2 [l_sx MIP 0] 3.3 [l_sx MIN 2] 3.3
+l_pin vdd m1 [expr {-$xw+0.15}] 12.24 7
+l_pin vss m1 [expr {-$xw+0.1}] 0.24 8
 
 gds write $out/naksar_latch.gds
 

@@ -4,9 +4,7 @@
 * is high. ibias takes 10 uA from the bench (into the preamp's NMOS diode).
 .subckt naksar_comparator inp inn clk en len sample ibias outp outn vdd vss
 xpre inp inn pop pon ibias en sample vdd vss naksar_preamp
-* Estimated wire loads of the plan (5 fF on each comparator node between the blocks): estimates,
-* to be removed once the comparator core is drawn and extracted.
-cwp pop vss 5f
-cwn pon vss 5f
+* Both cells are drawn (layout/naksar_core.tcl); their wiring comes with their extracted netlists
+* (signoff/naksar.toml), so this level carries no wire estimate of its own.
 xlat pop pon clk len outp outn vdd vss naksar_latch
 .ends naksar_comparator

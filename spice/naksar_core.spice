@@ -5,9 +5,9 @@
 * through transistors powered from vdd: clk, en, len and sample through the line buffers below,
 * each bottom-plate control through its DAC pre-driver, so that their edges draw from vdd.
 *
-* Estimated wire loads of blocks not yet drawn (architecture: top plate 3% of the array, each
-* comparator node 5 fF; the comparator's are in spice/naksar_comparator.spice). A block, once
-* drawn, loses its estimate here.
+* Estimated wire loads of blocks not yet drawn (architecture: top plate 3% of the array). The
+* comparator's cells are drawn and extracted (their 5 fF estimates are gone); the switches and the
+* DAC are not, so the top plate keeps its estimate.
 *
 * Ports: vinp vinn vref ibias clk en len sample bp[13:0] bn[13:0] cmp vdd vss; bit k of bp/bn is
 * weight k in decision order (k = 0 is the 450, k = 13 the 1): 1 = bottom plate at vref.
