@@ -21,8 +21,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# wire: a path of horizontal and vertical segments of width w through x1 y1 x2 y2 ... (ends run on w/2)
-proc wire {layer w args} {
+# the width of a wire drawn without one: the least on li, m3 and m4, 0.23 on m1 and m2
+array set width {li 0.17 m1 0.23 m2 0.23 m3 0.3 m4 0.3}
+# wire: layer [w] x1 y1 x2 y2 ...: a path of horizontal and vertical segments, ends run on by w/2
+proc wire {layer args} {
+    if {[llength $args] % 2} { set args [lassign $args w] } else { set w $::width($layer) }
     set h [expr {$w / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
@@ -30,35 +33,46 @@ proc wire {layer w args} {
     }
 }
 
-# via: the stack of vias from metal `from` up to metal `to` (1 to 3) at (x, y), with landing pads
-proc via {x y from to} {
-    for {set k $from} {$k < $to} {incr k} {
-        if {$k == 1} {
-            rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-            rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-            rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-        } else {
-            rect m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-            rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-            rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-        }
+# the cut from each layer to the next above, and its side as Magic draws it
+array set cut {li {viali 0.17} m1 {via1 0.26} m2 {via2 0.28} m3 {via3 0.32}}
+# the pads (w h) below and above each cut: square, or narrow on m1 and m2 (the preamp's), 0.26
+# and 0.28 wide, so that pads and stubs on the strips of a one-finger device (0.44 apart) keep
+# the 0.14 that m1 and m2 need between them
+array set pad {
+    square,li {0.23 0.23 0.32 0.32}  square,m1 {0.32 0.32 0.32 0.32}
+    square,m2 {0.4 0.4 0.33 0.33}    square,m3 {0.38 0.38 0.33 0.33}
+    narrow,m1 {0.26 0.32 0.26 0.32}  narrow,m2 {0.28 0.37 0.33 0.33}
+}
+# via: the stack of cuts at (x, y) from layer a up to layer b (li m1 m2 m3 m4), each with its pads
+proc via {x y a b {pads square}} {
+    set order {li m1 m2 m3 m4}
+    for {set k [lsearch $order $a]} {$k < [lsearch $order $b]} {incr k} {
+        set lo [lindex $order $k]
+        lassign $::pad($pads,$lo) w0 h0 w1 h1; lassign $::cut($lo) c s
+        rect $lo [expr {$x-$w0/2.0}] [expr {$y-$h0/2.0}] [expr {$x+$w0/2.0}] [expr {$y+$h0/2.0}]
+        rect [lindex $order $k+1] [expr {$x-$w1/2.0}] [expr {$y-$h1/2.0}] [expr {$x+$w1/2.0}] [expr {$y+$h1/2.0}]
+        rect $c [expr {$x-$s/2.0}] [expr {$y-$s/2.0}] [expr {$x+$s/2.0}] [expr {$y+$s/2.0}]
     }
 }
 
-# tap: a substrate (p) or well (n) tap strip from x1 to x2 on y, contacted up to a metal1 rail
-proc tap {kind x1 x2 y} {
+# tap strips: the diffusion's half height; the insets from the strip's ends of li, the contacts,
+# mcon and the m1 rail; the rail's half height. The preamp's are wide, the latch's narrow.
+array set strip {wide {0.25 0.04 0.12 0.15 0.04 0.25} narrow {0.2 0.1 0.2 0.2 0 0.24}}
+# tap: a substrate (p) or well (n) tap strip from x1 to x2 on y, contacted up to its m1 rail
+proc tap {kind x1 x2 y {size wide}} {
+    lassign $::strip($size) d il ic im ir h
     if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    rect $diff $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
-    rect li [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
-    rect $cont [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
-    rect m1 [expr {$x1+0.04}] [expr {$y-0.25}] [expr {$x2-0.04}] [expr {$y+0.25}]
-    rect mcon [expr {$x1+0.15}] [expr {$y-0.085}] [expr {$x2-0.15}] [expr {$y+0.085}]
+    rect $diff $x1 [expr {$y-$d}] $x2 [expr {$y+$d}]
+    rect li [expr {$x1+$il}] [expr {$y-0.085}] [expr {$x2-$il}] [expr {$y+0.085}]
+    rect $cont [expr {$x1+$ic}] [expr {$y-0.085}] [expr {$x2-$ic}] [expr {$y+0.085}]
+    rect m1 [expr {$x1+$ir}] [expr {$y-$h}] [expr {$x2-$ir}] [expr {$y+$h}]
+    rect mcon [expr {$x1+$im}] [expr {$y-0.085}] [expr {$x2-$im}] [expr {$y+0.085}]
 }
 
-# device: a device of the kit's generator gen with the given parameters, its origin at (x, y)
+# device: a device of the kit's generator sky130_fd_pr__gen with its parameters, origin at (x, y)
 proc device {name gen x y args} {
     box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
+    magic::gencell sky130::sky130_fd_pr__$gen $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
@@ -67,11 +81,45 @@ proc device {name gen x y args} {
     select clear
 }
 
-# pin: a label on the metal drawn at (x, y) in the top cell, a port unless port is 0
-proc pin {name layer x y {port 1}} {
+# mos: a transistor (no guard ring) with its diffusion centred on (x, y); its strips go in ::D(name)
+proc mos {name type x y args} {
+    device $name $type 0 0 guard 0 {*}$args
+    pushstack [instance list celldef $name]
+    # the box on the whole cell: select area looks only inside it
+    select top cell
+    select area ndiff,pdiff; set db [select bbox]; select clear
+    select area ndiffc,pdiffc; set sb [select bbox]; select clear
+    select area pc; set pb [select bbox]; select clear
+    popstack
+    # the origin that puts the diffusion's centre on (x, y), in Magic's units
+    set ox [expr {round($x*200) - ([lindex $db 0]+[lindex $db 2])/2}]
+    set oy [expr {round($y*200) - ([lindex $db 1]+[lindex $db 3])/2}]
+    select cell $name; set ib [box values]
+    move to [expr {[lindex $ib 0]+$ox}]i [expr {[lindex $ib 1]+$oy}]i
+    select clear
+    # the centres of the source/drain strips (left to right), the diffusion's bottom and top and
+    # the height of the gate contacts, measured on the generated cell
+    set ox [expr {$ox/200.0}]; set oy [expr {$oy/200.0}]
+    set nf [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
+    set s0 [expr {$ox + [lindex $sb 0]/200.0 + 0.085}]; set s1 [expr {$ox + [lindex $sb 2]/200.0 - 0.085}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$s0 + ($s1-$s0)*$i/$nf}] }
+    set ::D($name) [dict create x $xs bot [expr {$oy+[lindex $db 1]/200.0}] \
+        top [expr {$oy+[lindex $db 3]/200.0}] gate [expr {$oy+([lindex $pb 1]+[lindex $pb 3])/400.0}]]
+}
+# sx: the centre of strip i (from the left) of a device placed by mos
+proc sx {name i} { return [lindex [dict get $::D($name) x] $i] }
+# bot, top: the bottom and top of its diffusion
+proc bot {name} { return [dict get $::D($name) bot] }
+proc top {name} { return [dict get $::D($name) top] }
+# gy: the height of its gate contacts
+proc gy {name} { return [dict get $::D($name) gate] }
+
+# pin: a label on the metal drawn at (x, y) in the top cell; with an index, the port of that index
+proc pin {name layer x y {index {}}} {
     box [u $x] [u $y] [u $x] [u $y]
     label $name c $layer
-    if {$port} { port make }
+    if {$index ne {}} { port make $index }
 }
 
 # ---- naksar_preamp --------------------------------------------------------------------------
@@ -102,7 +150,7 @@ foreach t $tracks { foreach n $t { set track($n) [expr {1.0 + 0.7 * $k}] }; incr
 proc stub {net x y} {
     global track span
     wire m2 0.26 $x $y $x $track($net)
-    via $x $track($net) 2 3
+    via $x $track($net) m2 m3 narrow
     lappend span($net) $x
 }
 
@@ -113,18 +161,18 @@ proc fet {row name gen w l x left right gate side {gx 0.45}} {
     set p [expr {($l + 0.29) / 2.0}]
     if {$row eq "N"} { set yc [expr {-$w/2.0}]; set d 1; set rail vss; set yr $yVss
     } else { set yc [expr {$yP + $w/2.0}]; set d -1; set rail vdd; set yr $yVdd }
-    device $name sky130_fd_pr__$gen $x $yc w $w l $l nf 1 guard 0
+    device $name $gen $x $yc w $w l $l nf 1 guard 0
     foreach net [list $left $right] sx [list [expr {$x-$p}] [expr {$x+$p}]] {
-        via $sx $yc 1 2
+        via $sx $yc m1 m2 narrow
         if {$net eq $rail} {
             wire m2 0.26 $sx $yc $sx $yr
-            via $sx $yr 1 2
+            via $sx $yr m1 m2 narrow
         } else { stub $net $sx $yc }
     }
     set gy [expr {$yc + $d * ($w/2.0 + 0.30)}]
     set xg [expr {$x + $side * ($p + $gx)}]
     rect m1 $x [expr {$gy-0.09}] $xg [expr {$gy+0.09}]
-    via $xg $gy 1 2
+    via $xg $gy m1 m2 narrow
     stub $gate $xg $gy
     # the unused gate contact, widened to metal1's minimum area
     set gu [expr {$yc - $d * ($w/2.0 + 0.30)}]
@@ -174,12 +222,12 @@ rect nwell 5.3 [expr {$yP - 0.75}] [expr {$xLogic + 0.3}] [expr {$yVdd + 0.6}]
 # within 0.1%), left of the logic, its ring a substrate tap. s1b enters at strip 0's foot, rc
 # leaves at strip 4's head; both climb in metal2 to their tracks.
 set xD 2.5
-device RDLY sky130_fd_pr__res_high_po_0p35 $xD 0 w 0.35 l 31.2 nx 5 viagb 100 viagt 100
+device RDLY res_high_po_0p35 $xD 0 w 0.35 l 31.2 nx 5 viagb 100 viagt 100
 proc xd {i} { return [expr {$::xD + ($i - 2) * 0.83}] }
 foreach {a b y} {0 1 16.6  1 2 -16.6  2 3 16.6  3 4 -16.6} { wire m1 0.26 [xd $a] $y [xd $b] $y }
-via [xd 0] -16.6 1 2
+via [xd 0] -16.6 m1 m2 narrow
 stub s1b [xd 0] -16.6
-via [xd 4] 16.6 1 2
+via [xd 4] 16.6 m1 m2 narrow
 stub rc [xd 4] 16.6
 
 # Input pair right of the logic, tail mirror under it, loads right of the pair. The pair is a
@@ -198,20 +246,20 @@ set yBus -19.2
 # given heights (a net "" is left alone), its gate contacts on one side (gs = -1 bottom, 1 top)
 # strapped and taken down or up to its gate line at xg
 proc unit {name w l x y nets lines gs gline xg} {
-    device $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 2 guard 0
+    device $name nfet_01v8 $x $y w $w l $l nf 2 guard 0
     set p [expr {$l + 0.29}]
     foreach dx [list [expr {-$p}] 0 $p] net $nets ly $lines {
-        if {$net ne ""} { via [expr {$x+$dx}] $ly 1 2 }
+        if {$net ne ""} { via [expr {$x+$dx}] $ly m1 m2 narrow }
     }
     set gy [expr {$y + $gs * ($w/2.0 + 0.275)}]
     rect m1 [expr {$x-$p+0.165}] [expr {$gy-0.115}] [expr {$x+$p-0.165}] [expr {$gy+0.115}]
     wire m1 0.26 $xg $gy $xg $gline
-    via $xg $gline 1 2
+    via $xg $gline m1 m2 narrow
 }
 # dummy: a one-finger transistor at (x, y), strips and gate tied in metal1 on the side gs and
 # taken to the tap at yt
 proc dummy {name w l x y gs yt} {
-    device $name sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf 1 guard 0
+    device $name nfet_01v8 $x $y w $w l $l nf 1 guard 0
     set p [expr {($l + 0.29) / 2.0}]
     rect m1 [expr {$x-$p-0.115}] [expr {$y + $gs*($w/2.0-0.5)}] [expr {$x+$p+0.115}] $yt
 }
@@ -225,7 +273,7 @@ foreach {row y gs A B yt} [list 1 $y1 -1 $xL $xR $yT1  2 $y2 1 $xR $xL $yT2] {
     dummy MDL_$row 6 1.5 [expr {$xB - 5.95}] $y [expr {-$gs}] $yt
     dummy MDR_$row 6 1.5 [expr {$xB + 5.95}] $y [expr {-$gs}] $yt
     wire m2 0.26 $xTail $lt [expr {$xR + 1.79}] $lt
-    via $xTail $lt 2 3
+    via $xTail $lt m2 m3 narrow
     tap p [expr {$xB - 7.6}] [expr {$xB + 7.6}] $yt
 }
 wire m2 0.26 $xvGp $yGp [expr {$xR + 0.5}] $yGp
@@ -234,7 +282,7 @@ wire m2 0.26 $xvGn $yGn [expr {$xR - 0.5}] $yGn
 wire m2 0.26 $xR $ln(2) $xOutn $ln(2)
 wire m2 0.26 $xL $lp(2) $xOutp $lp(2)
 foreach {xv ya yb} [list $xOutn $ln(2) $ln(1) $xOutp $lp(2) $lp(1)] {
-    via $xv $ya 2 3; via $xv $yb 2 3
+    via $xv $ya m2 m3 narrow; via $xv $yb m2 m3 narrow
     wire m3 0.3 $xv $ya $xv $yb
 }
 # T1 and T2 joined left of the rows, T2 down to the vss bus right of them
@@ -255,11 +303,11 @@ rect m1 [expr {$xM-0.115}] [expr {$y3-4.9}] [expr {$xM+0.115}] [expr {$y3-5.2}]
 dummy MDL_3 10 2 [expr {$xM - 10.0}] $y3 1 $yVss
 dummy MDR_3 10 2 [expr {$xM + 10.0}] $y3 1 $yVss
 wire m2 0.26 [expr {$xM - 8.855}] $lv [expr {$xM + 8.855}] $lv
-via [expr {$xM - 8.855}] $lv 1 2
-via [expr {$xM + 8.855}] $lv 1 2
+via [expr {$xM - 8.855}] $lv m1 m2 narrow
+via [expr {$xM + 8.855}] $lv m1 m2 narrow
 set xTm [expr {$xM + 12.5}]
 wire m2 0.26 $xMTa $y3 $xTm $y3
-via $xTm $y3 2 3
+via $xTm $y3 m2 m3 narrow
 wire m3 0.3 $xTm $y3 $xTail $y3 $xTail [expr {$y1 - 2.4}]
 wire m2 0.26 $xvNt $yNt $xMTa $yNt
 wire m2 0.26 $xvIb $yIb $xM $yIb
@@ -267,7 +315,7 @@ wire m2 0.26 $xvIb $yIb $xM $yIb
 # that no line crosses a foreign vertical)
 foreach {n xv yl} [list gp $xvGp $yGp gn $xvGn $yGn nt $xvNt $yNt ibias $xvIb $yIb] {
     wire m2 0.26 $xv $track($n) $xv $yl
-    via $xv $track($n) 2 3
+    via $xv $track($n) m2 m3 narrow
     lappend span($n) $xv
 }
 
@@ -275,13 +323,13 @@ foreach {n xv yl} [list gp $xvGp $yGp gn $xvGn $yGn nt $xvNt $yNt ibias $xvIb $y
 # of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), interleaved
 # D P | N N | P P | N N | P P | N N | P P | N N | P D (dummies D tied to vss) so that both loads
 # have their centroid at the centre. Each pair of strips has its own guard ring (vss): a ring
-# between every P and N strip, whose anti-phase coupling costs bandwidth (docs/failures.md). Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2,
-# the ones nearest the pair, vdd enters strips 15 and 16; P jumps 4-5, 8-9, 12-13 in metal1, N
-# jumps 3-6, 7-10, 11-14 in metal2. Feet: P jumps 1-4, 5-8, 9-12, 13-16 in metal2, N 2-3, 6-7,
-# 10-11, 14-15 in metal1.
+# between every P and N strip, whose anti-phase coupling costs bandwidth (docs/failures.md).
+# Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2, the ones nearest the
+# pair, vdd enters strips 15 and 16; P jumps 4-5, 8-9, 12-13 in metal1, N jumps 3-6, 7-10, 11-14
+# in metal2. Feet: P jumps 1-4, 5-8, 9-12, 13-16 in metal2, N 2-3, 6-7, 10-11, 14-15 in metal1.
 set xRL [expr {$xB + 23.9}]
 for {set g 0} {$g < 9} {incr g} {
-    device RL$g sky130_fd_pr__res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] 0 w 0.69 l 22.15 nx 2 viagb 100 viagt 100
+    device RL$g res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] 0 w 0.69 l 22.15 nx 2 viagb 100 viagt 100
 }
 proc xr {i} { return [expr {$::xRL + ($i / 2 - 4) * 3.56 + ($i % 2 ? 0.585 : -0.585)}] }
 foreach i {0 17} {
@@ -291,16 +339,16 @@ foreach i {0 17} {
 wire m1 0.23 [expr {$xRL - 15.5}] -13.72 [expr {$xRL + 15.5}] -13.72
 foreach {a b} {4 5  8 9  12 13} { wire m1 0.26 [xr $a] 12.2 [xr $b] 12.2 }
 foreach {a b} {2 3  6 7  10 11  14 15} { wire m1 0.26 [xr $a] -11.6 [xr $b] -11.6 }
-foreach {a b} {3 6  7 10  11 14} { via [xr $a] 12.2 1 2; via [xr $b] 12.2 1 2; wire m2 0.26 [xr $a] 12.2 [xr $b] 12.2 }
-foreach {a b} {1 4  5 8  9 12  13 16} { via [xr $a] -12.4 1 2; via [xr $b] -12.4 1 2; wire m2 0.26 [xr $a] -12.4 [xr $b] -12.4 }
+foreach {a b} {3 6  7 10  11 14} { via [xr $a] 12.2 m1 m2 narrow; via [xr $b] 12.2 m1 m2 narrow; wire m2 0.26 [xr $a] 12.2 [xr $b] 12.2 }
+foreach {a b} {1 4  5 8  9 12  13 16} { via [xr $a] -12.4 m1 m2 narrow; via [xr $b] -12.4 m1 m2 narrow; wire m2 0.26 [xr $a] -12.4 [xr $b] -12.4 }
 wire m2 0.26 $xR $lp(1) [xr 1] $lp(1)
-via [xr 1] $lp(1) 1 2
+via [xr 1] $lp(1) m1 m2 narrow
 wire m2 0.26 $xL $ln(1) [xr 2] $ln(1)
-via [xr 2] $ln(1) 1 2
+via [xr 2] $ln(1) m1 m2 narrow
 wire m1 0.26 [xr 15] 12.6 [xr 16] 12.6
-via [xr 16] 12.6 1 3
+via [xr 16] 12.6 m1 m3 narrow
 set xVdd [expr {$xLogic - 0.6}]
-via $xVdd $yVdd 1 3
+via $xVdd $yVdd m1 m3 narrow
 wire m3 0.3 $xVdd $yVdd [xr 16] $yVdd [xr 16] 12.6
 
 # the vss bus along the bottom, a tap itself: the rings, the logic's rail and the pair's taps
@@ -319,118 +367,20 @@ foreach n [array names span] {
 }
 
 # ports on metal in the top cell, and labels on the inner nets that benches probe by name
-foreach n {inp inn en sample ibias} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) }
-pin outp m2 [expr {[xr 1] - 1}] $lp(1)
-pin outn m2 [expr {[xr 1] - 1}] $ln(1)
-pin vdd m1 10 $yVdd
-pin vss m1 10 $yBus
-foreach n {gp gn iso isob sh shb nt} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) 0 }
-pin tail m3 $xTail $y3 0
+foreach n {inp inn en sample ibias} i {1 2 3 4 5} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) $i }
+pin outp m2 [expr {[xr 1] - 1}] $lp(1) 6
+pin outn m2 [expr {[xr 1] - 1}] $ln(1) 7
+pin vdd m1 10 $yVdd 8
+pin vss m1 10 $yBus 9
+foreach n {gp gn iso isob sh shb nt} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) }
+pin tail m3 $xTail $y3
 
 gds write [file join $out naksar_preamp.gds]
 
-# ---- common of naksar_latch (temporary names, to be unified) -----------------------------
-# Lengths are in um; Magic's internal grid is 5 nm.
-
-# a length as Magic reads it
-proc l_um {v} { return [format %.3fum $v] }
-
-# a rectangle of a layer
-proc l_rect {layer x0 y0 x1 y1} {
-    box values [l_um [expr {min($x0,$x1)}]] [l_um [expr {min($y0,$y1)}]] \
-               [l_um [expr {max($x0,$x1)}]] [l_um [expr {max($y0,$y1)}]]
-    paint $layer
-}
-
-# a straight l_wire from (x0,y0) to (x1,y1), its ends stretched by half its width so corners join
-array set wide {li 0.17 m1 0.23 m2 0.23 m3 0.3 m4 0.3}
-proc l_wire {layer x0 y0 x1 y1} {
-    set h [expr {$::wide($layer)/2.0}]
-    l_rect $layer [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] \
-                [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
-}
-
-# a via stack at (x,y) from layer a up to layer b (li m1 m2 m3 m4): metal pads first, then cuts
-proc l_vias {x y a b} {
-    set order {li m1 m2 m3 m4}
-    # pad sides: under a cut above (first) and as the l_top of the stack (second)
-    set pads {li {0.23 0.23} m1 {0.32 0.32} m2 {0.4 0.32} m3 {0.38 0.33} m4 {0.33 0.33}}
-    set cuts {li {viali 0.17} m1 {via1 0.26} m2 {via2 0.28} m3 {via3 0.32}}
-    set i [lsearch $order $a]; set j [lsearch $order $b]
-    for {set k $i} {$k <= $j} {incr k} {
-        set l [lindex $order $k]
-        set p [expr {[lindex [dict get $pads $l] [expr {$k == $j}]]/2.0}]
-        l_rect $l [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-    }
-    for {set k $i} {$k < $j} {incr k} {
-        lassign [dict get $cuts [lindex $order $k]] c s; set p [expr {$s/2.0}]
-        l_rect $c [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-    }
-}
-
-# a kit l_device at a place: the generator's cell with its diffusion centred on (x,y); records in
-# ::D(name) the centres of its source/drain strips (left to right), its diffusion's bottom and l_top
-# and the height of its gate contacts, all measured on the generated cell
-proc l_device {name type x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name guard 0 {*}$args
-    pushstack [instance list celldef $name]
-    select top cell; set cb [box values]
-    select area ndiff,pdiff; set db [select bbox]; select clear
-    select area ndiffc,pdiffc; set sb [select bbox]; select clear
-    select area pc; set pb [select bbox]; select clear
-    popstack
-    select cell $name; set ib [box values]
-    # the cell's origin in the parent, then the move that puts the diffusion's centre on (x,y)
-    set ox [expr {[lindex $ib 0]-[lindex $cb 0]}]; set oy [expr {[lindex $ib 1]-[lindex $cb 1]}]
-    set dx [expr {round($x*200) - $ox - ([lindex $db 0]+[lindex $db 2])/2}]
-    set dy [expr {round($y*200) - $oy - ([lindex $db 1]+[lindex $db 3])/2}]
-    move to [expr {[lindex $ib 0]+$dx}]i [expr {[lindex $ib 1]+$dy}]i
-    set ox [expr {($ox+$dx)/200.0}]; set oy [expr {($oy+$dy)/200.0}]
-    set nf [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
-    set s0 [expr {$ox + [lindex $sb 0]/200.0 + 0.085}]; set s1 [expr {$ox + [lindex $sb 2]/200.0 - 0.085}]
-    set xs {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$s0 + ($s1-$s0)*$i/$nf}] }
-    set ::D($name) [dict create x $xs l_bot [expr {$oy+[lindex $db 1]/200.0}] \
-        l_top [expr {$oy+[lindex $db 3]/200.0}] gate [expr {$oy+([lindex $pb 1]+[lindex $pb 3])/400.0}]]
-}
-# a strip's centre (index from the left), the diffusion's edges, the gate contacts' height
-proc l_sx {name i} { return [lindex [dict get $::D($name) x] $i] }
-proc l_bot {name} { return [dict get $::D($name) l_bot] }
-proc l_top {name} { return [dict get $::D($name) l_top] }
-proc l_gy {name} { return [dict get $::D($name) gate] }
-
-# a l_tap row from x0 to x1 centred on y under its m1 rail (h tall): ptap ties the substrate, ntap
-# the n-well
-proc l_tap {kind x0 x1 y h} {
-    set d [dict get {ptap psd ntap nsd} $kind]; set c [dict get {ptap psc ntap nsc} $kind]
-    l_rect m1 $x0 [expr {$y-$h/2.0}] $x1 [expr {$y+$h/2.0}]
-    l_rect $d $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
-    l_rect li [expr {$x0+0.1}] [expr {$y-0.085}] [expr {$x1-0.1}] [expr {$y+0.085}]
-    l_rect $c [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
-    l_rect viali [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
-}
-
-# one gate line: li from a gate contact at (x,y0) to one at (x,y1); each contact's m1 pad, left
-# alone, is under met1's minimum area and is grown by 0.07 l_um away from its l_device
-proc l_gateline {x y0 y1} {
-    l_wire li $x $y0 $x $y1
-    set d [expr {$y1 > $y0 ? 0.07 : -0.07}]
-    l_rect m1 [expr {$x-0.145}] [expr {$y0-0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y0+0.115*($d/0.07)+$d}]
-    l_rect m1 [expr {$x-0.145}] [expr {$y1+0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y1-0.115*($d/0.07)-$d}]
-}
-
-# a label on metal at (x,y); with an index, a port of the cell in the schematic's order
-proc l_pin {name layer x y {index {}}} {
-    box values [l_um $x] [l_um $y] [l_um $x] [l_um $y]
-    label $name c $layer
-    if {$index ne {}} { port make $index }
-}
-
 # ---- naksar_latch ---------------------------------------------------------------------------
 # Two rows about one axis of mirror symmetry (x = 0): the nfets (diffusions top-aligned at yn,
-# gate contacts on top) over the substrate l_tap and vss rail, the pfets in one n-well
-# (bottom-aligned at yp, gate contacts below) under the well l_tap and vdd rail. Sources go straight
+# gate contacts on top) over the substrate tap and vss rail, the pfets in one n-well
+# (bottom-aligned at yp, gate contacts below) under the well tap and vdd rail. Sources go straight
 # to their rail on m1, as no gate contact stands on that side. Between the rows a channel: li
 # joins the gates of each n/p column, m1 runs at levels k0..k4, m2 climbs from row to row. inp's
 # side (lp, xp, outp) is at x < 0, inn's its mirror image at x > 0; the clock gate sits on the
@@ -440,18 +390,27 @@ cellname create naksar_latch
 load naksar_latch
 # yn: the pair's gate contacts and the inp via below it clear the vss rail; yp: five levels fit
 # between the gate contacts, 0.65 apart for m3 (0.3 wide, 0.3 apart) with its via pads; k4 only
-# 0.6 above k3, so that the ev l_vias on it clear the pfets' gate contacts
+# 0.6 above k3, so that the ev vias on it clear the pfets' gate contacts
 set yn 5.3;  set yp 9.7
 set k {6.3 6.95 7.6 8.25 8.85}
 foreach v {0 1 2 3 4} { set k$v [lindex $k $v] }
 
-# the rails with their taps over the whole width (ports vss and vdd); the well l_tap 0.3 inside
+# gateline: li from a gate contact at (x,y0) to one at (x,y1); each contact's m1 pad, left alone,
+# is under met1's minimum area and is grown by 0.07 um away from its device
+proc gateline {x y0 y1} {
+    wire li $x $y0 $x $y1
+    set d [expr {$y1 > $y0 ? 0.07 : -0.07}]
+    rect m1 [expr {$x-0.145}] [expr {$y0-0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y0+0.115*($d/0.07)+$d}]
+    rect m1 [expr {$x-0.145}] [expr {$y1+0.115*($d/0.07)}] [expr {$x+0.145}] [expr {$y1-0.115*($d/0.07)-$d}]
+}
+
+# the rails with their taps over the whole width (ports vss and vdd); the well tap 0.3 inside
 # the n-well's ends
 set xw 12.1
-l_tap ptap -$xw $xw 0.24 0.48
-l_tap ntap [expr {-$xw+0.3}] [expr {$xw-0.3}] 12.24 0.48
-l_rect m1 -$xw 12.0 $xw 12.48
-l_rect nwell -$xw [expr {$yp-0.5}] $xw 12.8
+tap p -$xw $xw 0.24 narrow
+tap n [expr {-$xw+0.3}] [expr {$xw-0.3}] 12.24 narrow
+rect m1 -$xw 12.0 $xw 12.48
+rect nwell -$xw [expr {$yp-0.5}] $xw 12.8
 
 foreach s {-1 1} {
     # names of this side's devices and nets
@@ -464,142 +423,142 @@ foreach s {-1 1} {
             I Y X R S B1N B1P B2N B2P S1N S1P S2N S2P T
         lassign {inn xn ln 2} in x l port
     }
-    # outer and inner strips of a one-finger l_device on this side
+    # outer and inner strips of a one-finger device on this side
     set o_ [expr {$s < 0 ? 0 : 1}]; set i_ [expr {1 - $o_}]
 
     # tail half T: next to the axis, drain (tl) inside, source out to vss; the two halves make
     # MTL and keep the tail node symmetric
-    l_device $T nfet_01v8 [expr {$s*2.3}] [expr {$yn-1.25}] w 2.5 l 0.15 botc 0
+    mos $T nfet_01v8 [expr {$s*2.3}] [expr {$yn-1.25}] w 2.5 l 0.15 botc 0
     # input pair: two fingers of 4 um, S D S (tail, xp, tail), gate contacts below, towards its
-    # port; 0.3 l_um from the tail's diffusion, the least the rules give
-    l_device $I nfet_01v8 [expr {$s*3.7}] [expr {$yn-2}] w 4 l 0.3 nf 2 topc 0
+    # port; 0.3 um from the tail's diffusion, the least the rules give
+    mos $I nfet_01v8 [expr {$s*3.7}] [expr {$yn-2}] w 4 l 0.3 nf 2 topc 0
     # cross-coupled nfet: beside the pair (xp strip inside), under its pfet partner so that the
     # two share one gate line
-    l_device $Y nfet_01v8 [expr {$s*5.2}] [expr {$yn-1}] w 2 l 0.3 botc 0
-    l_device $X pfet_01v8 [expr {$s*5.2}] [expr {$yp+1}] w 2 l 0.3 topc 0
+    mos $Y nfet_01v8 [expr {$s*5.2}] [expr {$yn-1}] w 2 l 0.3 botc 0
+    mos $X pfet_01v8 [expr {$s*5.2}] [expr {$yp+1}] w 2 l 0.3 topc 0
     # precharge of xp over the pair's drain strip, of lp beside X's lp strip
-    l_device $S pfet_01v8 [expr {$s*3.92}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
-    l_device $R pfet_01v8 [expr {$s*6.3}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+    mos $S pfet_01v8 [expr {$s*3.92}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+    mos $R pfet_01v8 [expr {$s*6.3}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
     # the two buffer inverters and the NAND half, outwards, each an n/p column on one gate line
     foreach {dn dp xc wn} [list $B1N $B1P 7.4 0.42 $B2N $B2P 8.7 0.42 $S1N $S1P 10.0 0.84 $S2N $S2P 11.3 0.84] {
-        l_device $dn nfet_01v8 [expr {$s*$xc}] [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
-        l_device $dp pfet_01v8 [expr {$s*$xc}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
-        l_gateline [expr {$s*$xc}] [l_gy $dn] [l_gy $dp]
+        mos $dn nfet_01v8 [expr {$s*$xc}] [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
+        mos $dp pfet_01v8 [expr {$s*$xc}] [expr {$yp+0.42}] w 0.84 l 0.15 topc 0
+        gateline [expr {$s*$xc}] [gy $dn] [gy $dp]
     }
-    l_gateline [expr {$s*5.2}] [l_gy $Y] [l_gy $X]
+    gateline [expr {$s*5.2}] [gy $Y] [gy $X]
 
     # sources to the rails, straight on m1
     foreach d [list $T $B1N $B2N $S2N] j [list $o_ $i_ $i_ $o_] {
-        l_wire m1 [l_sx $d $j] [l_bot $d] [l_sx $d $j] 0.48
+        wire m1 [sx $d $j] [bot $d] [sx $d $j] 0.48
     }
     foreach d [list $X $S $R $B1P $B2P $S1P $S2P] j [list $i_ $o_ $o_ $i_ $i_ $o_ $o_] {
-        l_wire m1 [l_sx $d $j] [l_top $d] [l_sx $d $j] 12.0
+        wire m1 [sx $d $j] [top $d] [sx $d $j] 12.0
     }
 
     # tail node: the pair's outer strips and the tail half's inner strip on one m2 track
-    foreach xx [list [l_sx $I 0] [l_sx $I 2] [l_sx $T $i_]] { l_vias $xx 3.3 m1 m2 }
+    foreach xx [list [sx $I 0] [sx $I 2] [sx $T $i_]] { via $xx 3.3 m1 m2 }
     # xp: Y's inner strip to the pair's drain strip, then up to S's drain
-    l_vias [l_sx $Y $i_] 4.3 m1 m2; l_vias [l_sx $I 1] 4.3 m1 m2
-    l_wire m2 [l_sx $Y $i_] 4.3 [l_sx $I 1] 4.3
-    l_vias [l_sx $S $i_] [expr {$yp+0.19}] m1 m2
-    l_wire m2 [l_sx $I 1] 4.3 [l_sx $S $i_] [expr {$yp+0.19}]
-    l_pin $x m2 [l_sx $I 1] 6.0
+    via [sx $Y $i_] 4.3 m1 m2; via [sx $I 1] 4.3 m1 m2
+    wire m2 [sx $Y $i_] 4.3 [sx $I 1] 4.3
+    via [sx $S $i_] [expr {$yp+0.19}] m1 m2
+    wire m2 [sx $I 1] 4.3 [sx $S $i_] [expr {$yp+0.19}]
+    pin $x m2 [sx $I 1] 6.0
     # input: the pair's two gate contacts joined below it, down on m2 to the cell's bottom edge
-    set g [l_gy $I]
-    l_wire m1 [expr {[l_sx $I 0]+0.295}] $g [expr {[l_sx $I 2]-0.295}] $g
-    l_wire m1 [l_sx $I 1] $g [l_sx $I 1] [expr {$g-0.2}]
-    l_vias [l_sx $I 1] [expr {$g-0.2}] m1 m2
-    l_wire m2 [l_sx $I 1] [expr {$g-0.2}] [l_sx $I 1] 0
-    l_pin $in m2 [l_sx $I 1] 0.1 $port
+    set g [gy $I]
+    wire m1 [expr {[sx $I 0]+0.295}] $g [expr {[sx $I 2]-0.295}] $g
+    wire m1 [sx $I 1] $g [sx $I 1] [expr {$g-0.2}]
+    via [sx $I 1] [expr {$g-0.2}] m1 m2
+    wire m2 [sx $I 1] [expr {$g-0.2}] [sx $I 1] 0
+    pin $in m2 [sx $I 1] 0.1 $port
 
     # latch node l: Y's and X's outer strips on an m2 line, R's drain joined to X's on m1
-    set xl [l_sx $Y $o_]
-    l_vias $xl [expr {$yn-0.19}] m1 m2; l_vias $xl [expr {$yp+0.19}] m1 m2
-    l_wire m2 $xl [expr {$yn-0.19}] $xl [expr {$yp+0.19}]
-    l_wire m1 [l_sx $R $i_] [expr {$yp+0.3}] [l_sx $X $o_] [expr {$yp+0.3}]
-    l_pin $l m2 $xl 7.3
+    set xl [sx $Y $o_]
+    via $xl [expr {$yn-0.19}] m1 m2; via $xl [expr {$yp+0.19}] m1 m2
+    wire m2 $xl [expr {$yn-0.19}] $xl [expr {$yp+0.19}]
+    wire m1 [sx $R $i_] [expr {$yp+0.3}] [sx $X $o_] [expr {$yp+0.3}]
+    pin $l m2 $xl 7.3
     # l to the first buffer's gate line (k1)
-    l_vias $xl $k1 m1 m2; l_vias [expr {$s*7.4}] $k1 li m1
-    l_wire m1 $xl $k1 [expr {$s*7.4}] $k1
+    via $xl $k1 m1 m2; via [expr {$s*7.4}] $k1 li m1
+    wire m1 $xl $k1 [expr {$s*7.4}] $k1
     # the other side's l arrives on m3 (below) and drops to k0 beside this side's gate line
-    l_vias [expr {$s*5.2}] $k0 li m1; l_wire m1 [expr {$s*4.6}] $k0 [expr {$s*5.2}] $k0
+    via [expr {$s*5.2}] $k0 li m1; wire m1 [expr {$s*4.6}] $k0 [expr {$s*5.2}] $k0
 
     # buffers: drains (outer strips) up to the pfets and over to the next gate line
     foreach {dn dp xc kk} [list $B1N $B1P 8.7 $k2 $B2N $B2P 10.0 $k3] {
-        set xd [l_sx $dn $o_]
-        l_vias $xd [expr {$yn-0.19}] m1 m2; l_vias $xd [expr {$yp+0.19}] m1 m2
-        l_wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
-        l_vias $xd $kk m1 m2; l_vias [expr {$s*$xc}] $kk li m1
-        l_wire m1 $xd $kk [expr {$s*$xc}] $kk
+        set xd [sx $dn $o_]
+        via $xd [expr {$yn-0.19}] m1 m2; via $xd [expr {$yp+0.19}] m1 m2
+        wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
+        via $xd $kk m1 m2; via [expr {$s*$xc}] $kk li m1
+        wire m1 $xd $kk [expr {$s*$xc}] $kk
     }
     # NAND half: S1's drains (inner) are the output, S2N's drain joins S1N's source (sa or sb),
     # S2P's drain joins the output on m2
-    set xo [l_sx $S1N $i_]
-    l_vias $xo [expr {$yn-0.19}] m1 m2; l_vias $xo [expr {$yp+0.19}] m1 m2
-    l_wire m2 $xo [expr {$yn-0.19}] $xo [expr {$yp+0.19}]
-    l_wire m1 [l_sx $S2N $i_] [expr {$yn-0.42}] [l_sx $S1N $o_] [expr {$yn-0.42}]
-    l_vias [l_sx $S2P $i_] [expr {$yp+0.19}] m1 m2
-    l_wire m2 [l_sx $S2P $i_] [expr {$yp+0.19}] $xo [expr {$yp+0.19}]
+    set xo [sx $S1N $i_]
+    via $xo [expr {$yn-0.19}] m1 m2; via $xo [expr {$yp+0.19}] m1 m2
+    wire m2 $xo [expr {$yn-0.19}] $xo [expr {$yp+0.19}]
+    wire m1 [sx $S2N $i_] [expr {$yn-0.42}] [sx $S1N $o_] [expr {$yn-0.42}]
+    via [sx $S2P $i_] [expr {$yp+0.19}] m1 m2
+    wire m2 [sx $S2P $i_] [expr {$yp+0.19}] $xo [expr {$yp+0.19}]
 
     # precharge gates (R, S) and the tail's gate to ev on k4
-    foreach d [list $R $S] { l_wire m1 [expr {([l_sx $d 0]+[l_sx $d 1])/2}] [l_gy $d] [expr {([l_sx $d 0]+[l_sx $d 1])/2}] $k4 }
-    l_wire m1 [expr {$s*2.3}] [l_gy $T] [expr {$s*2.3}] $k4
+    foreach d [list $R $S] { wire m1 [expr {([sx $d 0]+[sx $d 1])/2}] [gy $d] [expr {([sx $d 0]+[sx $d 1])/2}] $k4 }
+    wire m1 [expr {$s*2.3}] [gy $T] [expr {$s*2.3}] $k4
 }
 
 # the cross wires. lp runs to the right gate line on k0 left of the axis and k1 right of it, ln
 # the mirror image, so each sees the same neighbours; they change places at the axis, lp over a
 # short m4 bridge, ln on m3. Each drops on m2 to k0 beside the far gate line (x = 4.6).
-l_vias [l_sx MYP 0] $k0 m2 m3; l_wire m3 [l_sx MYP 0] $k0 -0.8 $k0
-l_vias -0.8 $k0 m3 m4; l_wire m4 -0.8 $k0 0.8 $k0; l_wire m4 0.8 $k0 0.8 $k1; l_vias 0.8 $k1 m3 m4
-l_wire m3 0.8 $k1 4.6 $k1
-l_vias [l_sx MYN 1] $k0 m2 m3; l_wire m3 [l_sx MYN 1] $k0 0 $k0; l_wire m3 0 $k0 0 $k1; l_wire m3 0 $k1 -4.6 $k1
+via [sx MYP 0] $k0 m2 m3; wire m3 [sx MYP 0] $k0 -0.8 $k0
+via -0.8 $k0 m3 m4; wire m4 -0.8 $k0 0.8 $k0; wire m4 0.8 $k0 0.8 $k1; via 0.8 $k1 m3 m4
+wire m3 0.8 $k1 4.6 $k1
+via [sx MYN 1] $k0 m2 m3; wire m3 [sx MYN 1] $k0 0 $k0; wire m3 0 $k0 0 $k1; wire m3 0 $k1 -4.6 $k1
 foreach s {-1 1} {
-    l_vias [expr {$s*4.6}] $k1 m2 m3; l_vias [expr {$s*4.6}] $k0 m1 m2
-    l_wire m2 [expr {$s*4.6}] $k0 [expr {$s*4.6}] $k1
+    via [expr {$s*4.6}] $k1 m2 m3; via [expr {$s*4.6}] $k0 m1 m2
+    wire m2 [expr {$s*4.6}] $k0 [expr {$s*4.6}] $k1
 }
 # outp and outn: each NAND's output goes to the other side's second gate (x = -+11.3, dropping
 # on m3 to k2) and to its port at the cell's edge, outp on m3 over the pfets' row, outn over the
 # nfets' row, where each passes both sides' devices alike
 set yo 10.6; set yq 2.0
-l_vias [l_sx MS1N 1] [expr {$yp+0.19}] m2 m3; l_wire m3 [l_sx MS1N 1] [expr {$yp+0.19}] [l_sx MS1N 1] $yo
-l_wire m3 -$xw $yo 11.3 $yo; l_wire m3 11.3 $yo 11.3 $k2; l_vias 11.3 $k2 li m3
-l_vias [l_sx MS3N 0] [expr {$yn-0.19}] m2 m3; l_wire m3 [l_sx MS3N 0] [expr {$yn-0.19}] [l_sx MS3N 0] $yq
-l_wire m3 -11.3 $yq $xw $yq; l_wire m3 -11.3 $yq -11.3 $k2; l_vias -11.3 $k2 li m3
-l_pin outp m3 [expr {-$xw+0.2}] $yo 5
-l_pin outn m3 [expr {$xw-0.2}] $yq 6
+via [sx MS1N 1] [expr {$yp+0.19}] m2 m3; wire m3 [sx MS1N 1] [expr {$yp+0.19}] [sx MS1N 1] $yo
+wire m3 -$xw $yo 11.3 $yo; wire m3 11.3 $yo 11.3 $k2; via 11.3 $k2 li m3
+via [sx MS3N 0] [expr {$yn-0.19}] m2 m3; wire m3 [sx MS3N 0] [expr {$yn-0.19}] [sx MS3N 0] $yq
+wire m3 -11.3 $yq $xw $yq; wire m3 -11.3 $yq -11.3 $k2; via -11.3 $k2 li m3
+pin outp m3 [expr {-$xw+0.2}] $yo 5
+pin outn m3 [expr {$xw-0.2}] $yq 6
 
 # the clock gate at the centre, three n/p columns: not len (x = -1.2), then the NOR's lenb input
 # (x = 0) and clk input (x = 1.2); ev is the NOR's output
 foreach {dn dp xc wn wp} {MLIN MLIP -1.2 0.42 0.84 MG2N MG2P 0 0.84 2 MG1N MG1P 1.2 0.84 2} {
-    l_device $dn nfet_01v8 $xc [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
-    l_device $dp pfet_01v8 $xc [expr {$yp+$wp/2}] w $wp l 0.15 topc 0
-    l_gateline $xc [l_gy $dn] [l_gy $dp]
+    mos $dn nfet_01v8 $xc [expr {$yn-$wn/2}] w $wn l 0.15 botc 0
+    mos $dp pfet_01v8 $xc [expr {$yp+$wp/2}] w $wp l 0.15 topc 0
+    gateline $xc [gy $dn] [gy $dp]
 }
-foreach {d j} {MLIN 0 MG2N 0 MG1N 1} { l_wire m1 [l_sx $d $j] [l_bot $d] [l_sx $d $j] 0.48 }
-foreach {d j} {MLIP 0 MG1P 1} { l_wire m1 [l_sx $d $j] [l_top $d] [l_sx $d $j] 12.0 }
+foreach {d j} {MLIN 0 MG2N 0 MG1N 1} { wire m1 [sx $d $j] [bot $d] [sx $d $j] 0.48 }
+foreach {d j} {MLIP 0 MG1P 1} { wire m1 [sx $d $j] [top $d] [sx $d $j] 12.0 }
 # lenb: the inverter's drains up on m2, over on k1 to the NOR's lenb gate line
-set xd [l_sx MLIN 1]
-l_vias $xd [expr {$yn-0.19}] m1 m2; l_vias $xd [expr {$yp+0.19}] m1 m2
-l_wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
-l_vias $xd $k1 m1 m2; l_vias 0 $k1 li m1; l_wire m1 $xd $k1 0 $k1
+set xd [sx MLIN 1]
+via $xd [expr {$yn-0.19}] m1 m2; via $xd [expr {$yp+0.19}] m1 m2
+wire m2 $xd [expr {$yn-0.19}] $xd [expr {$yp+0.19}]
+via $xd $k1 m1 m2; via 0 $k1 li m1; wire m1 $xd $k1 0 $k1
 # ng: the NOR's series pfets joined on m1; ev: the nfets' drains joined on m1, both up or down
 # to the ev track k4
-l_wire m1 [l_sx MG2P 1] [expr {$yp+1}] [l_sx MG1P 0] [expr {$yp+1}]
-l_rect m1 [l_sx MG2N 1] [expr {$yn-0.58}] [l_sx MG1N 0] [expr {$yn-0.26}]
-l_vias 0.6 [expr {$yn-0.42}] m1 m2; l_vias 0.6 $k4 m1 m2; l_wire m2 0.6 [expr {$yn-0.42}] 0.6 $k4
-l_vias [l_sx MG2P 0] [expr {$yp+0.19}] m1 m2; l_vias [l_sx MG2P 0] $k4 m1 m2
-l_wire m2 [l_sx MG2P 0] [expr {$yp+0.19}] [l_sx MG2P 0] $k4
-l_wire m1 -6.3 $k4 6.3 $k4
-l_pin ev m1 0 $k4
-# clk and len up on m2 to the l_top edge
-l_vias 1.2 $k2 li m2; l_wire m2 1.2 $k2 1.2 12.8
-l_vias -1.2 $k2 li m1; l_wire m1 -1.2 $k2 -1.75 $k2; l_vias -1.75 $k2 m1 m2; l_wire m2 -1.75 $k2 -1.75 12.8
-l_pin clk m2 1.2 12.7 3
-l_pin len m2 -1.75 12.7 4
-l_pin tl m2 0 3.3
-l_wire m2 [l_sx MIP 0] 3.3 [l_sx MIN 2] 3.3
-l_pin vdd m1 [expr {-$xw+0.15}] 12.24 7
-l_pin vss m1 [expr {-$xw+0.1}] 0.24 8
+wire m1 [sx MG2P 1] [expr {$yp+1}] [sx MG1P 0] [expr {$yp+1}]
+rect m1 [sx MG2N 1] [expr {$yn-0.58}] [sx MG1N 0] [expr {$yn-0.26}]
+via 0.6 [expr {$yn-0.42}] m1 m2; via 0.6 $k4 m1 m2; wire m2 0.6 [expr {$yn-0.42}] 0.6 $k4
+via [sx MG2P 0] [expr {$yp+0.19}] m1 m2; via [sx MG2P 0] $k4 m1 m2
+wire m2 [sx MG2P 0] [expr {$yp+0.19}] [sx MG2P 0] $k4
+wire m1 -6.3 $k4 6.3 $k4
+pin ev m1 0 $k4
+# clk and len up on m2 to the top edge
+via 1.2 $k2 li m2; wire m2 1.2 $k2 1.2 12.8
+via -1.2 $k2 li m1; wire m1 -1.2 $k2 -1.75 $k2; via -1.75 $k2 m1 m2; wire m2 -1.75 $k2 -1.75 12.8
+pin clk m2 1.2 12.7 3
+pin len m2 -1.75 12.7 4
+pin tl m2 0 3.3
+wire m2 [sx MIP 0] 3.3 [sx MIN 2] 3.3
+pin vdd m1 [expr {-$xw+0.15}] 12.24 7
+pin vss m1 [expr {-$xw+0.1}] 0.24 8
 
 gds write $out/naksar_latch.gds
 
