@@ -1,4 +1,7 @@
-* comp_offset: comparator input offset, the differential input at which the decision flips, CM 0.9 V
+* comp_offset: comparator input offset, the differential input at which the decision flips, at the
+* input common mode cm_in (0.9 V unless a row sets it with `at`: the locked comparator_offset row
+* runs at 0.9 V; the project row comp_offset_cm (and its stretch) at 0.89 and 0.99 V, the ends
+* of what decisions 2 to 13 see, first-cut review C2).
 * Bisection on the DC differential input: each step a fresh transient with one latch decision
 * (clk falls at 62.5 ns with len high, SR read at 124 ns); mismatch is kept across the steps.
 * 12 halvings of +-20 mV give a bracket of 0.0098 mV; offset_mv is its middle (error <= 0.005 mV).
@@ -10,7 +13,8 @@ ven en 0 {vdd}
 vsam sample 0 0
 vlen len 0 {vdd}
 vclk clk 0 pulse({vdd} 0 62.5n 0.1n 0.1n 62.4n 125n)
-vcm cm 0 0.9
+.param cm_in = 0.9
+vcm cm 0 {cm_in}
 vd d 0 dc 0
 * inp = cm + vd/2, inn = cm - vd/2, ideal, through the preamp's isolation switches (sample low)
 ep inp cm d 0 0.5
