@@ -17,8 +17,15 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * vgs/vgd/vds_max_v: the largest magnitude of any device's Vgs, Vgd, Vds over the whole run
 * (gate to bulk excluded, as the stress rule says); time step at most 10 ps (the peaks move by
 * less than 1 mV at 5 ps).
-* vgb_max_v, vgb_weak_max_v: the largest gate-to-bulk magnitude of an nfet whose gate goes above
-* vdd, counted only while its channel is off (see below; printed, not judged).
+* vgb_nochan_max_v: the largest |Vgb| of any device, each against its own bulk (nfets vss; the
+* pfets MBT, MGP, MPP the n-well at bt; the other pfets vdd), counted only while the device has no
+* channel at either end (design review R4: gate to bulk is exempt only while the channel is
+* inverted; first-cut review C4). No channel: for an nfet, max(Vgs, Vgd) < vth; for a pfet,
+* min(Vgs, Vgd) > -|vth| (ngspice gives a pfet's vth as a magnitude). vth is BSIM4's own
+* threshold of that device (its op parameter vth, saved over the transient): it carries the
+* device's size, corner, temperature, body bias and DIBL at each instant, where one fixed figure
+* would not. So a device counts while neither end of its channel is inverted; weak inversion and
+* accumulation (gate past its source the other way) are counted too, which is the stricter reading.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -30,6 +37,20 @@ Cdac vout vss 11.37p
 .ic v(vout)=0.3 v(x1.gate)=0 v(x1.px)={vdd}
 
 .save v(vdd) v(vss) v(vin) v(vout) v(src) v(sample) v(x1.bb) v(x1.bt) v(x1.gate) v(x1.px) v(x1.q) v(x1.sb) v(x1.sbd) v(x1.sd1) v(x1.sx) v(x1.sy)
+* BSIM4's threshold of every device, for the gate-to-bulk reading
+.save @m.x1.xms.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmx.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmbt.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmcb.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmbb.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmgp.msky130_fd_pr__pfet_01v8[vth]
++ @m.x1.xmgn.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmpp.msky130_fd_pr__pfet_01v8[vth]
++ @m.x1.xmpn.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmqa.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmqb.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmqc.msky130_fd_pr__nfet_01v8_lvt[vth]
++ @m.x1.xmqp.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmcq.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmi1p.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmi1n.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmcx.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmi2p.msky130_fd_pr__pfet_01v8[vth]
++ @m.x1.xmi2n.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmip.msky130_fd_pr__pfet_01v8[vth]
++ @m.x1.xmin.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmd1p.msky130_fd_pr__pfet_01v8[vth]
++ @m.x1.xmd1n.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmdc.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xmd2p.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmd2n.msky130_fd_pr__nfet_01v8[vth]
 .tran 10p 2900n 0 10p
 
 .control
@@ -50,6 +71,33 @@ let nv_sbd = v(x1.sbd)
 let nv_sd1 = v(x1.sd1)
 let nv_sx = v(x1.sx)
 let nv_sy = v(x1.sy)
+* BSIM4's threshold of each device by its name, for the gate-to-bulk loop below
+let vt_ms = @m.x1.xms.msky130_fd_pr__nfet_01v8[vth]
+let vt_mx = @m.x1.xmx.msky130_fd_pr__nfet_01v8[vth]
+let vt_mbt = @m.x1.xmbt.msky130_fd_pr__pfet_01v8[vth]
+let vt_mcb = @m.x1.xmcb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mbb = @m.x1.xmbb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mgp = @m.x1.xmgp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mgn = @m.x1.xmgn.msky130_fd_pr__nfet_01v8[vth]
+let vt_mpp = @m.x1.xmpp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mpn = @m.x1.xmpn.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqa = @m.x1.xmqa.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqb = @m.x1.xmqb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqc = @m.x1.xmqc.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_mqp = @m.x1.xmqp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mcq = @m.x1.xmcq.msky130_fd_pr__nfet_01v8[vth]
+let vt_mi1p = @m.x1.xmi1p.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi1n = @m.x1.xmi1n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mcx = @m.x1.xmcx.msky130_fd_pr__nfet_01v8[vth]
+let vt_mi2p = @m.x1.xmi2p.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi2n = @m.x1.xmi2n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mip = @m.x1.xmip.msky130_fd_pr__pfet_01v8[vth]
+let vt_min = @m.x1.xmin.msky130_fd_pr__nfet_01v8[vth]
+let vt_md1p = @m.x1.xmd1p.msky130_fd_pr__pfet_01v8[vth]
+let vt_md1n = @m.x1.xmd1n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mdc = @m.x1.xmdc.msky130_fd_pr__nfet_01v8[vth]
+let vt_md2p = @m.x1.xmd2p.msky130_fd_pr__pfet_01v8[vth]
+let vt_md2n = @m.x1.xmd2n.msky130_fd_pr__nfet_01v8[vth]
 meas tran e1 find v(vout) at=2260n
 meas tran s1 find v(src) at=2260n
 meas tran e2 find v(vout) at=2760n
@@ -106,37 +154,39 @@ foreach nm $dn
     let vds_max_v = c
   end
 end
-* Gate to bulk of the nfets whose gate rises above vdd (bulk at vss), counted only while the
-* channel is off: vgb_max_v while the gate is below the lower of source and drain (no channel),
-* vgb_weak_max_v while it is less than 0.4 V above it (weak inversion counted too).
-set bn = ( MS   MX   MPN  MGN  )
-set bg = ( gate gate gate px   )
-set bd = ( vout vin  px   gate )
-set bs = ( vin  bb   bb   bb   )
-let vgb_max_v = 0
-let vgb_weak_max_v = 0
+* Gate to bulk of every device while it has no channel (see the header). Bulk and model of each
+* device, in the order of dn; type 1 for an nfet (MQC is the lvt one), 3 for a pfet.
+set db = ( vss  vss  bt   vss vss bt   vss  bt   vss  vss vss vss vdd vss vdd    vss    vss vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
+set dm = ( 1    1    3    1   1   3    1    3    1    1   1   1   3   1   3      1      1   3    1    3   1   3    1    1   3    1    )
+let vgb_nochan_max_v = 0
 let i = 0
-foreach nm $bn
+foreach nm $dn
   let i = i + 1
   set k = "$&i"
-  set g = $bg[$k]
-  set d = $bd[$k]
-  set s = $bs[$k]
-  let lo = (nv_$d + nv_$s - abs(nv_$d - nv_$s)) / 2
-  let nochan = (nv_$g - lo) lt 0
-  let weak = (nv_$g - lo) lt 0.4
-  let a = vecmax(abs(nv_$g - nv_vss) * nochan)
-  let b = vecmax(abs(nv_$g - nv_vss) * weak)
-  echo "gate-bulk $nm no channel $&a, weak inversion counted $&b"
-  if a > vgb_max_v
-    let vgb_max_v = a
+  set g = $dg[$k]
+  set d = $dd[$k]
+  set s = $ds[$k]
+  set b = $db[$k]
+  set m = $dm[$k]
+  let vt = vt_$nm
+  let gs = nv_$g - nv_$s
+  let gd = nv_$g - nv_$d
+  if $m = 3
+    let drive = (gs + gd - abs(gs - gd)) / 2
+    let nochan = (drive + abs(vt)) gt 0
+  else
+    let drive = (gs + gd + abs(gs - gd)) / 2
+    let nochan = (drive - vt) lt 0
   end
-  if b > vgb_weak_max_v
-    let vgb_weak_max_v = b
+  let a = vecmax(abs(nv_$g - nv_$b) * nochan)
+  let vtlo = vecmin(vt)
+  let vthi = vecmax(vt)
+  echo "gate-bulk $nm no channel $&a (vth $&vtlo to $&vthi)"
+  if a > vgb_nochan_max_v
+    let vgb_nochan_max_v = a
   end
 end
-echo "vgb_max_v = $&vgb_max_v"
-echo "vgb_weak_max_v = $&vgb_weak_max_v"
+echo "vgb_nochan_max_v = $&vgb_nochan_max_v"
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vds_max_v = $&vds_max_v"
