@@ -7,6 +7,9 @@
 * decision changes the SR state (a measure that finds no crossing voids the run).
 * t_decide_ns: from the clock's fall through vdd/2 (len high) to outp crossing vdd/2, the slower of
 * the two polarities; t_rise_ns and t_fall_ns are both. trip_mv is the trip point found.
+* vlow: outp 2.5 ns before the decision that must raise it (at 310 ns); sr_low_ok = 1 when vlow is
+* below vdd/2, that is, when the SR output was low before that decision, so that t_rise_ns times a
+* real change of the SR state (row comp_sr_low_before_rise).
 .include $ROOT/spice/naksar_comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
@@ -59,6 +62,8 @@ if t_fall > t_rise
   let t_dec = t_fall
 end
 let trip_mv = trip*1e3
+let sr_low_ok = vlow lt vh
+echo "sr_low_ok = $&sr_low_ok"
 echo "trip_mv = $&trip_mv"
 echo "t_rise_ns = $&t_rise"
 echo "t_fall_ns = $&t_fall"
