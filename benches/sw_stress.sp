@@ -17,15 +17,18 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * vgs/vgd/vds_max_v: the largest magnitude of any device's Vgs, Vgd, Vds over the whole run
 * (gate to bulk excluded, as the stress rule says); time step at most 10 ps (the peaks move by
 * less than 1 mV at 5 ps).
-* vgb_nochan_max_v: the largest |Vgb| of any device, each against its own bulk (nfets vss; the
-* pfets MBT, MGP, MPP the n-well at bt; the other pfets vdd), counted only while the device has no
-* channel at either end (design review R4: gate to bulk is exempt only while the channel is
-* inverted; first-cut review C4). No channel: for an nfet, max(Vgs, Vgd) < vth; for a pfet,
-* min(Vgs, Vgd) > -|vth| (ngspice gives a pfet's vth as a magnitude). vth is BSIM4's own
-* threshold of that device (its op parameter vth, saved over the transient): it carries the
-* device's size, corner, temperature, body bias and DIBL at each instant, where one fixed figure
-* would not. So a device counts while neither end of its channel is inverted; weak inversion and
-* accumulation (gate past its source the other way) are counted too, which is the stricter reading.
+* vgb_nochan_max_v: the largest |Vgb| of any device, each against its own bulk (MS, MX, MGN, MPN
+* the p-well at bb, the other nfets vss; the pfets MBT, MGP, MPP the n-well at bt, the other pfets
+* vdd), counted only while the device has no channel at either end (design review R4: gate to
+* bulk is exempt only while the channel is inverted; first-cut review C4). No channel: for an
+* nfet, max(Vgs, Vgd) < vth; for a pfet, min(Vgs, Vgd) > -|vth| (ngspice gives a pfet's vth as a
+* magnitude). vth is BSIM4's own threshold of that device (its op parameter vth, saved over the
+* transient): it carries the device's size, corner, temperature, body bias and DIBL at each
+* instant, where one fixed figure would not. So a device counts while neither end of its channel
+* is inverted; weak inversion and accumulation (gate past its source the other way) are counted
+* too, which is the stricter reading.
+* well_fwd_max_v: the largest forward bias of the p-well at bb against the n+ regions in it (vin,
+* vout, gate, px): printed, to show that the well's junctions stay off.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -156,7 +159,7 @@ foreach nm $dn
 end
 * Gate to bulk of every device while it has no channel (see the header). Bulk and model of each
 * device, in the order of dn; type 1 for an nfet (MQC is the lvt one), 3 for a pfet.
-set db = ( vss  vss  bt   vss vss bt   vss  bt   vss  vss vss vss vdd vss vdd    vss    vss vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
+set db = ( bb   bb   bt   vss vss bt   bb   bt   bb   vss vss vss vdd vss vdd    vss    vss vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
 set dm = ( 1    1    3    1   1   3    1    3    1    1   1   1   3   1   3      1      1   3    1    3   1   3    1    1   3    1    )
 let vgb_nochan_max_v = 0
 let i = 0
@@ -187,6 +190,12 @@ foreach nm $dn
   end
 end
 echo "vgb_nochan_max_v = $&vgb_nochan_max_v"
+* The p-well at bb against the n+ regions in it (vin, vout, gate, px): its largest forward bias
+let nlo1 = (nv_vin + nv_vout - abs(nv_vin - nv_vout)) / 2
+let nlo2 = (nv_gate + nv_px - abs(nv_gate - nv_px)) / 2
+let nlo = (nlo1 + nlo2 - abs(nlo1 - nlo2)) / 2
+let well_fwd_max_v = vecmax(nv_bb - nlo)
+echo "well_fwd_max_v = $&well_fwd_max_v"
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vds_max_v = $&vds_max_v"

@@ -8,14 +8,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS L=0.15 W=10 nf=2 mult=1 ad="'int
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vin}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=bb}
 T {main switch, W 10: Ron <= 111 ohm at tt and ss_cold, <= 161 ohm at ss_hot
-(budget 300); small gate: pedestal 0.29-0.64 LSB. Bulk at vss, no well at vin} 70 -50 0 0 0.2 0.2 {}
+(budget 300); small gate: pedestal 0.29-0.64 LSB. Bulk at bb (isolated p-well, see DPW)} 70 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MX L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l5 lab=vin}
 C {lab_pin.sym} -20 400 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=bb}
-C {lab_pin.sym} 20 400 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l8 lab=bb}
 T {ties bb to vin while tracking; W 1, modest, so that bb (and gate)
 follow the pin rather than lead it at the start of tracking} 70 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MGN L=0.15 W=1 nf=1 mult=1 ad=
 C {lab_pin.sym} 1120 370 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 1080 400 0 1 {name=l28 lab=px}
 C {lab_pin.sym} 1120 430 0 0 {name=l29 lab=bb}
-C {lab_pin.sym} 1120 400 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1120 400 0 0 {name=l30 lab=bb}
 T {pulls gate to bb at turn-off: gate falls to vin first,
 then to 0 with bb, so no pair of terminals sees vin + vdd} 1170 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MPP L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -69,7 +69,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MPN L=0.3 W=0.42 nf=1 mult=1 
 C {lab_pin.sym} 1120 1170 0 0 {name=l35 lab=px}
 C {lab_pin.sym} 1080 1200 0 1 {name=l36 lab=gate}
 C {lab_pin.sym} 1120 1230 0 0 {name=l37 lab=bb}
-C {lab_pin.sym} 1120 1200 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1120 1200 0 0 {name=l38 lab=bb}
 T {latch feedback, 0.42/0.3: weak, so that the turn-off kick
 on px wins; holds px at bb while tracking} 1170 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=CK W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -189,6 +189,20 @@ C {lab_pin.sym} 2880 400 0 1 {name=l106 lab=sd1}
 C {lab_pin.sym} 2920 430 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2920 400 0 0 {name=l108 lab=vss}
 T {sbd driver} 2970 350 0 0 0.2 0.2 {}
+C {capa.sym} 500 2000 0 0 {name=CPW m=1 value=50f}
+C {lab_pin.sym} 500 2030 0 0 {name=l109 lab=bb}
+C {lab_pin.sym} 500 1970 0 0 {name=l110 lab=vdd}
+T {isolated p-well of MS, MX, MGN, MPN at bb, in a deep n-well at vdd: their bulk is vin while
+tracking and 0 in hold, and falls with their gates at turn-off, so that no gate sees more than
+1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: the junction is never
+forward. CPW is that junction, a well of about 12 x 8 um (96 um2, 40 um of edge): the kit's
+diode_pw2dn gives 33-47 fF over bb's range at tt; 50 fF. The kit's diode itself stalls a
+transient in ngspice 45 (timestep too small; without its series resistance rs it runs); the
+junction's reverse leakage is left out, the nfets' own junctions to the well (BSIM4) are kept} 570 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1100 2000 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=192 perim=56 spiceprefix=X}
+C {lab_pin.sym} 1100 2030 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1100 1970 0 0 {name=l112 lab=vdd}
+T {deep n-well to substrate, about 16 x 12 um} 1170 1950 0 0 0.2 0.2 {}
 C {ipin.sym} -500 0 0 0 {name=p1 lab=vin}
 C {opin.sym} -500 40 0 0 {name=p2 lab=vout}
 C {ipin.sym} -500 80 0 0 {name=p3 lab=sample}
@@ -202,6 +216,7 @@ Tracking: px = bb = vin, gate = bt = vin + 0.83-0.92 vdd; MGP/MGN and MPP/MPN fo
 Turn-off: sb rises and CK kicks px up: MGN pulls gate down to bb (= vin) and the latch flips;
 then sbd (about 0.5 ns later) lets MBB take bb, bt and gate down together, so no device
 sees vin + vdd across two of its terminals. Start of tracking: CK pulls px down and MQB/MQA
-pull it to bb, MGP raises gate, MX ties bb to vin. No p-well at vin: every nfet bulk is vss;
+pull it to bb, MGP raises gate, MX ties bb to vin. MS, MX, MGN, MPN sit in a p-well at bb (deep n-well
+at vdd), never at vin in hold (bb = 0); the other nfets' bulk is vss;
 the pfets at bt sit in an n-well tied to bt.
 Sizes: see the note beside each device. Stress, Ron, droop and turn-off: benches/sw_*.sp.} -500 -500 0 0 0.3 0.3 {}

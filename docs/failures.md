@@ -117,3 +117,28 @@ design's figures are in the README's table of results.
 - Cause: signoff starts a command bench at every corner at once, and all four compiled the bench
   into the same file; one run read it half written.
 - Fix: under signoff, `make rtl-bench` compiles into the run's own folder ($SIGNOFF_DIR).
+
+## naksar_bootstrap: gate to bulk above 1.95 V while the channel is off (first-cut review C4)
+- Seen: with the reading of the row sw_vgb_nochan (|Vgb| of every device while neither end of its
+  channel is inverted, by BSIM4's own vth), sw_stress gave 2.43 V at tt, 2.48 V at ss_cold,
+  2.41 V at ss_hot and 2.34 V at ff_hot, on MS, MX, MGN and MPN, at the turn-off after tracking
+  1.5 V (`signoff sim signoff/naksar.toml sw_stress --corner C`, first-cut cell).
+- Cause: those four nfets sat on the substrate at vss while their gates and channels ride on vin.
+  At turn-off the gate falls through vin + vth (about 2.4 V at vin = 1.5 V): at that instant the
+  channel is gone and the whole 2.4 V is across the oxide to the bulk, whatever the speed of the
+  edge. No sizing or timing can avoid it with the bulk at vss.
+- Fix: MS, MX, MGN and MPN in an isolated p-well tied to bb, in a deep n-well at vdd. bb is vin
+  while tracking and 0 in hold, and falls with the gate at turn-off, so these gates stay within a
+  threshold of their bulk. In hold bb = 0, so no well sits at vin while the top plate moves below
+  it (design review R4); at the start of tracking the well runs at most 0.16 V above the n+ regions
+  in it (well_fwd_max_v, all corners). sw_vgb_nochan: 1.84, 1.77, 1.74, 1.93 V (tt, ss_cold, ss_hot,
+  ff_hot); the largest is now MQC's gate, sb, at vdd plus its overshoot, as in its Vgs.
+
+## The kit's p-well to deep n-well diode stalled the switch's transient
+- Seen: with sky130_fd_pr__model__parasitic__diode_pw2dn from bb to vdd, sw_stress at tt still ran
+  after 20 minutes (35 s without it) at steps under a picosecond; alone, driven through 1 kohm by a
+  1.5 V step, the diode stops ngspice 45 with "Timestep too small" (scratch deck outside the project).
+- Cause: its series resistance rs: a copy of the model without rs runs normally (scratch run).
+- Fix: the junction is drawn as its capacitance, CPW = 50 fF from bb to vdd (the kit's diode gives
+  33 to 47 fF over bb's range at tt, by AC analysis of the kit's model); its reverse leakage is left
+  out. The deep n-well to substrate diode (diode_ps2dn, at a fixed voltage) runs and stays.
