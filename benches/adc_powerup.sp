@@ -16,7 +16,8 @@ naksar adc_powerup: the whole converter started from a supply ramp, its first tw
 * (30 ns, 2.03 us) sit 30 ns or more off the clock's edges (docs/failures.md: a breakpoint on a
 * clock edge stalled a transient).
 * Input: Vd = +1.0 V (0.9 V +- Vd/2 through 1 kohm a side), present from t = 0: the first sample
-* takes the top plates from 0 V to 1.4 V and 0.4 V, the largest first step in the range.
+* takes the top plates from where the ramp left them (the DAC's bottom plates rise with vdd) to
+* 1.4 V and 0.4 V.
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
@@ -41,7 +42,6 @@ xadc vinp vinn vref ibias clk en start
 
 .control
 save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-+ v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.xcore.xswp.gate) v(xadc.xcore.xswn.gate) v(vdd) v(clk) v(en)
 tran 0.2n 7.2u uic
 let code = 1024*(v(code10) gt 0.5) + 512*(v(code9) gt 0.5) + 256*(v(code8) gt 0.5) + 128*(v(code7) gt 0.5) + 64*(v(code6) gt 0.5) + 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 meas tran code_first find code at=5.06u

@@ -10,6 +10,8 @@ naksar_cdac reference and pre-driver charge over typical conversions, both sides
 * reference switches' gates). i_ref_ua and i_vdd_ua: those at 500 kS/s. resid_max_mv: the largest
 * end-of-conversion differential residue of the seven: at tt, where the decisions were computed
 * (unit 9.245 fF), it checks that the pattern is a true search; other corners replay the same pattern.
+* Rows, at tt (first-cut review C5): i_ref_ua at most 6 uA and i_vdd_ua at most 5 uA, the plan's
+* supply budget for the DAC reference and the DAC pre-drivers; resid_max_mv at most 1.9 mV (one LSB).
 .options reltol=1e-4
 vdd  vdd  0 {vdd}
 vss  vss  0 0

@@ -6,7 +6,9 @@ naksar_bootstrap turn-off time
 * Definition: the main switch counts as off once its gate (node gate of the cell, v(x1.gate)) is
 * less than 0.2 V above the lower of its source and drain, min(v(vin), v(vout)). t_off is the time
 * from sample falling through vdd/2 to that moment (the gate falling through that level).
-* t_off_ns: the longest over vx = 0.35, 0.65, 0.9, 1.15, 1.45 V.
+* t_off_ns: the longest over vx = 0.35, 0.65, 0.9, 1.15, 1.45 V. Row sw_turn_off: at most 4 ns at
+* every corner, since the preamp's isolation switches close no sooner than 5 ns after sample falls
+* (row preamp_iso_delay) and the switch must be off 1 ns before them (second review, case 1).
 
 .param vx = 0.35
 Vdd vdd 0 {vdd}
