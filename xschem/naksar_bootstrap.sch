@@ -9,8 +9,9 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=bb}
-T {main switch, W 10: Ron <= 111 ohm at tt and ss_cold, <= 161 ohm at ss_hot
-(budget 300); small gate: pedestal 0.29-0.64 LSB. Bulk at bb (isolated p-well, see DPW)} 70 -50 0 0 0.2 0.2 {}
+T {main switch, W 10: Ron <= 96 ohm at tt and ss_cold, <= 136 ohm at ss_hot and ff_hot
+(budget 300, sw_ron); small gate: pedestal 0.66-0.87 LSB at tt, its spread over the input
+0.21-0.39 LSB at the four corners (sw_droop). Bulk at bb (isolated p-well, see CPW)} 70 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MX L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l5 lab=vin}
 C {lab_pin.sym} -20 400 0 1 {name=l6 lab=gate}
@@ -194,8 +195,11 @@ C {lab_pin.sym} 500 2030 0 0 {name=l109 lab=bb}
 C {lab_pin.sym} 500 1970 0 0 {name=l110 lab=vdd}
 T {isolated p-well of MS, MX, MGN, MPN at bb, in a deep n-well at vdd: their bulk is vin while
 tracking and 0 in hold, and falls with their gates at turn-off, so that no gate sees more than
-1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: the junction is never
-forward. CPW is that junction, a well of about 12 x 8 um (96 um2, 40 um of edge): the kit's
+1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: CPW's junction is never
+forward. At the start of tracking MX pulls the well to vin, which leads vout only by the drop
+across Ron while the source's 1 kohm carries the charging current: the well is at most 0.16 V
+above vout (sw_stress, well_fwd_max_v, four corners). A stiff source would forward it (0.55 V
+through 10 ohm at ff_hot, a scratch copy of sw_stress). CPW is that junction, a well of about 12 x 8 um (96 um2, 40 um of edge): the kit's
 diode_pw2dn gives 33-47 fF over bb's range at tt; 50 fF. The kit's diode itself stalls a
 transient in ngspice 45 (timestep too small; without its series resistance rs it runs); the
 junction's reverse leakage is left out, the nfets' own junctions to the well (BSIM4) are kept} 570 1950 0 0 0.2 0.2 {}
