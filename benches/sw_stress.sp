@@ -28,7 +28,7 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * is inverted; weak inversion and accumulation (gate past its source the other way) are counted
 * too, which is the stricter reading.
 * well_fwd_max_v: the largest forward bias of the p-well at bb against the n+ regions in it (vin,
-* vout, gate, px): printed, to show that the well's junctions stay off.
+* vout, gate, px), row sw_well_forward: the well's junctions stay off through the bench's 1 kohm.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
