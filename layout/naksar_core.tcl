@@ -69,14 +69,17 @@ proc tap {kind x1 x2 y {size wide}} {
     rect mcon [expr {$x1+$im}] [expr {$y-0.085}] [expr {$x2-$im}] [expr {$y+0.085}]
 }
 
-# device: a device of the kit's generator sky130_fd_pr__gen with its parameters, origin at (x, y)
+# device: a device of the kit's generator sky130_fd_pr__gen with its parameters, origin at (x, y);
+# a parameter "orient 90" (or another of getcell's orientations) turns it about its origin
 proc device {name gen x y args} {
+    set o {}
+    if {[dict exists $args orient]} { set o [dict get $args orient]; set args [dict remove $args orient] }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$gen $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
-    getcell $def child 0 0 parent [u $x] [u $y]
+    getcell $def {*}$o child 0 0 parent [u $x] [u $y]
     identify $name
     select clear
 }
@@ -284,6 +287,33 @@ wire m2 0.26 $xL $lp(2) $xOutp $lp(2)
 foreach {xv ya yb} [list $xOutn $ln(2) $ln(1) $xOutp $lp(2) $lp(1)] {
     via $xv $ya m2 m3 narrow; via $xv $yb m2 m3 narrow
     wire m3 0.3 $xv $ya $xv $yb
+}
+# Neutralization capacitors CN1 (gp to outp) and CN2 (gn to outn): MIMs under row 2, turned so that
+# the bottom plate's via3 strip faces away from the pair, each centred under its output's drain
+# strip in row 2 (outp at xL, outn at xR): the two, and their wires, are mirror images about the
+# pair's axis. The bottom plate, whose edges couple to the substrate, is on the gate (a fF there is
+# a fF of top plate; on an output it costs bandwidth). The wires through row 2 are metal4, 2.3 um
+# over the pair's metal2 and further from its gates than metal3: an output from its drain strip
+# straight down to the top plate (outn's from outp's height, so that both run alike beside their
+# gate's wire); a gate from its line, 1 um inside its output, down past the plate, then a via3
+# and metal3 onto the plate's edge, not over the capm (capm.11). Under the plates is substrate.
+# their size: the schematic's note on CN1
+set wCn 2.2; set yCn -4.1
+# the bottom plate's top edge: turned, the capm's centre is 0.73 um above the origin
+set yTop [expr {$yCn + 0.73 + $wCn / 2 + 0.2}]
+foreach {cn xc yo yg xg d} [list CN1 $xL $lp(2) $yGp [expr {$xL + 1}] -1 \
+                                 CN2 $xR $ln(2) $yGn [expr {$xR - 1}] 1] {
+    device $cn cap_mim_m3_1 $xc $yCn w $wCn l $wCn orient 90
+    # stacks onto the output's drain via and onto the gate line, their metal3 grown to its
+    # minimum area (a gate's away from the other gate's line)
+    foreach {x y dy} [list $xc $yo -1 $xg $yg $d] {
+        via $x $y m2 m3 narrow; via $x $y m3 m4
+        wire m3 0.38 $x $y $x [expr {$y + $dy * 0.3}]
+    }
+    wire m4 0.3 $xc $lp(2) $xc [expr {$yCn + 1.0}]
+    wire m4 0.3 $xg $yg $xg [expr {$yTop + 0.3}]
+    via $xg [expr {$yTop + 0.3}] m3 m4
+    rect m3 [expr {$xg - 0.19}] [expr {$yTop + 0.3}] [expr {$xg + 0.19}] [expr {$yTop - 0.1}]
 }
 # T1 and T2 joined left of the rows, T2 down to the vss bus right of them
 wire m1 0.5 [expr {$xB - 7.35}] $yT1 [expr {$xB - 7.35}] $yT2

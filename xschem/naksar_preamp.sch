@@ -24,13 +24,13 @@ C {lab_pin.sym} 20 -430 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=gp}
 C {lab_pin.sym} -20 -400 0 0 {name=l12 lab=iso}
 C {lab_pin.sym} 20 -400 0 0 {name=l13 lab=vss}
-T {MIPN: isolation inp-gp, LVT: a standard 1.8 V NMOS or PMOS switch is near off at 0.89 V at ss_cold (DC sweep: over 1 Mohm). W 3.36: on the drawn cell the pair's drain-to-gate coupling (1.8 fF a side, times the gain) and its L of 1.5 load gp; at 0.84 (with L 1) the extracted preamp reached 29.4 MHz at ss_cold, CM 0.89 V (preamp_ac; row 30), now 35.6} 60 -420 0 0 0.2 0.2 {}
+T {MIPN: isolation inp-gp, LVT: a standard 1.8 V NMOS or PMOS switch is near off at 0.89 V at ss_cold (DC sweep: over 1 Mohm). W 3.36: on the drawn cell the pair's drain-to-gate coupling (1.9 fF a side, times the gain, less what CN1 and CN2 take back) and its L of 1.5 load gp; at 0.84 (with L 1) the extracted preamp reached 29.4 MHz at ss_cold, CM 0.89 V (preamp_ac; row 30), now 36.0} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -270 0 0 {name=MIPP L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 -240 0 0 {name=l15 lab=gp}
 C {lab_pin.sym} -20 -270 0 0 {name=l16 lab=isob}
 C {lab_pin.sym} 20 -270 0 0 {name=l17 lab=vdd}
-T {MIPP: isolation PMOS half, LVT, W 4.5 for the bandwidth at CM 0.99 V (preamp_ac: 33.7 MHz at ss_hot). With MIPN: Ron at most 3.9 kohm over 0.6-1.45 V at the four corners (scratch DC sweep); not larger, as its junction (1.3 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
+T {MIPP: isolation PMOS half, LVT, W 4.5 for the bandwidth at CM 0.99 V (preamp_ac: 30.4 MHz at ss_hot, with CN1 and CN2). With MIPN: Ron at most 3.9 kohm over 0.6-1.45 V at the four corners (scratch DC sweep); not larger, as its junction (1.3 um2) loads the top plate} 60 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -140 0 0 {name=MINN L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 20 -110 0 0 {name=l19 lab=gn}
@@ -228,13 +228,21 @@ C {lab_pin.sym} 3620 220 0 0 {name=l155 lab=outn}
 C {lab_pin.sym} 3620 280 0 0 {name=l156 lab=tail}
 C {lab_pin.sym} 3580 250 0 0 {name=l157 lab=gp}
 C {lab_pin.sym} 3620 250 0 0 {name=l158 lab=vss}
-T {M1: input pair: W L = 36 um2 (L 1.5): the plan's 23 um2 (offset sigma 1.0 mV, Avt 3.356 mV um) left no margin; with 24 um2 the drawn cell's preamp alone had 1.13 mV sigma (comp_parts, 40 seeds, tt; row 1.05), with 36 it has 0.88. W/L 16: gain 15.0 at tt, 11.6 at ff_hot (preamp_ac). 4 fingers, drawn with M2 as a cross-coupled quad of two-finger units (row 1: M1 M2, row 2: M2 M1), a dummy at each row end} 3660 230 0 0 0.2 0.2 {}
+T {M1: input pair: W L = 36 um2 (L 1.5): the plan's 23 um2 (offset sigma 1.0 mV, Avt 3.356 mV um) left no margin; with 24 um2 the drawn cell's preamp alone had 1.13 mV sigma (comp_parts, 40 seeds, tt; row 1.05), with 36 it had 0.88, and 0.97 once CN1 and CN2 were drawn (their mismatch draws deal the seeds anew: the latch alone, not changed, went from 3.92 to 4.51). W/L 16: gain 15.0 at tt, 11.6 at ff_hot (preamp_ac). 4 fingers, drawn with M2 as a cross-coupled quad of two-finger units (row 1: M1 M2, row 2: M2 M1), a dummy at each row end} 3660 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 380 0 0 {name=M2 L=1.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 350 0 0 {name=l159 lab=outp}
 C {lab_pin.sym} 3620 410 0 0 {name=l160 lab=tail}
 C {lab_pin.sym} 3580 380 0 0 {name=l161 lab=gn}
 C {lab_pin.sym} 3620 380 0 0 {name=l162 lab=vss}
 T {M2: input pair, as M1 (gn high pulls outp low)} 3660 360 0 0 0.2 0.2 {}
+C {naksar_cap_mim_m3_1.sym} 3600 510 0 0 {name=CN1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 480 0 0 {name=l163 lab=outp}
+C {lab_pin.sym} 3600 540 0 0 {name=l164 lab=gp}
+T {CN1: neutralization of M1, gp to outp: outp moves against outn, so CN1 takes back the Miller current of M1's gate-drain capacitance (device and wiring, times the gain), which made the preamp's input 349 fF at tt (preamp_ac cin_ff) and a top plate's parasitic 800 fF at ss_hot, CM 1.125 V (top_plate; row 650). MIM 2.2 x 2.2 um: 11.0 fF at tt, 13.3 at the ss corners, 9.1 at ff_hot (kit model), and 1.2 fF of drawn wiring beside it. Its size sits in a narrow window at ss_hot, where the MIM is largest: the top plate falls and the bandwidth with it as CN grows; drawn at 2.3 um, 29.9 MHz at CM 0.89 V (preamp_ac; row 30); at 2.15 um, a top plate of 640 fF. At 2.2: 633 fF and 30.4 MHz there, cin 180 fF at tt. Near triode (ss_hot, CM 1.125 V) a fixed C cancels less; that CM sets the top plate. Top plate on outp: the bottom plate's edges couple to the substrate, which costs the gate a fF of top plate but an output bandwidth} 3660 490 0 0 0.2 0.2 {}
+C {naksar_cap_mim_m3_1.sym} 3600 640 0 0 {name=CN2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 610 0 0 {name=l165 lab=outn}
+C {lab_pin.sym} 3600 670 0 0 {name=l166 lab=gn}
+T {CN2: neutralization of M2, as CN1 (gn to outn)} 3660 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 -400 0 0 {name=RDLY1 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -430 0 0 {name=l200 lab=s1b}
 C {lab_pin.sym} 5400 -370 0 0 {name=l201 lab=rd1}
@@ -288,7 +296,7 @@ C {sky130_fd_pr/res_high_po.sym} 5400 1160 0 0 {name=RLP8 W=0.69 L=22.15 model=r
 C {lab_pin.sym} 5400 1130 0 0 {name=l236 lab=rlp7}
 C {lab_pin.sym} 5400 1190 0 0 {name=l237 lab=outp}
 C {lab_pin.sym} 5380 1160 0 0 {name=l238 lab=vss}
-T {RLP1-8: load of outp, about 88 kohm: gain >= 11.6 at ff_hot (R low, gm/Id lowest) yet 33.7 MHz at ss_hot and 35.4 at ss_cold (preamp_ac, drawn cell); W L = 122 um2 >= 70 for <= 0.3 mV offset. Eight series strips of 0.69 x 22.15 um (the resistance of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), drawn interleaved with RLN's, a guard ring between each P and N pair of strips, a dummy strip at each end} 5460 230 0 0 0.2 0.2 {}
+T {RLP1-8: load of outp, about 88 kohm: gain >= 11.6 at ff_hot (R low, gm/Id lowest) yet 30.4 MHz at ss_hot and 36.0 at ss_cold (preamp_ac, drawn cell, with CN1 and CN2); W L = 122 um2 >= 70 for <= 0.3 mV offset. Eight series strips of 0.69 x 22.15 um (the resistance of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), drawn interleaved with RLN's, a guard ring between each P and N pair of strips, a dummy strip at each end} 5460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 1290 0 0 {name=RLN1 W=0.69 L=22.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 1260 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 5400 1320 0 0 {name=l240 lab=rln1}

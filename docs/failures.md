@@ -204,3 +204,38 @@ design's figures are in the README's table of results.
 - Cause: `load naksar_preamp` read that file, whose device cells were never saved, instead of
   starting an empty cell.
 - Fix: the script deletes the file before it loads the cell, and saves no .mag.
+
+## naksar_preamp: the top plate's parasitic over its budget (the pair's Miller capacitance)
+- Seen: top_plate on the drawn preamp, `signoff sim signoff/naksar.toml top_plate -j 3`: cp_max_ff
+  687.6 fF at tt, 719.1 at ss_cold, 799.6 at ss_hot (679.9 / 694.0 / 799.6 at CM 0.9 / 0.99 /
+  1.125 V), 656.3 at ff_hot (row top_plate_parasitic: at most 650, design review R5). The preamp's
+  input, preamp_ac cin_ff: 348.6 fF at tt, 375.6 at ss_cold, 357.0 at ss_hot, 318.7 at ff_hot.
+- Cause: about half of that input is the Miller multiple of the pair's gate-drain capacitance (the
+  24/1.5 um devices' own, and 1.8 fF a side of drawn drain-to-gate wiring), times the gain of
+  12-18. The rest of a top plate (the sampling switch, the 331 fF wiring estimate) stays.
+- Fix: cross-coupled neutralization, CN1 from gp to outp and CN2 from gn to outn (the opposite
+  output swings the other way, so the current through CN cancels the Miller current): MIMs of
+  2.2 x 2.2 um, 11.0 fF at tt, 13.3 at the cap-high ss corners and 9.1 at ff_hot, drawn under row 2
+  of the pair with 1.2 fF of wiring beside each. The size sits in a narrow window at ss_hot, where
+  the MIM is largest and both rows are tightest: as CN grows the top plate falls and the bandwidth
+  with it. Drawn and extracted at 2.3 um: preamp_ac bw_089_mhz 29.9 at ss_hot (row preamp_bw_089:
+  at least 30); at 2.15 um: top_plate 639.8 fF. A first drawing, with the bottom plate on the output
+  and the wires in metal3 over the pair, lost 1.4 MHz at ss_hot against the same MIMs added to the
+  extracted netlist alone (scratch run); with the plates swapped (the bottom plate's 0.7 fF of edge
+  capacitance to the substrate on the gate) and the wires in metal4, 0.6 MHz of it came back.
+  After, `signoff sim signoff/naksar.toml BENCH -j 3` at tt / ss_cold / ss_hot / ff_hot:
+  - top_plate cp_max_ff: 517.5 / 470.9 / 633.0 / 549.5 fF (ss_hot: 492.1 / 507.9 / 633.0 at CM
+    0.9 / 0.99 / 1.125 V); cp_p_ff and cp_n_ff within 1.3 fF of each other.
+  - preamp_ac cin_ff: 179.6 / 128.0 / 170.4 / 212.4 fF; bw_089_mhz 38.9 / 36.0 / 30.4 / 44.4 and
+    bw_099_mhz 39.3 / 36.2 / 30.4 / 44.5 (before: 49.9 / 38.3 / 38.0 / 56.6 and 48.8 / 38.0 / 36.4 /
+    56.4); the gains did not move (11.6 at ff_hot the least).
+  - At ss_hot, CM 1.125 V, the pair is near triode, where a fixed CN cancels less: that CM sets
+    top_plate's figure, and a larger CN would cost the bandwidth row.
+  - Other rows, before / after, worst corner: comp_decide t_decide_ns 3.415 / 2.947 (ss_hot);
+    preamp_noise vn_in_mv 0.238 / 0.210 (ff_hot); preamp_iso settle_err_pct 0.041 (ss_cold) /
+    0.078 (ss_hot), row at most 1; sample_qv qv_departure_lsb at tt 0.075 / 0.071. At tt with
+    `--corner tt --samples 40`: comp_parts preamp_offset_mv sigma 0.881 / 0.970 (row 1.05) and
+    latch_offset_mv 3.92 / 4.51, comp_offset -2.91 to +2.36 / -3.24 to +2.80 mV; the latch was not
+    changed: the MIMs' own mismatch draws deal the seeds anew, as in the note on the preamp's
+    offset above. preamp_headroom, latch_decide, preamp_iq, sample_order and preamp_iso's times
+    did not move.
