@@ -18,7 +18,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/kl
 DRAWN = ["naksar_preamp", "naksar_latch"]
 
 
-def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900, height=520):
+def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     """Both drawn cells in one view, the latch to the right of the preamp, 5 um apart."""
     core = db.Layout()
     top = core.create_cell("naksar_comparator_core")
@@ -47,6 +47,8 @@ def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900, height=5
     view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
+    box = top.bbox()
+    height = int(width * box.height() / box.width() * 1.15) + 40   # the core's aspect, a margin
     view.save_image(out, width, height)
     print(f"plots: wrote {out}")
 
