@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 1390 0 0 {name=l65 lab=xp}
 C {lab_pin.sym} 20 1450 0 0 {name=l66 lab=tl}
 C {lab_pin.sym} -20 1420 0 0 {name=l67 lab=inp}
 C {lab_pin.sym} 20 1420 0 0 {name=l68 lab=vss}
-T {MIP: input pair, W L 2.4 um2 (>= 1.5): latch offset sigma 4.37 mV drawn and extracted, 3.63 mV on this schematic (comp_parts, tt, 40 seeds, two different sets of draws); short L and W 8 for gm at the preamp's low output CM (0.69 V at ss_hot): 10 mV decided in 1.84 ns at ss_hot drawn, 1.24 ns on the schematic (latch_decide); two fingers of 4 um, S D S, drain xp between the tail's two sources} 60 1400 0 0 0.2 0.2 {}
+T {MIP: input pair, W L 2.4 um2 (>= 1.5): latch offset sigma 4.51 mV drawn and extracted (comp_parts, tt, 40 seeds, sign-off run of the issue-6 core), 3.63 mV on this schematic (another set of draws); short L and W 8 for gm at the preamp's low output CM (0.69 V at ss_hot): 10 mV decided in 1.79 ns at ss_hot drawn, 1.24 ns on the schematic (latch_decide); two fingers of 4 um, S D S, drain xp between the tail's two sources} 60 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1550 0 0 {name=MIN L=0.3 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1520 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 20 1580 0 0 {name=l70 lab=tl}

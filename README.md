@@ -9,8 +9,10 @@ reference from the bench. Fourteen decisions on sub-binary capacitor weights (1,
 give the code as the sum of the kept weights, 0 to 1200, about 2 mV a unit; the redundancy of the
 weights absorbs wrong early decisions. The DAC switches one side only, from a balanced start.
 
-This is the first cut (issue 2): every block is on first-cut transistors in schematic form, the
-logic runs as RTL through ngspice's d_cosim, and the comparator core is not drawn yet.
+The whole converter runs on transistors: the comparator core (naksar_preamp and naksar_latch) is
+drawn by one script, extracted with its wiring capacitance and put back, so every bench that holds
+the comparator simulates the extracted cells; the sampling switch and the DAC are schematics with
+an estimated top-plate wiring load; the logic runs as RTL through ngspice's d_cosim.
 
 ## Block diagram
 
@@ -32,67 +34,126 @@ logic runs as RTL through ngspice's d_cosim, and the comparator core is not draw
 
 | block | file | what it is |
 |---|---|---|
-| naksar_bootstrap | xschem/ | bootstrapped NMOS sampling switch (top-plate sampling), its gate driven by a latch floating on the boot capacitor |
+| naksar_bootstrap | xschem/ | bootstrapped NMOS sampling switch (top-plate sampling), its gate driven by a latch floating on the boot capacitor; its main devices in a p-well that follows the boot capacitor's bottom plate |
 | naksar_cdac | xschem/ | one DAC side: 14 cap_mim_m3_1 weights, each bottom plate driven by a vdd pre-driver and a vref/vss inverter |
-| naksar_preamp | xschem/ | isolation switches and gate short (reconnect after a delay, once the sampling switch is off), resistor-loaded NMOS pair |
-| naksar_latch | xschem/ | StrongARM latch evaluating while clk is low and len high, buffered into a NAND SR latch |
+| naksar_preamp | xschem/, layout/ | isolation switches and gate short (reconnect after a delay, once the sampling switch is off), resistor-loaded NMOS pair with cross-coupled neutralization capacitors; drawn |
+| naksar_latch | xschem/, layout/ | StrongARM latch evaluating while clk is low and len high, buffered into a NAND SR latch; drawn |
 | naksar_comparator, naksar_core, naksar_top | spice/ | the levels above; naksar_top runs the logic through d_cosim |
 | naksar_pkg, sar_ctrl, weight_acc, naksar_logic | rtl/ | the weight table and its invariant, the sequence, the code; naksar_cosim is d_cosim's harness |
+| naksar_core.tcl | layout/ | the one script (Magic, the kit's device generators) that draws naksar_preamp and naksar_latch |
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/naksar.toml` (from `make test`, as
-`.ci/run` runs it) on the schematic netlists, at the corners of the specification: tt (1.8 V,
-27 C), ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C,
-low). The bench named is the deck in `benches/` that printed the figure. Not signed off: the last
-line of that run is SIGNOFF OPEN (see below).
+Every figure below is from one run of `.ci/run` on a clean clone of commit 2b8ec65 (empty HOME,
+8 cores, 2065 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
+signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V,
+-40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is
+the deck in `benches/` that printed the figure. Later commits change only the docs. Verdicts:
+comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 60 of its 64 row items met, the four
+missed being the model rows on the pending list. Not signed off.
+
+What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
+(capacitance), naksar_bootstrap and naksar_cdac as schematics (signoff labels a row that holds
+one of these "schematic"). The two drawn cells are not assembled into one drawn comparator: the
+short connection between the preamp's outputs and the latch's inputs is not drawn, and its
+capacitance is in neither extraction.
 
 Rows of the specification:
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| dc_code_error (LSB) | adc_dc | <= 2 | 0.0 | 0.4 | 0.4 | 0.4 |
-| comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.02 to +2.60 | | | |
-| decision_time, 1 mV beyond the trip point (ns), schematic | comp_decide | <= 20 | 0.75 | 3.78 | 2.82 | 0.48 |
-| supply_current at 500 kS/s (uA), logic not yet counted | adc_power | <= 160 | 37.3 | | | |
-| model_sndr, model_dnl, model_missing_codes, model_vs_transistors | | | not built (the model is the third issue's) | | | |
+| dc_code_error (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.8 | 0.8 |
+| comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | | | |
+| decision_time, 1 mV beyond the trip point (ns), extracted core | comp_decide | <= 20 | 0.92 | 2.54 | 2.95 | 0.65 |
+| supply_current at 500 kS/s (uA), logic not yet counted | adc_power | <= 160 | 36.8 | | | |
+| model_sndr, model_dnl, model_missing_codes, model_vs_transistors | | | not built (the model is the next issue's) | | | |
+
+The same decision-time row in signoff/comparator.toml, on the drawn core alone: 0.92, 2.54, 2.95,
+0.65 ns (tt, ss_cold, ss_hot, ff_hot), met; its DRC (KLayout and Magic), LVS and extraction of
+both cells pass.
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
 | corner | codes | gain (codes/V) | largest error after endpoint fit (LSB) |
 |---|---|---|---|
 | tt | 85, 291, 497, 703, 909, 1115 | 515 | 0.0 |
-| ss_cold | 88, 293, 498, 702, 907, 1112 | 512 | 0.4 |
-| ss_hot | 88, 293, 498, 702, 907, 1112 | 512 | 0.4 |
-| ff_hot | 82, 289, 496, 704, 911, 1118 | 518 | 0.4 |
+| ss_cold | 88, 293, 498, 703, 907, 1112 | 512 | 0.6 |
+| ss_hot | 88, 293, 498, 703, 908, 1112 | 512 | 0.8 |
+| ff_hot | 82, 289, 496, 704, 911, 1119 | 518.5 | 0.8 |
 
-The project's own rows (design review findings R1 to R6 and the second review's case S1; see
-`docs/review.md`):
+The project's own rows (design review R1 to R6, the second review's S1, the first-cut review's C1
+to C6; see `docs/review.md`):
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | 0 V converts to (R1) | adc_dc | 598 to 602 | 600 | 600 | 600 | 600 |
 | bottom plate with b = 1, largest distance from vref (mV) (R1) | dac_levels | <= 1 | 0.000 | 0.000 | 0.000 | 0.001 |
-| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.11 | 0.09 | 0.04 | 0.13 |
+| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.08 | 0.11 | 0.11 | 0.11 |
 | preamp alone, offset sigma of 40 seeds (mV) (R3) | comp_parts | <= 1.05 | 0.97 | | | |
-| latch alone, offset sigma of 40 seeds (mV) (R3) | comp_parts | <= 5 | 3.58 | | | |
-| switch: largest Vgs / Vgd / Vds of any device (V) (R4) | sw_stress | <= 1.95 | 1.84 / 1.84 / 1.84 | 1.79 / 1.77 / 1.87 | 1.74 / 1.74 / 1.74 | 1.94 / 1.94 / 1.93 |
+| latch alone, offset sigma of 40 seeds (mV) (R3) | comp_parts | <= 5 | 4.51 | | | |
+| switch: largest Vgs / Vgd / Vds of any device (V) (R4) | sw_stress | <= 1.95 | 1.84 / 1.84 / 1.84 | 1.77 / 1.77 / 1.81 | 1.75 / 1.74 / 1.74 | 1.94 / 1.94 / 1.93 |
+| switch: largest gate-to-bulk while a device has no channel (V) (R4, C4) | sw_stress | <= 1.95 | 1.84 | 1.77 | 1.74 | 1.93 |
+| switch: its p-well's largest forward bias (V) (C4) | sw_stress | <= 0.3 | 0.14 | 0.16 | 0.13 | 0.14 |
 | switch: settled error at 250 ns (LSB) (R4) | sw_stress | <= 0.1 | 0.0015 | 0.001 | 0.0035 | 0.025 |
-| -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 34 / 1166 | 36 / 1164 | 36 / 1164 | 30 / 1170 |
+| -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 33 / 1167 | 36 / 1164 | 36 / 1164 | 30 / 1170 |
 | -1.2 V / +1.2 V convert to (over-range) | adc_range | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 |
+| top-plate capacitance outside the weights, largest over CM 0.9-1.125 V (fF) (R5, C6) | top_plate | <= 650 | 518 | 471 | 633 | 549 |
 | done during a conversion cut by en (R6) | adc_mode | 0 | 0 | 0 | 0 | 0 |
 | next code after en rises, against before (LSB) (R6) | adc_mode | <= 1 | 0 | 0 | 0 | 0 |
-| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 13.4 | 14.6 | 16.7 | 13.1 |
+| first code after a supply ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |
+| comparator offset, mean +- 3 sigma of 40 seeds (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | -3.18 to +2.85 | -3.28 to +2.91 | -3.49 to +2.92 |
+| the same at input CM 0.89 / 0.99 V (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 / -3.24 to +2.80 | | | |
+| code error with mismatch, worst of 5 seeds (LSB) (C2) | adc_dc | <= 2 | 0.6 | 0.4 | | |
+| 0 V with mismatch, 5 seeds (C2) | adc_dc | 596 to 604 | 599 to 601 | 599 to 601 | | |
+| preamp tail's Vds - Vdsat, least over input CM 0.85-1.0 V (mV) (C3) | preamp_headroom | >= 50 | 103 | 73 | 108 | 138 |
+| switch turn-off time (ns) (C5) | sw_off | <= 4 | 0.69 | 0.84 | 0.78 | 0.56 |
+| DAC current from vref / from vdd at 500 kS/s (uA) (C5) | dac_charge | <= 6 / <= 5 | 5.37 / 0.045 | | | |
+| SR output low before the decision that raises it (C5) | comp_decide | 1 | 1 | 1 | 1 | 1 |
+| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 16.3 | 18.1 | 20.2 | 15.4 |
 | RTL bench failures / weight-table test failures | logic / weight_table | 0 / 0 | 0 / 0 | | | |
 
-Printed and not a row: supply current with en low, 0.23 uA at tt and 6.6 uA at ff_hot (leakage at
-125 C), besides the bench's own 10 uA bias (adc_mode); supply current at tt split as 21.7 uA from
-vdd, 5.6 uA from vref and 10 uA of bias (adc_power). Every block row (switch, DAC, preamp, latch)
-is in `signoff/naksar.toml` with its bench.
+The whole converter's gain beside the top-plate figure: 515, 512, 512 and 518.5 codes/V (adc_dc,
+tt, ss_cold, ss_hot, ff_hot); the DAC side's own capacitance is 11.09, 13.49, 13.49 and 9.02 pF
+(top_plate's carray_ff). The preamp's rows (gain at least 10, bandwidth at least 30 MHz, noise,
+current, the isolation's timing) and the DAC's settling and capacitance rows are in
+`signoff/naksar.toml`, each met at every corner in this run; the tightest are the preamp's
+bandwidth at ss_hot (30.4 MHz), the top-plate capacitance at ss_hot, CM 1.125 V (633 fF), and the
+preamp alone's offset sigma (0.97 mV).
 
-Open, in `signoff/pending` (printed by CI): the four model rows; the drawn and extracted
-comparator core; the synthesized logic, its flow and its gate-level supply current; the
-real-number model; the datasheet.
+Printed and not a row: supply current with en low, 0.26 uA at tt and 6.7 uA at ff_hot (leakage at
+125 C), besides the bench's own 10 uA bias (adc_mode); supply current at tt split as 21.2 uA from
+vdd, 5.6 uA from vref and 10 uA of bias (adc_power).
+
+Open, in `signoff/pending` (printed by CI): the four model rows; the synthesized logic, its flow
+and its gate-level supply current; the real-number model; the datasheet.
+
+## The drawn core
+
+![The drawn comparator core](docs/layout.png)
+
+naksar_preamp (left, 3725 um2) and naksar_latch (right, 319 um2), signoff's
+naksar_preamp.area_um2 and naksar_latch.area_um2 from the run above; extracted wiring 208 fF and
+58 fF (wiring_fF). The picture is made by `make plots` (docs/plots.py) from the GDS that `make
+layout` draws. The preamp, from the left: the delay resistor; the logic and switches as a PMOS row
+over an NMOS row with a routing channel, the tail mirror beneath; the input pair as a
+cross-coupled quad of two-finger units with a dummy at each end of its rows, the neutralization
+capacitors under it; the loads as eight strip pairs interleaved between dummies, each pair in its
+own guard ring. The latch: an NMOS and a PMOS row mirror-symmetric about one axis, the clock gate
+on the axis. Substrate and well taps lie inside each cell; ports are labelled on metal.
+
+## Known limits
+
+- The sampling switch's main devices sit in a p-well that follows the boot capacitor's bottom
+  plate (the input while tracking, vss in hold), so that no gate sees more than 1.95 V to its
+  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.16 V of
+  forward bias at the start of tracking (sw_well_forward); through a stiffer source it goes
+  further, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
+  sw_stress, not benches of the project), where the parasitic bipolar into the deep n-well, which
+  the simulation does not model, would conduct. Drive each input through about 1 kohm. The well's
+  junction is simulated as a 50 fF capacitor without its leakage (the kit's diode model stalls the
+  transient; docs/failures.md).
+- The top-plate wiring of the undrawn switch and DAC is an estimate, 331 fF a side
+  (spice/naksar_core.spice).
 
 ## Use
 
@@ -102,11 +163,14 @@ Two commands:
   errors from the endpoint line (`signoff sim signoff/naksar.toml adc_dc --corner tt`, about 6
   minutes).
 - `make test` is the CI test: the RTL bench and the product test of the weight table, then
-  `signoff run signoff/naksar.toml` (about 25 minutes on 8 cores). `.ci/run` runs it on a clean
-  clone with an empty HOME.
+  `signoff run signoff/comparator.toml` (the drawn core: DRC, LVS, extraction, decision time) and
+  `signoff run signoff/naksar.toml` (every row); it fails when either fails, and its last line is
+  naksar.toml's verdict (about 35 minutes on 8 cores). `.ci/run` runs it on a clean clone with an
+  empty HOME and ends with both verdicts, naksar.toml's last.
 
 `make test-logic` runs the RTL bench and the weight-table test alone; `make` netlists the xschem
-leaf cells into `build/spice/` and compiles the logic for d_cosim.
+leaf cells into `build/spice/`, draws the comparator core into `build/gds/` (`make layout`) and
+compiles the logic for d_cosim; `make plots` makes `docs/layout.png`.
 
 ## Tools it needs
 
@@ -114,12 +178,14 @@ leaf cells into `build/spice/` and compiles the logic for d_cosim.
   and the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and d_cosim (its Icarus shim, ivlng), Icarus Verilog 13, Yosys with
-  read_slang, xschem, GNU make and Python 3, with the sky130A kit under `$PDK_ROOT`.
+  read_slang, xschem, Magic, Netgen and KLayout (its Python module in `$PYTHON_EXE` for the
+  plots), GNU make and Python 3, with the sky130A kit under `$PDK_ROOT`.
 
 ## Tree
 
-`xschem/` leaf cells and symbols; `spice/` the levels above; `benches/` one deck a bench; `rtl/`
-the logic and its bench; `tests/` the weight-table test and `tests/faults/` its planted-bug
-patch; `signoff/` the configuration, the locked limits and `pending`; `docs/` the review table
-(`review.md`) and the design failures (`failures.md`); `.ci/run`. `model/`, `layout/` and `flow/`
-come with the next issues.
+`xschem/` leaf cells and symbols; `spice/` the levels above; `benches/` one deck a bench (and
+preamp_noise's post script); `rtl/` the logic and its bench; `layout/` the one script of the drawn
+core; `tests/` the weight-table test and `tests/faults/` its planted-bug patch; `signoff/` the two
+configurations (naksar.toml, comparator.toml), the locked limits and `pending`; `docs/` the review
+table (`review.md`), the design failures (`failures.md`), the plot script and the layout picture;
+`.ci/run`. `model/` and `flow/` come with the next issue.
