@@ -50,9 +50,16 @@ stems = loads()
 total, at1k = values("noise_total.txt"), values("noise_1k.txt")
 if not stems or "onoise_total" not in total:
     raise SystemExit("preamp_noise_parts: no load segments or no total output noise found")
-power = sum(total.get(f"onoise_total_{s}.{part}_thermal", 0.0) ** 2
+def source(table, key):
+    """One noise source's value; a name that the run did not write stops the script."""
+    if key not in table:
+        raise SystemExit(f"preamp_noise_parts: the run wrote no {key}")
+    return table[key]
+
+
+power = sum(source(total, f"onoise_total_{s}.{part}_thermal") ** 2
             for s in stems for part in ("rbody", "rhead"))
-body_1k = sum(at1k.get(f"onoise_{s}.rbody_thermal", 0.0) ** 2 for s in stems)
+body_1k = sum(source(at1k, f"onoise_{s}.rbody_thermal") ** 2 for s in stems)
 print(f"rload_segments = {len(stems)}")
 print(f"rload_frac_pct = {100 * power / total['onoise_total'] ** 2:.4g}")
 print(f"rload_nv = {math.sqrt(body_1k / 2) * 1e9:.4g}")

@@ -106,6 +106,7 @@ to C6; see `docs/review.md`):
 | code error with mismatch, worst of 5 seeds (LSB) (C2) | adc_dc | <= 2 | 0.6 | 0.4 | | |
 | 0 V with mismatch, 5 seeds (C2) | adc_dc | 596 to 604 | 599 to 601 | 599 to 601 | | |
 | preamp tail's Vds - Vdsat, least over input CM 0.85-1.0 V (mV) (C3) | preamp_headroom | >= 50 | 103 | 73 | 108 | 138 |
+| load resistors' share of the preamp's output noise (%) | preamp_noise | >= 1 | 3.26 | 2.37 | 3.11 | 4.17 |
 | switch turn-off time (ns) (C5) | sw_off | <= 4 | 0.69 | 0.84 | 0.78 | 0.56 |
 | DAC current from vref / from vdd at 500 kS/s (uA) (C5) | dac_charge | <= 6 / <= 5 | 5.37 / 0.045 | | | |
 | SR output low before the decision that raises it (C5) | comp_decide | 1 | 1 | 1 | 1 | 1 |
