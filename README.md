@@ -44,12 +44,12 @@ an estimated top-plate wiring load; the logic runs as RTL through ngspice's d_co
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 2b8ec65 (empty HOME,
-8 cores, 2065 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
+Every figure below is from one run of `.ci/run` on a clean clone of commit e5f9860 (empty HOME,
+8 cores, 2127 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
 signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V,
 -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is
 the deck in `benches/` that printed the figure. Later commits change only the docs. Verdicts:
-comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 60 of its 64 row items met, the four
+comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 61 of its 65 row items met, the four
 missed being the model rows on the pending list. Not signed off.
 
 What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
