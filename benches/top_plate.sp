@@ -7,7 +7,8 @@
 * differential AC of +-0.5 V at 1 kHz (the residue the comparator decides is differential):
 *   Im(I)/(w x 0.5 V), each side's differential-mode capacitance, at the common modes 0.9, 0.99 and
 *   1.125 V (the preamp's input capacitance follows the common mode); cp_p_ff and cp_n_ff are the
-*   largest of the three. gate_max_v: the switches' gates in the operating point (near 0: held off).
+*   largest of the three. gate_max_v: the switches' gates in the operating point (row
+*   top_plate_switch_off: near 0, held off, else the measure would count the source).
 * The same measure on one naksar_cdac side (every bottom plate held by its driver) gives carray_ff,
 * the weights at this corner. 1 kHz, as dac_cap: the drivers' few-ns RC is 1e-5 of a period.
 * Prints cp_p_ff, cp_n_ff, cp_max_ff (the row, against the plan's 0.65 pF a side), carray_ff and
