@@ -264,3 +264,19 @@ design's figures are in the README's table of results.
     changed: the MIMs' own mismatch draws deal the seeds anew, as in the note on the preamp's
     offset above. preamp_headroom, latch_decide, preamp_iq, sample_order and preamp_iso's times
     did not move.
+
+## naksar_preamp: the tail near triode (first-cut review C3)
+- Seen: with the first cut's tail (MT 10/2, MB 5/2) the tail's Vds - Vdsat at input CM 0.85 V was
+  15 mV at ss_cold and 18 mV at ss_hot (a scratch deck with a replica of MT, the forerunner of
+  benches/preamp_headroom.sp, run with `signoff sim` at each corner on the schematic).
+- Cause: at 20 uA a W/L of 5 needs a Vdsat of 134 mV (ss_cold) to 215 mV (ss_hot), while the pair's
+  sources sit only 0.15 to 0.23 V above vss at CM 0.85 V.
+- Fix: MT 40/2 and MB 20/2 (the same 2:1 mirror): Vdsat 74 to 122 mV; preamp_tail_headroom at
+  least 73 mV (ss_cold); the gain, bandwidth, noise and offset rows moved by under 2%.
+
+## preamp_noise's post script counted a missing noise source as zero
+- Seen: on reading the change at the end, the script summed each load segment's noise with a
+  default of 0 for a name the run had not written; a renamed source would have read as a quiet
+  resistor, and no row read the loads' share.
+- Fix: a missing name stops the script (the run fails), and the row preamp_load_noise (at least 1%
+  of the output noise power) checks that the loads make noise: 2.4 to 4.2% over the corners.
