@@ -272,7 +272,9 @@ design's figures are in the README's table of results.
 - Cause: at 20 uA a W/L of 5 needs a Vdsat of 134 mV (ss_cold) to 215 mV (ss_hot), while the pair's
   sources sit only 0.15 to 0.23 V above vss at CM 0.85 V.
 - Fix: MT 40/2 and MB 20/2 (the same 2:1 mirror): Vdsat 74 to 122 mV; preamp_tail_headroom at
-  least 73 mV (ss_cold); the gain, bandwidth, noise and offset rows moved by under 2%.
+  least 73 mV (ss_cold). On the schematic, before and after (`signoff sim signoff/naksar.toml
+  preamp_ac --corner ss_cold`): gain at CM 0.89 V 19.4 and 18.5, bandwidth 36.1 and 36.6 MHz;
+  comp_offset at tt with 40 seeds -3.02 to +2.60 and -3.02 to +2.59 mV.
 
 ## preamp_noise's post script counted a missing noise source as zero
 - Seen: on reading the change at the end, the script summed each load segment's noise with a
