@@ -44,12 +44,12 @@ an estimated top-plate wiring load; the logic runs as RTL through ngspice's d_co
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit e5f9860 (empty HOME,
-8 cores, 2127 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
+Every figure below is from one run of `.ci/run` on a clean clone of commit fc7bc25 (empty HOME,
+8 cores, 2126 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
 signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V,
 -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is
 the deck in `benches/` that printed the figure. Later commits change only the docs. Verdicts:
-comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 61 of its 65 row items met, the four
+comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 62 of its 66 row items met, the four
 missed being the model rows on the pending list. Not signed off.
 
 What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
@@ -98,6 +98,7 @@ to C6; see `docs/review.md`):
 | -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 33 / 1167 | 36 / 1164 | 36 / 1164 | 30 / 1170 |
 | -1.2 V / +1.2 V convert to (over-range) | adc_range | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 |
 | top-plate capacitance outside the weights, largest over CM 0.9-1.125 V (fF) (R5, C6) | top_plate | <= 650 | 518 | 471 | 633 | 549 |
+| both sampling switches held off in top_plate's measure, gate (V) (C6) | top_plate | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.0004 |
 | done during a conversion cut by en (R6) | adc_mode | 0 | 0 | 0 | 0 | 0 |
 | next code after en rises, against before (LSB) (R6) | adc_mode | <= 1 | 0 | 0 | 0 | 0 |
 | first code after a supply ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |

@@ -3,7 +3,7 @@
 The findings of the design review of the plan (R1 to R6), of the second review of the plan (issue
 4, case S1) and of the review of the first cut (C1 to C6, below), each with the test or run that
 answers it in the project and its result. Every result names its bench; the figures are those of
-the sign-off run that the README's table of results names (`.ci/run` on commit e5f9860: `signoff
+the sign-off run that the README's table of results names (`.ci/run` on commit fc7bc25: `signoff
 run signoff/naksar.toml`, the comparator's cells extracted from their drawing, the switch and the
 DAC as schematics).
 
