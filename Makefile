@@ -1,6 +1,7 @@
 # naksar: build, demo and test.
 #   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
 #                   build/gds/ and compile the logic for d_cosim
+#   make synth      synthesize the logic on sky130_fd_sc_hd (Yosys): build/synth/naksar_logic.v
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py): the drawn core, docs/layout.png
 #   make demo       convert the six DC inputs at tt and print codes and errors
@@ -16,8 +17,8 @@ NETLISTS    := $(LEAVES:%=build/spice/%.spice)
 RTL         := rtl/naksar_pkg.sv rtl/weight_acc.sv rtl/sar_ctrl.sv rtl/naksar_logic.sv
 COSIM       := $(RTL) rtl/naksar_cosim.sv
 
-.PHONY: all netlists layout plots logic demo test test-logic rtl-bench weight-table clean
-all: netlists layout logic
+.PHONY: all netlists layout plots logic synth demo test test-logic rtl-bench weight-table clean
+all: netlists layout logic synth
 
 netlists: $(NETLISTS)
 
@@ -54,6 +55,13 @@ logic: build/naksar_cosim.vvp
 build/naksar_cosim.vvp: $(COSIM)
 	@mkdir -p build
 	iverilog -g2012 -s naksar_cosim -o $@ $(COSIM)
+
+# The logic synthesized on sky130_fd_sc_hd by Yosys (flow/synth.tcl, read_slang built in): the gate
+# netlist and its cell count. TMPDIR=/tmp: Yosys's abc hangs under a long TMPDIR.
+synth: build/synth/naksar_logic.v
+build/synth/naksar_logic.v: flow/synth.tcl $(RTL)
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl >/dev/null
 
 # The RTL bench: prints each case and `failures = N`. Under signoff each run compiles into its own
 # run folder ($SIGNOFF_DIR): signoff starts the bench at every corner at once.
