@@ -3,7 +3,7 @@
 #                   build/gds/ and compile the logic for d_cosim
 #   make synth      synthesize the logic on sky130_fd_sc_hd (Yosys): build/synth/naksar_logic.v
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
-#   make plots      the docs' pictures (docs/plots.py): the drawn core, docs/layout.png
+#   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench and the product test of the weight table
 #   make test       the CI test: the RTL bench, then `signoff run` of signoff/comparator.toml and
@@ -42,12 +42,20 @@ $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl
 	    || { tail -n 30 magic.log; exit 1; }
 	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; done
 
-# The docs' pictures, made by one script from the build's own output (a generated file: see the
-# script's header for what each is made from).
+# The docs' pictures, made by one script (docs/plots.py; its header says what each is made from)
+# from the build's own output: the layout from build/gds/, the others from a signoff run's folder,
+# RUNS (build/signoff/naksar, that of `signoff run signoff/naksar.toml`, by default). The script
+# needs the klayout module ($PYTHON_EXE has it) and matplotlib, which goes into a venv of its own
+# over $PYTHON_EXE's packages (build/plotenv; the one package fetched, from PyPI).
 PYTHON_EXE  ?= /opt/eda/bin/python3
-plots: docs/layout.png
-docs/layout.png: $(DRAWN:%=build/gds/%.gds) docs/plots.py
-	$(PYTHON_EXE) docs/plots.py layout
+RUNS        ?= build/signoff/naksar
+PLOTPY      := build/plotenv/bin/python
+PLOTS       ?= layout offset
+plots: $(DRAWN:%=build/gds/%.gds) $(PLOTPY)
+	$(PLOTPY) docs/plots.py --runs $(RUNS) $(PLOTS)
+$(PLOTPY):
+	$(PYTHON_EXE) -m venv --system-site-packages build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
 
 # The logic compiled for d_cosim (Icarus), through the harness naksar_cosim (see its header):
 # naksar_top names it as $ROOT/build/naksar_cosim.vvp.

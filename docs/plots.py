@@ -1,17 +1,26 @@
 """naksar's plots for the docs, each made from the project's own build output.
 
-    $PYTHON_EXE docs/plots.py layout    docs/layout.png: the drawn comparator core, from the GDS that
-                                        `make layout` writes (build/gds/naksar_preamp.gds and
-                                        build/gds/naksar_latch.gds), both cells side by side at one
-                                        scale, every layer of the kit's KLayout layer table
+    python docs/plots.py [--runs DIR] WHAT...
 
-$PYTHON_EXE is the Python with the klayout module (klayout.db, klayout.lay).
+    layout      docs/layout.png: the drawn comparator core, from the GDS that `make layout` writes
+                (build/gds/naksar_preamp.gds and build/gds/naksar_latch.gds), both cells side by
+                side at one scale, every layer of the kit's KLayout layer table
+    offset      docs/offset_hist.png: the comparator's input offset of the 40 mismatch seeds at tt,
+                read from each comp_offset run's log (offset_mv) under DIR/spec/comp_offset/
+    redundancy  prints the datasheet's table of each decision's correction range, from the weight
+                table in rtl/naksar_pkg.sv: the formula, and an ideal search with that decision
+                forced wrong over the whole input range (no simulation of the circuit)
+
+DIR is a signoff output folder, build/signoff/naksar by default (that of `signoff run
+signoff/naksar.toml`); the datasheet's captions name the run whose folder made each picture.
+The Python is one with the klayout module and matplotlib: `make plots` makes it (build/plotenv, a
+venv over $PYTHON_EXE's packages with matplotlib added).
 """
+import argparse
+import glob
 import os
+import re
 import sys
-
-import klayout.db as db
-import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -20,6 +29,8 @@ DRAWN = ["naksar_preamp", "naksar_latch"]
 
 def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     """Both drawn cells in one view, the latch to the right of the preamp, 5 um apart."""
+    import klayout.db as db
+    import klayout.lay as lay
     core = db.Layout()
     top = core.create_cell("naksar_comparator_core")
     x = 0
@@ -53,10 +64,125 @@ def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     print(f"plots: wrote {out}")
 
 
+NUMBER = r"([-+0-9.eE]+|nan|inf)"
+
+
+def figures(log, name):
+    """Every value printed as `name = number` in a run's log; a line that names the figure and
+    does not parse stops the script."""
+    values = []
+    with open(log) as f:
+        for line in f:
+            if re.match(rf"\s*{name}\s*=", line):
+                m = re.match(rf"\s*{name}\s*=\s*{NUMBER}\s*$", line)
+                if not m:
+                    sys.exit(f"plots: {log}: cannot read: {line.strip()}")
+                values.append(float(m.group(1)))
+    return values
+
+
+def run_folders(runs, bench, pattern):
+    folders = sorted(glob.glob(os.path.join(runs, "spec", bench, pattern)))
+    if not folders:
+        sys.exit(f"plots: no run folder {os.path.join(runs, 'spec', bench, pattern)}")
+    return folders
+
+
+def plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    pyplot.rcParams.update({"font.size": 9, "figure.dpi": 100})
+    return pyplot
+
+
+def offset_png(runs, out=os.path.join(ROOT, "docs", "offset_hist.png")):
+    """The 40 seeds' offsets at tt: a histogram, the mean and mean +- 3 sigma, the +-6 mV limit."""
+    import numpy as np
+    vals = []
+    for d in run_folders(runs, "comp_offset", "tt_sample_*"):
+        v = figures(os.path.join(d, "run.log"), "offset_mv")
+        if len(v) != 1:
+            sys.exit(f"plots: {d}/run.log: {len(v)} values of offset_mv, expected 1")
+        vals += v
+    if len(vals) != 40:
+        sys.exit(f"plots: {len(vals)} comp_offset seeds at tt, expected 40")
+    v = np.array(vals)
+    m, sd = v.mean(), v.std(ddof=1)
+    p = plt()
+    fig, ax = p.subplots(figsize=(5.0, 3.0))
+    ax.hist(v, bins=np.arange(-6.5, 6.6, 0.5), color="#4a7ab5", edgecolor="white")
+    for x, style in ((m, "-"), (m - 3 * sd, "--"), (m + 3 * sd, "--")):
+        ax.axvline(x, color="black", linestyle=style, linewidth=1)
+    for x in (-6, 6):
+        ax.axvline(x, color="#c03030", linewidth=1.5)
+    ax.set_xlabel("comparator input offset (mV)")
+    ax.set_ylabel("seeds")
+    ax.set_title(f"40 mismatch seeds at tt: mean {m:+.2f} mV, sigma {sd:.2f} mV\n"
+                 f"mean +- 3 sigma {m - 3 * sd:+.2f} to {m + 3 * sd:+.2f} mV (limit +-6, red)")
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plots: wrote {out} (mean {m:+.3f} mV, sigma {sd:.3f} mV, n = {len(v)})")
+
+
+def read_weights():
+    """The weight table of rtl/naksar_pkg.sv, k = 0 (decided first) to 13."""
+    text = open(os.path.join(ROOT, "rtl", "naksar_pkg.sv")).read()
+    m = re.search(r"WEIGHTS\s*=\s*\{(.*?)\};", text, re.S)
+    if not m:
+        sys.exit("plots: no WEIGHTS in rtl/naksar_pkg.sv")
+    w = [int(x) for x in re.findall(r"11'd(\d+)", m.group(1))]
+    if len(w) != 14:
+        sys.exit(f"plots: {len(w)} weights in rtl/naksar_pkg.sv, expected 14")
+    return w[::-1]          # written k = 13 first
+
+
+def redundancy_table():
+    """Each decision's correction range: r_k = (S_k - w_k + 1) / 2 code units (S_k the sum of the
+    later weights), and the smallest residue at decision k for which an ideal search with decision
+    k forced the wrong way ends more than 1 unit from the right code (inputs every 0.01 unit)."""
+    import numpy as np
+    w = read_weights()
+
+    def convert(x, flip=None):
+        level, code = 0.0, 0                 # the DAC level relative to mid-scale, in code units
+        for k, wk in enumerate(w):
+            above = x > level
+            res = x - level
+            if k == flip:
+                above = not above
+                seen = res
+            if k == len(w) - 1:
+                code += wk if above else 0
+                break
+            level += wk / 2 if above else -wk / 2
+            code += wk if above else 0
+        return code, (seen if flip is not None else None)
+
+    xs = np.arange(-599.995, 600, 0.01)
+    print("| k | weight | set | later sum S_k | r_k = (S_k - w_k + 1)/2 (codes) | r_k at tt (mV) | forced wrong: code off by > 1 from a residue of (codes) |")
+    print("|---|---|---|---|---|---|---|")
+    up = {0, 3, 6, 8, 11}
+    for k, wk in enumerate(w):
+        later = sum(w[k + 1:])
+        r = (later - wk + 1) / 2
+        bad = [abs(res) for x in xs for c0 in [convert(x)[0]] for c1, res in [convert(x, k)] if abs(c1 - c0) > 1]
+        worst = f"{min(bad):.2f}" if bad else "never"
+        print(f"| {k} | {wk} | {'up' if k in up else 'down'} | {later} | {r:g} | {r / 0.515:.1f} | {worst} |")
+    print("(mV at tt: one code unit is 1/515 V, adc_dc's fitted gain at tt)")
+
+
 if __name__ == "__main__":
-    what = sys.argv[1:] or ["layout"]
-    for w in what:
+    ap = argparse.ArgumentParser(description="naksar's plots for the docs")
+    ap.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff", "naksar"))
+    ap.add_argument("what", nargs="*", default=["layout"])
+    a = ap.parse_args()
+    for w in a.what:
         if w == "layout":
             layout_png()
+        elif w == "offset":
+            offset_png(a.runs)
+        elif w == "redundancy":
+            redundancy_table()
         else:
             sys.exit(f"plots: no plot named {w}")
