@@ -2,6 +2,8 @@
 #   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
 #                   build/gds/ and compile the logic for d_cosim
 #   make synth      synthesize the logic on sky130_fd_sc_hd (Yosys): build/synth/naksar_logic.v
+#   make flow       place and route the logic by the OpenROAD flow (flow/run.sh) into build/flow/,
+#                   and print its slack, DRC and antenna figures (about 7 minutes on 2 cores)
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py): the drawn core, docs/layout.png
 #   make demo       convert the six DC inputs at tt and print codes and errors
@@ -17,7 +19,7 @@ NETLISTS    := $(LEAVES:%=build/spice/%.spice)
 RTL         := rtl/naksar_pkg.sv rtl/weight_acc.sv rtl/sar_ctrl.sv rtl/naksar_logic.sv
 COSIM       := $(RTL) rtl/naksar_cosim.sv
 
-.PHONY: all netlists layout plots logic synth demo test test-logic rtl-bench weight-table clean
+.PHONY: all netlists layout plots logic synth flow demo test test-logic rtl-bench weight-table clean
 all: netlists layout logic synth
 
 netlists: $(NETLISTS)
@@ -62,6 +64,12 @@ synth: build/synth/naksar_logic.v
 build/synth/naksar_logic.v: flow/synth.tcl $(RTL)
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl >/dev/null
+
+# The logic placed and routed by the OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform
+# sky130hd; flow/config.mk, flow/constraint.sdc) in build/flow/, then its figures (flow/figures.py).
+# The bench `flow` of signoff/naksar.toml runs the same script in its own run folder.
+flow:
+	bash flow/run.sh
 
 # The RTL bench: prints each case and `failures = N`. Under signoff each run compiles into its own
 # run folder ($SIGNOFF_DIR): signoff starts the bench at every corner at once.

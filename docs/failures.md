@@ -282,3 +282,27 @@ design's figures are in the README's table of results.
   resistor, and no row read the loads' share.
 - Fix: a missing name stops the script (the run fails), and the row preamp_load_noise (at least 1%
   of the output noise power) checks that the loads make noise: 2.4 to 4.2% over the corners.
+
+## The logic's flow: the clock tree timed without its wires
+- Seen: the first run of the OpenROAD flow (flow/run.sh) read its own final SPEF back with 74
+  warnings, STA-1648 and STA-1650 (net clkbuf_3_5__f_in_vec\[2\] not found); its final report
+  then timed 12 drivers without their wires and 10 with part of them, all of the clock tree.
+  Worst setup slack 7.45 ns at the slow corner in that run, 7.26 ns in the next run, with the fix.
+- Cause: clock tree synthesis names its buffers and nets after the clock's net, in_vec[2];
+  OpenROAD writes the brackets escaped into the SPEF and its read_spef does not match them back.
+- Fix: flow/post_cts.tcl (POST_CTS_TCL) renames the tree's buffers and nets with underscores; the
+  bench counts drivers with loads that the SPEF leaves unannotated (row flow_wires_timed, 0).
+
+## The logic's flow: `make lvs` stops on the platform's cell CDL
+- Seen: `make lvs` of the OpenROAD flow on sky130hd stopped at once: KLayout "Can't find a value
+  for a R, C or L device" in the concatenated CDL.
+- Cause: the platform's sky130hd.cdl writes sky130_fd_sc_hd__conb_1 with two resistors valued
+  `short`, which KLayout's CDL reader does not take; the file is read whole, whatever the block holds.
+- Fix: none in the flow: the bench `flow` does not call `make lvs`, and the block's LVS is not run.
+  Its layout is checked by the router's DRC, the platform's KLayout DRC deck and the antenna check.
+
+## The logic's flow: report_worst_slack refused -corner
+- Seen: flow/slack.tcl's first form, `report_worst_slack -max -corner slow`, stopped with
+  STA-0562 (not a known keyword).
+- Cause: this OpenROAD (26Q2) calls its corners scenes.
+- Fix: `report_checks -scenes` and `sta::worst_slack_scene` in flow/slack.tcl.
