@@ -20,7 +20,8 @@ prints one `name = number` line a figure:
       violating pins and nets of the router's last antenna check (5_2_route.log, ANT-0001 and
       ANT-0002), which must equal the metrics of 5_2_route.json; drt_antennas.log must exist.
   cells, stdcell_area_um2, core_area_um2
-      the final block's instances (fill and taps included), their area and the core's (6_report.json).
+      the final block's instances (taps included, fill cells not), their area and the core's
+      (6_report.json).
 A report that is missing, or a line or count that can't be read or doesn't agree with its twin,
 stops the script with exit status 1 after saying which.
 """
