@@ -5,6 +5,8 @@
     layout      docs/layout.png: the drawn comparator core, from the GDS that `make layout` writes
                 (build/gds/naksar_preamp.gds and build/gds/naksar_latch.gds), both cells side by
                 side at one scale, every layer of the kit's KLayout layer table
+    logic       docs/logic_layout.png: the logic block as the OpenROAD flow placed and routed it, from
+                the flow bench's final GDS under DIR/spec/flow/tt/ (6_final.gds)
     offset      docs/offset_hist.png: the comparator's input offset of the 40 mismatch seeds at tt,
                 read from each comp_offset run's log (offset_mv) under DIR/spec/comp_offset/
     redundancy  prints the datasheet's table of each decision's correction range, from the weight
@@ -62,6 +64,29 @@ def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     height = int(width * box.height() / box.width() * 1.15) + 40   # the core's aspect, a margin
     view.save_image(out, width, height)
     print(f"plots: wrote {out}")
+
+
+def logic_png(runs, out=os.path.join(ROOT, "docs", "logic_layout.png"), width=700):
+    """The placed and routed logic block, every layer of the kit's KLayout layer table."""
+    import klayout.db as db
+    import klayout.lay as lay
+    gds = os.path.join(runs, "spec", "flow", "tt", "results", "sky130hd", "naksar_logic", "base", "6_final.gds")
+    if not os.path.exists(gds):
+        sys.exit(f"plots: {gds} is missing (the flow bench's run)")
+    block = db.Layout()
+    block.read(gds)
+    top = block.top_cell()
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.show_layout(block, False)
+    view.active_cellview().cell = top
+    view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    box = top.bbox()
+    view.save_image(out, width, int(width * box.height() / box.width() * 1.1) + 30)
+    print(f"plots: wrote {out} ({box.width() * block.dbu:.1f} x {box.height() * block.dbu:.1f} um)")
 
 
 NUMBER = r"([-+0-9.eE]+|nan|inf)"
@@ -180,6 +205,8 @@ if __name__ == "__main__":
     for w in a.what:
         if w == "layout":
             layout_png()
+        elif w == "logic":
+            logic_png(a.runs)
         elif w == "offset":
             offset_png(a.runs)
         elif w == "redundancy":
