@@ -9,6 +9,16 @@
                 the flow bench's final GDS under DIR/spec/flow/tt/ (6_final.gds)
     offset      docs/offset_hist.png: the comparator's input offset of the 40 mismatch seeds at tt,
                 read from each comp_offset run's log (offset_mv) under DIR/spec/comp_offset/
+    dnl         docs/model_dnl.png: the model's static transfer of one draw (tt, sample 1: code against
+                input) and the DNL and INL of each code over the 20 draws at tt (each draw's curve,
+                the worst of all drawn bold), from each model_dnl run's model_dnl_out.txt and
+                model_dnl_transfer.txt under DIR/spec/model_dnl/tt_sample_*/
+    fft         docs/model_fft.png: the spectrum of the model's -1 dBFS sine at tt, sample 1, from
+                model_sndr's model_sndr_spectrum.txt, with the run's sndr_db and sfdr_db from its
+                command.log
+    decision    docs/decision_time.png: the comparator's decision time against overdrive at the four
+                corners (comp_decide as the model benches run it, each corner's sample 1), from
+                model_sndr's model_decision_time.txt
     redundancy  prints the datasheet's table of each decision's correction range, from the weight
                 table in rtl/naksar_pkg.sv: the formula, and an ideal search with that decision
                 forced wrong over the whole input range (no simulation of the circuit)
@@ -150,6 +160,104 @@ def offset_png(runs, out=os.path.join(ROOT, "docs", "offset_hist.png")):
     print(f"plots: wrote {out} (mean {m:+.3f} mV, sigma {sd:.3f} mV, n = {len(v)})")
 
 
+def table(path, ncol):
+    """The rows of a whitespace table with # comments; every row must hold ncol numbers."""
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) != ncol:
+                sys.exit(f"plots: {path}:{n}: {len(parts)} columns, expected {ncol}")
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                sys.exit(f"plots: {path}:{n}: cannot read: {line}")
+    if not rows:
+        sys.exit(f"plots: {path} holds no rows")
+    return rows
+
+
+def dnl_png(runs, out=os.path.join(ROOT, "docs", "model_dnl.png")):
+    import numpy as np
+    folders = run_folders(runs, "model_dnl", "tt_sample_*")
+    if len(folders) != 20:
+        sys.exit(f"plots: {len(folders)} model_dnl draws at tt, expected 20")
+    first = os.path.join(runs, "spec", "model_dnl", "tt_sample_1")
+    ramp = np.array(table(os.path.join(first, "model_dnl_out.txt"), 2))
+    p = plt()
+    fig, ax = p.subplots(3, 1, figsize=(6.0, 6.6))
+    ax[0].plot(ramp[:, 0], ramp[:, 1], color="#4a7ab5", linewidth=1)
+    ax[0].set_xlabel("differential input (V)")
+    ax[0].set_ylabel("code")
+    ax[0].set_title("model: static transfer, tt, draw 1 (a ramp over +-1.1 V)")
+    worst = (0.0, 0.0, None)
+    for d in folders:
+        t = np.array(table(os.path.join(d, "model_dnl_transfer.txt"), 4))
+        ax[1].plot(t[:, 0], t[:, 2], color="#b0b0b0", linewidth=0.5)
+        ax[2].plot(t[:, 0], t[:, 3], color="#b0b0b0", linewidth=0.5)
+        dmax, imax = np.abs(t[:, 2]).max(), np.abs(t[:, 3]).max()
+        if dmax > worst[0]:
+            worst = (dmax, imax, t, os.path.basename(d))
+    t = worst[2]
+    ax[1].plot(t[:, 0], t[:, 2], color="#c03030", linewidth=0.8)
+    ax[2].plot(t[:, 0], t[:, 3], color="#c03030", linewidth=0.8)
+    for a in (ax[1], ax[2]):
+        a.axhline(0, color="black", linewidth=0.5)
+        a.set_xlabel("code")
+    for y in (-0.9, 0.9):
+        ax[1].axhline(y, color="#c03030", linestyle="--", linewidth=0.8)
+    ax[1].set_ylabel("DNL (LSB)")
+    ax[2].set_ylabel("INL (LSB)")
+    ax[1].set_title(f"DNL, 20 draws at tt (grey); the worst, {worst[3]}, red: {worst[0]:.2f} LSB\n(limit +-0.9, dashed)")
+    ax[2].set_title("INL (end-point), the same draws")
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plots: wrote {out} (worst DNL {worst[0]:.3f} LSB in {worst[3]})")
+
+
+def fft_png(runs, out=os.path.join(ROOT, "docs", "model_fft.png")):
+    import numpy as np
+    d = os.path.join(runs, "spec", "model_sndr", "tt_sample_1")
+    sp = np.array(table(os.path.join(d, "model_sndr_spectrum.txt"), 3))
+    log = os.path.join(d, "command.log")
+    sndr, sfdr, fin = (figures(log, n) for n in ("sndr_db", "sfdr_db", "f_in_khz"))
+    if len(sndr) != 1 or len(sfdr) != 1 or len(fin) != 1:
+        sys.exit(f"plots: {log}: expected one sndr_db, sfdr_db and f_in_khz")
+    p = plt()
+    fig, ax = p.subplots(figsize=(6.0, 3.2))
+    ax.plot(sp[1:, 1] / 1e3, sp[1:, 2], color="#4a7ab5", linewidth=0.6)
+    ax.set_xlim(0, 250)
+    ax.set_ylim(-140, 5)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("dB against full scale")
+    ax.set_title(f"model, tt, draw 1: {len(sp) * 2 - 2} conversions of a {fin[0]:.2f} kHz sine at -1 dBFS\n"
+                 f"SNDR {sndr[0]:.1f} dB, SFDR {sfdr[0]:.1f} dB (kT/C and comparator noise, mismatch)")
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plots: wrote {out} (sndr {sndr[0]:.2f} dB)")
+
+
+def decision_png(runs, out=os.path.join(ROOT, "docs", "decision_time.png")):
+    import numpy as np
+    p = plt()
+    fig, ax = p.subplots(figsize=(5.0, 3.2))
+    for corner, color in (("tt", "#202020"), ("ss_cold", "#4a7ab5"), ("ss_hot", "#c03030"), ("ff_hot", "#30a030")):
+        d = os.path.join(runs, "spec", "model_sndr", f"{corner}_sample_1")
+        t = np.array(table(os.path.join(d, "model_decision_time.txt"), 3))
+        ax.semilogx(t[:, 0], t[:, 1], "o-", color=color, label=f"{corner}, rising")
+        ax.semilogx(t[:, 0], t[:, 2], "s--", color=color, label=f"{corner}, falling")
+    ax.set_xlabel("overdrive beyond the trip point (mV)")
+    ax.set_ylabel("decision time (ns)")
+    ax.set_title("comparator, extracted core:\nlatch clock edge to SR output at vdd/2")
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plots: wrote {out}")
+
+
 def read_weights():
     """The weight table of rtl/naksar_pkg.sv, k = 0 (decided first) to 13."""
     text = open(os.path.join(ROOT, "rtl", "naksar_pkg.sv")).read()
@@ -207,6 +315,12 @@ if __name__ == "__main__":
             layout_png()
         elif w == "logic":
             logic_png(a.runs)
+        elif w == "dnl":
+            dnl_png(a.runs)
+        elif w == "fft":
+            fft_png(a.runs)
+        elif w == "decision":
+            decision_png(a.runs)
         elif w == "offset":
             offset_png(a.runs)
         elif w == "redundancy":
