@@ -10,6 +10,11 @@
 * vlow: outp 2.5 ns before the decision that must raise it (at 310 ns); sr_low_ok = 1 when vlow is
 * below vdd/2, that is, when the SR output was low before that decision, so that t_rise_ns times a
 * real change of the SR state (row comp_sr_low_before_rise).
+* Resolution and overdrives: the `set` lines at the top of the control block. The rows run 12
+* halvings at a 0.05 ns step, then the four decisions at 0.02 ns, for the overdrive 1 mV alone. The
+* model's benches (benches/model_bench.py) set a list of overdrives and coarser steps in their copy:
+* the four decisions are run once for each overdrive of the list, each printed as a line
+* "decide OD: t_rise_ns TR, t_fall_ns TF, sr_low_ok S"; the figures are those of the list's last.
 .include $ROOT/spice/naksar_comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
@@ -29,13 +34,17 @@ clp outp 0 5f
 cln outn 0 5f
 .save v(outp) v(vdd) v(clk)
 .control
+set halvings = 12
+set bisect_step = 0.05n
+set decide_step = 0.02n
+set overdrives = ( 1m )
 let lo = -20e-3
 let hi = 20e-3
 let k = 0
-while k < 12
+while k < $halvings
   let mid = (lo + hi)/2
   alter vt dc = mid
-  tran 0.05n 124n
+  tran $bisect_step 124n
   meas tran vo find v(outp) at=124n
   meas tran vs find v(vdd) at=124n
   if vo > vs/2
@@ -48,21 +57,26 @@ while k < 12
 end
 let trip = (lo + hi)/2
 alter vt dc = trip
-tran 0.02n 500n
-let vh = v(vdd)[0]/2
-meas tran tc3 when v(clk)=vh fall=3
-meas tran tc4 when v(clk)=vh fall=4
-meas tran tr when v(outp)=vh rise=1 from=312n
-meas tran tf when v(outp)=vh fall=1 from=437n
-meas tran vlow find v(outp) at=310n
-let t_rise = (tr - tc3)*1e9
-let t_fall = (tf - tc4)*1e9
-let t_dec = t_rise
-if t_fall > t_rise
-  let t_dec = t_fall
+set trip_v = "$&trip"
+foreach od $overdrives
+  alter @vo[pwl] = [ 0 0 125n 0 125.1n -$od 250n -$od 250.1n $od 375n $od 375.1n -$od ]
+  tran $decide_step 500n
+  let vh = v(vdd)[0]/2
+  meas tran tc3 when v(clk)=vh fall=3
+  meas tran tc4 when v(clk)=vh fall=4
+  meas tran tr when v(outp)=vh rise=1 from=312n
+  meas tran tf when v(outp)=vh fall=1 from=437n
+  meas tran vlow find v(outp) at=310n
+  let t_rise = (tr - tc3)*1e9
+  let t_fall = (tf - tc4)*1e9
+  let t_dec = t_rise
+  if t_fall > t_rise
+    let t_dec = t_fall
+  end
+  let sr_low_ok = vlow lt vh
+  echo "decide $od: t_rise_ns $&t_rise, t_fall_ns $&t_fall, sr_low_ok $&sr_low_ok"
 end
-let trip_mv = trip*1e3
-let sr_low_ok = vlow lt vh
+let trip_mv = $trip_v*1e3
 echo "sr_low_ok = $&sr_low_ok"
 echo "trip_mv = $&trip_mv"
 echo "t_rise_ns = $&t_rise"

@@ -8,7 +8,11 @@ naksar sample_qv: top-plate charge against the differential input, Q(Vd) (design
 * Qd = Qp - Qn against Vd is fitted with a straight line (least squares); qv_departure_lsb is the
 * largest distance from it, as input-referred volts over one LSB of 2 mV (vref/600). The plan's
 * budget is 0.3 LSB. Also printed: the fitted slope (qv_slope_pf) and the departure at each end of
-* the range.
+* the range, and each point as a line "qv_point K: vd VD V, qp QP C, qn QN C" (the model's Q(Vd),
+* read by benches/model_bench.py).
+* Resolution: the three `set` lines at the top of the control block (qv_points evenly spaced over
+* +-qv_vmax, the transient's step qv_step). The row runs 13 points over +-1.2 V at 0.1 ns (about a
+* minute a point); the model's benches set fewer points or a coarser step in their copy.
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 
@@ -44,18 +48,24 @@ sfn xcore.top_n fn force 0 qsw
 .model qsw sw vt=0.5 vh=0.1 ron=200 roff=1e14
 
 .control
+set qv_points = 13
+set qv_vmax = 1.2
+set qv_step = 0.1n
 save i(vcm_p) i(vcm_n)
-let npts = 13
+let npts = $qv_points
+let vmax = $qv_vmax
 let vds = vector(npts)
 let qd = vector(npts)
 let k = 0
 while k < npts
-  let vds[k] = -1.2 + 0.2*k
+  let vds[k] = -vmax + 2*vmax*k/(npts - 1)
   alter vvd dc = vds[k]
-  tran 0.1n 800n
+  tran $qv_step 800n
   meas tran qp integ i(vcm_p) from=600n to=800n
   meas tran qn integ i(vcm_n) from=600n to=800n
   let qd[k] = qp - qn
+  let vdk = vds[k]
+  echo "qv_point $&k: vd $&vdk V, qp $&qp C, qn $&qn C"
   destroy
   let k = k + 1
 end
@@ -71,7 +81,7 @@ let dep = (qd - (icpt + slope*vds)) / slope / 2e-3
 let qv_departure_lsb = vecmax(abs(dep))
 let qv_slope_pf = abs(slope)*1e12
 let qv_dep_neg_end_lsb = dep[0]
-let qv_dep_pos_end_lsb = dep[12]
+let qv_dep_pos_end_lsb = dep[npts - 1]
 echo "qv_slope_pf = $&qv_slope_pf"
 echo "qv_dep_neg_end_lsb = $&qv_dep_neg_end_lsb"
 echo "qv_dep_pos_end_lsb = $&qv_dep_pos_end_lsb"
