@@ -71,6 +71,15 @@ rtl-bench: $(RTL) rtl/tb_naksar_logic.sv
 	@iverilog -g2012 -s tb_naksar_logic -o $(RTL_BENCH_DIR)/tb_naksar_logic.vvp $(RTL) rtl/tb_naksar_logic.sv
 	@vvp -n $(RTL_BENCH_DIR)/tb_naksar_logic.vvp | grep -v '\$$finish called'
 
+# The real-number model (model/naksar_model.sv with its input bench, and the RTL it runs), compiled
+# by Icarus Verilog: `make model` checks that it elaborates. Its benches (benches/model_bench.py,
+# run by signoff) compile their own copy in each run folder and write every figure it takes.
+.PHONY: model
+model: build/model/naksar_model.vvp
+build/model/naksar_model.vvp: $(RTL) model/naksar_model.sv model/tb_naksar_model.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s tb_naksar_model -o $@ $^
+
 # The product test of the weight table: prints each case and `weight_table_failures = N`.
 weight-table:
 	@bash tests/weight_table.sh
