@@ -282,3 +282,37 @@ design's figures are in the README's table of results.
   resistor, and no row read the loads' share.
 - Fix: a missing name stops the script (the run fails), and the row preamp_load_noise (at least 1%
   of the output noise power) checks that the loads make noise: 2.4 to 4.2% over the corners.
+
+## The model's block stage: sample_qv at a coarse time step
+- Seen: to cut the minute a point that sample_qv takes at its 0.1 ns step, the model's benches ran
+  it coarser; at 5 ns the 13-point Q(Vd) departed 0.51 LSB from its line, against 0.08 LSB at
+  0.1 ns and 0.06 LSB at 1 ns (scratch runs of sample_qv's deck at tt, nominal), and the slope
+  through -1.0 and +1.0 V moved by 0.1 to 0.4% with the step (11.431 pF at 0.1 ns, 11.412 at 1 ns,
+  11.390 at 2 ns, 11.418 at 5 ns).
+- Cause: the charge is a time integral of the forcing current through a 200 ohm switch (2.3 ns with
+  the array) and includes the sampling edge: at a step of a few ns both are integrated with errors
+  that differ from point to point, which reads as nonlinearity.
+- Fix: sample_qv's resolution is set in three `set` lines (its row keeps 13 points at 0.1 ns);
+  model_sndr, model_dnl and model_redundancy run it at 1 ns on 3 points (-1.2, 0, 1.2 V), where only
+  its offset and curvature matter, about 27 s; model_match, which compares raw codes, runs it at the
+  bench's own 0.1 ns on adc_dc's six inputs.
+
+## The model's block stage: comp_decide's 0.1 mV overdrive at ss_hot
+- Seen: model_sndr at ss_hot stopped: comp_decide's measure of the rise at 0.1 mV found no
+  crossing (the SR output was high before the decision that must raise it).
+- Cause: the trip point was bisected at a 1 ns step and the decisions run at 0.5 ns; at ss_hot
+  (2.6 ns decisions) the 1 ns bisection put the trip 0.19 mV from the 0.05 ns one (-0.840 against
+  -1.030 mV on that draw), so trip - 0.1 mV was still decided above.
+- Fix: the model's copy bisects at 0.5 ns (the same trip as 0.05 ns on that draw) and runs the
+  decisions at 0.2 ns (within 0.04 ns of the bench's 0.02 ns at 0.1, 1 and 10 mV); the bench stops,
+  as it did, whenever a measure finds no crossing.
+
+## The model in Icarus Verilog: ten milliseconds a conversion
+- Seen: the first model took 42 s of one core for model_sndr's 4096 conversions (10 ms each).
+- Cause: Icarus interprets each loop iteration in about 1.5 us, and each decision solved the
+  top-plate charge equation by four Newton steps (each integrating the parasitic over its table)
+  and summed fourteen weights per side. Verilator, tried instead, took 35 s to build the model in
+  each run folder.
+- Fix: each bottom plate adds its charge when it moves (one event), and the equation is solved by
+  one step from the estimate that takes the parasitic at v0, with its charge by the trapezoid: 1.2
+  ms a conversion, the same codes on the 1024 conversions compared.
