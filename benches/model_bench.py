@@ -35,7 +35,8 @@ $SIGNOFF_NETLIST (the leaf cells the bench lists in `cell`), and $SIGNOFF_DIR, w
                run has none): code_diff_max_lsb over adc_dc's six inputs, raw codes
    redundancy  the model and a copy patched with tests/faults/model_flip_decision3.patch (decision
                3 flipped whenever its overdrive is below 10 mV), both on sndr's sine with the same
-               figures and seed: code_diff_max_lsb and flipped_decisions
+               figures and seed: code_diff_max_lsb and flipped_decisions (the rows'), and the same
+               with the noise off in both (..._noise_off)
    Every bench also prints the figures the model took (comp_offset_mv, comp_noise_est_mv, ...).
 A failed simulation, a missing figure or a model that stops exits non-zero (a crash): no figure is
 printed from a run that did not happen.
@@ -65,13 +66,13 @@ OVERDRIVES = "( 0.1m 1m 10m )"
 # own runs of these decks keep the decks' values; the model's runs take these, each compared with
 # the deck's own where it was chosen (docs/failures.md: what a coarser step changed, and why these).
 # sndr, dnl, redundancy: Q(Vd) on 3 points at 1 ns, where only its offset and curvature matter;
-# the trip point by 10 halvings at 0.5 ns (a bracket of 0.04 mV), decisions at 0.2 ns.
+# the trip point by 10 halvings (a bracket of 0.04 mV) and the decisions at one step, 0.4 ns.
 BLOCKS = {
     "sndr": {
         "dac_cap": {},
         "top_plate": {},
         "sample_qv": {"qv_points": "3", "qv_step": "1n"},
-        "comp_decide": {"halvings": "10", "bisect_step": "0.5n", "decide_step": "0.2n",
+        "comp_decide": {"halvings": "10", "bisect_step": "0.4n", "decide_step": "0.4n",
                         "overdrives": OVERDRIVES},
         "preamp_noise": {},
     },
@@ -411,15 +412,28 @@ def bench_redundancy(fig, params):
         raise BenchFailed(f"patch {patch.name}: {r.stdout}{r.stderr}")
     vvp_flip = compile_model(flip / "model", "model_flipped")
     seed = model_seed()
-    codes, _, _ = run_model(vvp, params, sine_inputs(), "model_plain", seed)
-    codes_f, log, _ = run_model(vvp_flip, params, sine_inputs(), "model_flipped", seed)
-    m = re.search(r"flipped_decisions (\d+)", log)
-    if not m:
-        raise BenchFailed("the patched model did not report its flipped decisions")
-    diff = np.abs(codes - codes_f)
-    figures(("codes_changed", int((diff > 0).sum())),
-            ("flipped_decisions", int(m.group(1))),
-            ("code_diff_max_lsb", int(diff.max())))
+    result = {}
+    for quiet in (True, False):   # noise off, then on (the row's)
+        extra = ["+noise_off"] if quiet else []
+        tag = "_noise_off" if quiet else ""
+        codes, _, _ = run_model(vvp, params, sine_inputs(), "model_plain" + tag, seed, extra)
+        codes_f, log, _ = run_model(vvp_flip, params, sine_inputs(), "model_flipped" + tag, seed,
+                                    extra)
+        m = re.search(r"flipped_decisions (\d+)", log)
+        if not m:
+            raise BenchFailed("the patched model did not report its flipped decisions")
+        diff = np.abs(codes - codes_f)
+        result[tag] = (int((diff > 0).sum()), int(m.group(1)), int(diff.max()))
+    # with noise off the wrong decision alone is seen; with noise the two copies' later decisions
+    # meet the same noise at other residues, which may end a code near a transition one apart
+    changed, flipped, worst = result["_noise_off"]
+    figures(("codes_changed_noise_off", changed),
+            ("flipped_decisions_noise_off", flipped),
+            ("code_diff_max_noise_off_lsb", worst))
+    changed, flipped, worst = result[""]
+    figures(("codes_changed", changed),
+            ("flipped_decisions", flipped),
+            ("code_diff_max_lsb", worst))
 
 
 def main():
