@@ -303,9 +303,10 @@ design's figures are in the README's table of results.
 - Cause: the trip point was bisected at a 1 ns step and the decisions run at 0.5 ns; at ss_hot
   (2.6 ns decisions) the 1 ns bisection put the trip 0.19 mV from the 0.05 ns one (-0.840 against
   -1.030 mV on that draw), so trip - 0.1 mV was still decided above.
-- Fix: the model's copy bisects at 0.5 ns (the same trip as 0.05 ns on that draw) and runs the
-  decisions at 0.2 ns (within 0.04 ns of the bench's 0.02 ns at 0.1, 1 and 10 mV); the bench stops,
-  as it did, whenever a measure finds no crossing.
+- Fix: the model's copy bisects and decides at one step, 0.4 ns: on that draw the trip bisected at
+  0.5 ns was the 0.05 ns one (-1.030 mV), at 0.4 ns with 10 halvings -1.035 mV (its bracket is
+  0.04 mV), and the decision times at 0.4 ns lie within 0.09 ns of the bench's 0.02 ns at 0.1, 1 and
+  10 mV. The bench stops, as it did, whenever a measure finds no crossing.
 
 ## The model in Icarus Verilog: ten milliseconds a conversion
 - Seen: the first model took 42 s of one core for model_sndr's 4096 conversions (10 ms each).
