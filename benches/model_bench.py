@@ -76,13 +76,13 @@ BLOCKS = {
                         "overdrives": OVERDRIVES},
         "preamp_noise": {},
     },
-    # model_match compares raw codes: the offset and Q(Vd) at the decks' own resolution, Q(Vd) at
-    # adc_dc's six inputs (6 points over +-1.0 V: -1.0, -0.6, ... 1.0)
+    # model_match compares raw codes: every deck at its own resolution, Q(Vd) at adc_dc's six
+    # inputs (6 points over +-1.0 V: -1.0, -0.6, ... 1.0)
     "match": {
         "dac_cap": {},
         "top_plate": {},
         "sample_qv": {"qv_points": "6", "qv_vmax": "1.0"},
-        "comp_decide": {"decide_step": "0.2n", "overdrives": OVERDRIVES},
+        "comp_decide": {"overdrives": OVERDRIVES},
         "preamp_noise": {},
     },
 }
