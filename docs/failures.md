@@ -282,3 +282,14 @@ design's figures are in the README's table of results.
   resistor, and no row read the loads' share.
 - Fix: a missing name stops the script (the run fails), and the row preamp_load_noise (at least 1%
   of the output noise power) checks that the loads make noise: 2.4 to 4.2% over the corners.
+
+## The RTL bench on the gate netlist: 85154 failing checks with a unit delay of 1 ns
+- Seen: `tb_naksar_logic` on the synthesized netlist (build/synth/naksar_logic.v) with the kit's
+  functional cell models compiled with `-DUNIT_DELAY=#1` failed every case but start_ignored and
+  edges_only (first: "sample high for 0 cycles, not 2"); the same with `#0`, `#0.3` or `#0.5`
+  passed every case (a scratch run of iverilog and vvp by hand).
+- Cause: the bench reads the logic's outputs 1 ns after each rising clock edge (its `#1`); the
+  kit's flip-flop models switch UNIT_DELAY after the clock, so at 1 ns the read and the flip-flops'
+  change fall in one time step and their order is not defined.
+- Fix: `make gate-bench` compiles with `-DUNIT_DELAY=#0.3`, near the kit's clock-to-output and
+  below the bench's 1 ns; the bench's checks are unchanged.
