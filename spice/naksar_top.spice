@@ -5,7 +5,8 @@
 * build/naksar_cosim.vvp. Its one input vector is {en, clk, start, cmp} and its one output vector
 * {sample, len, done, code[10:0], bp[13:0], bn[13:0]}, most significant bit first.
 * Bridges: inputs are read at vdd/2; outputs swing 0 to vdd with 0.3 ns edges after 0.3 ns, near a
-* standard cell's clock-to-output (the synthesized netlist replaces this in issue 3).
+* standard cell's clock-to-output. spice/naksar_top_gates.spice is the same IP with the synthesized
+* netlist on the kit's cell transistors in place of d_cosim (adc_power runs it).
 
 .subckt naksar_top vinp vinn vref ibias clk en start
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss
