@@ -293,3 +293,20 @@ design's figures are in the README's table of results.
   change fall in one time step and their order is not defined.
 - Fix: `make gate-bench` compiles with `-DUNIT_DELAY=#0.3`, near the kit's clock-to-output and
   below the bench's 1 ns; the bench's checks are unchanged.
+
+## adc_power on the gate form ran out of signoff's 30 minutes
+- Seen: the first run of adc_power on naksar_top_gates (`signoff sim signoff/naksar.toml adc_power
+  --corner tt`, `tran 0.2n 16.6u`, the default solver) stopped at signoff's 30-minute time-out. A
+  scratch copy of its deck run to 1 us took 580 s of analysis with KLU (5176 timepoints, one per
+  0.19 ns) after about 7 minutes of set-up; the d_cosim form runs the whole 16.6 us in about 13
+  minutes of CPU.
+- Cause: the logic adds 3126 transistors to the core's 330 or so, each an instance of the kit's
+  binned model subcircuit (ngspice holds 2.9 GB for the deck), and the largest step defaults to
+  tstep, 0.2 ns, so every nanosecond costs five full solutions even while nothing switches. The
+  device option bypass=1 gave no gain (a scratch run).
+- Fix: a largest step of 2 ns (`tran 0.2n 16.6u 0 2n`; the step control still shortens it at every
+  edge) and the KLU solver. On the scratch copy to 1 us: 822 timepoints, 121 s of analysis; the
+  logic's average current over 0.3-1 us 8.83 uA against 8.79 uA at 0.2 ns, vdd's 29.81 against
+  29.75 uA; KLU and the default solver gave the same timepoints and currents (the default solver
+  took 223 s). The d_cosim form of the bench gives i_supply_ua 36.820 at 2 ns against 36.817 at
+  0.2 ns. A largest step of 5 ns moved the logic's current by 2.6% and was not taken.
