@@ -9,7 +9,9 @@ naksar adc_power: supply current at 500 kS/s with the logic's gates on transisto
 * current through naksar_top_gates' 0 V source vlogic, which feeds the gates and the clock buffer
 * from vdd); i_core_ua = i_vdd_ua - i_logic_ua, the analog core's share. The bench's clk, en and
 * start sources feed gates only (the core's line buffers and the clock buffer), so what they deliver
-* is left out, as from a chip's own logic.
+* is left out, as from a chip's own logic. What the logic's share leaves out: the kit's cell netlists
+* give their transistors no drain and source areas (no junction capacitance) and the synthesized
+* netlist has no wiring, so i_logic_ua counts gate and channel charge only (a lower bound).
 * Conversions: the logic is held in reset by en low until 200 ns (so its flip-flops do not depend
 * on where they settled in the operating point); conversion 0 samples from 0.5 us (0 V), conversion
 * 1 from 2.5 us (-1.0 V): these two settle the converter. The six conversions that sample from

@@ -17,6 +17,8 @@
 * start levels, en's two-flop synchronizer cleared); weight_acc's sum is cleared while sample is
 * high and its code register is written at the end of each conversion, so that after en low and
 * one whole conversion no flip-flop holds a start-up value.
+* Not modelled: the kit's cell netlists give their transistors no drain and source areas (no junction
+* capacitance), and the synthesized netlist has no wiring; the logic's current is without both.
 
 .subckt naksar_top_gates vinp vinn vref ibias clk en start
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss
