@@ -12,7 +12,13 @@ weights absorbs wrong early decisions. The DAC switches one side only, from a ba
 The whole converter runs on transistors: the comparator core (naksar_preamp and naksar_latch) is
 drawn by one script, extracted with its wiring capacitance and put back, so every bench that holds
 the comparator simulates the extracted cells; the sampling switch and the DAC are schematics with
-an estimated top-plate wiring load; the logic runs as RTL through ngspice's d_cosim.
+an estimated top-plate wiring load. The logic is SystemVerilog, synthesized by Yosys on
+sky130_fd_sc_hd and placed and routed by the OpenROAD flow. It has two forms in the converter:
+naksar_top runs the RTL through ngspice's d_cosim (adc_dc, adc_range, adc_mode, adc_powerup and
+model_match), naksar_top_gates runs the synthesized netlist as the kit's cells on transistors
+(adc_power, so that the supply current counts the logic). A real-number SystemVerilog model
+(model/naksar_model.sv), fed in each run with the figures of the blocks simulated in that run,
+gives SNDR, DNL and INL over mismatch draws. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -44,13 +50,14 @@ an estimated top-plate wiring load; the logic runs as RTL through ngspice's d_co
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit fc7bc25 (empty HOME,
-8 cores, 2126 s): its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
-signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V,
--40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is
-the deck in `benches/` that printed the figure. Later commits change only the docs. Verdicts:
-comparator.toml SIGNOFF PASS; naksar.toml SIGNOFF OPEN, 62 of its 66 row items met, the four
-missed being the model rows on the pending list. Not signed off.
+The figures of the specification's rows below are from the CI run of commit 26c1811 (`.ci/run`
+on a clean clone, empty HOME, 8 cores): its `make test` ran `signoff run signoff/comparator.toml`,
+then `signoff run signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C),
+ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low).
+The bench named is the deck or command that printed the figure. That run is not green: it took
+longer than the 90 minutes that the last issue allows, and model_sndr missed at ss_cold in 8 of
+its 20 draws (signoff/pending, docs/failures.md: the block stage read the N side's sampled charge
+at an over-range input as a switch left on in hold would give). Not signed off.
 
 What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
 (capacitance), naksar_bootstrap and naksar_cdac as schematics (signoff labels a row that holds
@@ -65,12 +72,25 @@ Rows of the specification:
 | dc_code_error (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.8 | 0.8 |
 | comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | | | |
 | decision_time, 1 mV beyond the trip point (ns), extracted core | comp_decide | <= 20 | 0.92 | 2.54 | 2.95 | 0.65 |
-| supply_current at 500 kS/s (uA), logic not yet counted | adc_power | <= 160 | 36.8 | | | |
-| model_sndr, model_dnl, model_missing_codes, model_vs_transistors | | | not built (the model is the next issue's) | | | |
+| supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | 47.8 | | | |
+| model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.35 | 7.8: missed (8 draws 7.8-10.9, 12 draws 61.2-61.6) | 61.24 | 61.16 |
+| model_dnl, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.40 | | | |
+| model_missing_codes, 20 draws | model_dnl | 0 | 0 | | | |
+| model_vs_transistors, raw codes (LSB) | model_match | <= 1 | 0 | | | |
 
 The same decision-time row in signoff/comparator.toml, on the drawn core alone: 0.92, 2.54, 2.95,
 0.65 ns (tt, ss_cold, ss_hot, ff_hot), met; its DRC (KLayout and Magic), LVS and extraction of
 both cells pass.
+
+The logic (that run): the RTL bench and the same bench on the synthesized netlist with the kit's
+cell models, 0 failures each (logic, logic_gates); synthesized by Yosys, 281 cells, 2734 um2
+(flow/synth.tcl); placed and routed by the OpenROAD flow (bench flow): worst setup slack 7.26 ns
+(slow) and 9.11 ns (fast), worst hold slack 0.59 and 0.10 ns, 0 router and 0 KLayout DRC
+violations, 0 antenna violations. The supply current at tt, 47.8 uA: logic 11.0 (a lower bound:
+Known limits), analog core on vdd 21.2, reference 5.6, bias 10 (adc_power). The model: SFDR at
+least 77.4 dB, ENOB at least 9.87 bits in every draw that met; INL at most 0.34 LSB; with decision
+3 flipped whenever its overdrive is below 10 mV the sine's codes move by at most 1 LSB
+(model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies).
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
@@ -82,7 +102,9 @@ Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 | ff_hot | 82, 289, 496, 704, 911, 1119 | 518.5 | 0.8 |
 
 The project's own rows (design review R1 to R6, the second review's S1, the first-cut review's C1
-to C6; see `docs/review.md`):
+to C6; see `docs/review.md`), as read in the CI run of fc7bc25 (the previous issue's); the run of
+26c1811 ran them all again, and `python3 docs/results_table.py` tabulates every row of a run from
+its values:
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -126,8 +148,7 @@ Printed and not a row: supply current with en low, 0.26 uA at tt and 6.7 uA at f
 125 C), besides the bench's own 10 uA bias (adc_mode); supply current at tt split as 21.2 uA from
 vdd, 5.6 uA from vref and 10 uA of bias (adc_power).
 
-Open, in `signoff/pending` (printed by CI): the four model rows; the synthesized logic, its flow
-and its gate-level supply current; the real-number model; the datasheet.
+Open, in `signoff/pending` (printed by CI): model_sndr (above).
 
 ## The drawn core
 
@@ -156,6 +177,21 @@ on the axis. Substrate and well taps lie inside each cell; ports are labelled on
   transient; docs/failures.md).
 - The top-plate wiring of the undrawn switch and DAC is an estimate, 331 fF a side
   (spice/naksar_core.spice).
+- The logic's share of the supply current (adc_power's i_logic_ua) is a lower bound: the kit's
+  cell netlists give their transistors no drain and source areas, and the synthesized netlist
+  has no wiring, so junction and wire capacitance are not charged.
+- The logic block's LVS is not run: the OpenROAD flow's `make lvs` on sky130hd stops as soon as
+  KLayout reads the platform's cell CDL, whose sky130_fd_sc_hd__conb_1 holds two resistors valued
+  `short` ("Can't find a value for a R, C or L device"). The routed block is checked by the
+  detailed router's DRC, the platform's KLayout DRC deck and the antenna check (bench flow).
+- The logic is timed from -40 to 100 C and at 1.60 V (slow) and 1.95 V (fast): the kit's
+  Liberty has no view above 100 C and none at 1.7 V.
+- The comparator's output goes straight to several flip-flops; a decision that changed it at the
+  clock's rising edge could be taken differently by each. Decision times are a few nanoseconds
+  against the 62.5 ns clock-low phase, and no model run met an unresolved decision, but no check
+  covers the case.
+- The model leaves out the DAC's settling, the comparator's offset change with common mode and
+  the latch's own noise; its comparator noise is the preamp's `.noise` estimate.
 
 ## Use
 
@@ -167,12 +203,15 @@ Two commands:
 - `make test` is the CI test: the RTL bench and the product test of the weight table, then
   `signoff run signoff/comparator.toml` (the drawn core: DRC, LVS, extraction, decision time) and
   `signoff run signoff/naksar.toml` (every row); it fails when either fails, and its last line is
-  naksar.toml's verdict (about 35 minutes on 8 cores). `.ci/run` runs it on a clean clone with an
+  naksar.toml's verdict (about 95 minutes on 8 cores in the run of 26c1811, over the 90 that the last issue allows). `.ci/run` runs it on a clean clone with an
   empty HOME and ends with both verdicts, naksar.toml's last.
 
-`make test-logic` runs the RTL bench and the weight-table test alone; `make` netlists the xschem
-leaf cells into `build/spice/`, draws the comparator core into `build/gds/` (`make layout`) and
-compiles the logic for d_cosim; `make plots` makes `docs/layout.png`.
+`make test-logic` runs the RTL bench, the same bench on the gate netlist and the weight-table test
+alone; `make` netlists the xschem leaf cells into `build/spice/`, draws the comparator core into
+`build/gds/` (`make layout`), compiles the logic for d_cosim, synthesizes it (`make synth`) and
+writes its gates as SPICE (`make gates-spice`); `make flow` places and routes the logic by hand
+(about 7 minutes); `make model` compiles the model; `make plots` makes the datasheet's pictures
+from the build and a signoff run's folder (`RUNS=...`).
 
 ## Tools it needs
 
@@ -181,13 +220,17 @@ compiles the logic for d_cosim; `make plots` makes `docs/layout.png`.
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and d_cosim (its Icarus shim, ivlng), Icarus Verilog 13, Yosys with
   read_slang, xschem, Magic, Netgen and KLayout (its Python module in `$PYTHON_EXE` for the
-  plots), GNU make and Python 3, with the sky130A kit under `$PDK_ROOT`.
+  plots), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (platform sky130hd), GNU make and
+  Python 3, with the sky130A kit under `$PDK_ROOT` (its sky130_fd_sc_hd cells for the logic).
+- `make plots` alone fetches one package, matplotlib from PyPI, into a venv under `build/`.
 
 ## Tree
 
-`xschem/` leaf cells and symbols; `spice/` the levels above; `benches/` one deck a bench (and
-preamp_noise's post script); `rtl/` the logic and its bench; `layout/` the one script of the drawn
-core; `tests/` the weight-table test and `tests/faults/` its planted-bug patch; `signoff/` the two
-configurations (naksar.toml, comparator.toml), the locked limits and `pending`; `docs/` the review
-table (`review.md`), the design failures (`failures.md`), the plot script and the layout picture;
-`.ci/run`. `model/` and `flow/` come with the next issue.
+`xschem/` leaf cells and symbols; `spice/` the levels above (naksar_top with its logic in d_cosim,
+naksar_top_gates with its logic as the kit's cells on transistors, and the generator of the gate
+netlist's SPICE); `benches/` one deck a bench (and the post scripts, the model's bench script);
+`rtl/` the logic and its bench; `model/` the real-number model and its harness; `layout/` the one
+script of the drawn core; `flow/` the logic's synthesis (Yosys) and its OpenROAD set-up; `tests/`
+the weight-table test, `tests/faults/` the planted-bug patches; `signoff/` the two configurations
+(naksar.toml, comparator.toml), the locked limits and `pending`; `docs/` the datasheet, its plots
+and their script, the review table (`review.md`), the design failures (`failures.md`); `.ci/run`.

@@ -367,3 +367,18 @@ design's figures are in the README's table of results.
   29.75 uA; KLU and the default solver gave the same timepoints and currents (the default solver
   took 223 s). The d_cosim form of the bench gives i_supply_ua 36.820 at 2 ns against 36.817 at
   0.2 ns. A largest step of 5 ns moved the logic's current by 2.6% and was not taken.
+
+## model_sndr at ss_cold: the N side's charge at Vd = +1.2 V in 8 of 20 draws
+- Seen: in the CI run of 26c1811 (`signoff run signoff/naksar.toml`), model_sndr at ss_cold read
+  7.8 to 10.9 dB in 8 of its 20 mismatch draws (samples 6, 11, 12, 13, 14, 15, 18, 19), the
+  others 61.2 to 61.6 dB. In each of the 8, the block stage's sample_qv run gave the N side's
+  top-plate charge at Vd = +1.2 V (vinn = 0.3 V) as about -1.27e-10 C against -8.3e-12 C at
+  -1.2 V on the P side; the model, which interpolates Q(Vd) between 0 and 1.2 V, then put a gross
+  error on every positive input. The charge equals 0.6 V across the 1 kohm source for the 200 ns
+  over which the forcing source is integrated, which is what a sampling switch on in hold would
+  give. Re-run by hand on sample 6's deck: the same at a 0.5 ns step (so not the step), sane at
+  +-1.0 V (6.9e-12 C each side).
+- Cause: not yet found. The switch's own rows (sw_stress, sw_off, sw_hold_off, adc_range's
+  over-range at +-1.2 V) run the nominal circuit, without mismatch, and pass.
+- Fix: open. model_sndr stays on signoff/pending with its figures; the next step is the switch's
+  hold at vin = 0.3 V with mismatch at ss_cold.
