@@ -56,8 +56,8 @@ then `signoff run signoff/naksar.toml`, at the corners of the specification: tt 
 ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low).
 The bench named is the deck or command that printed the figure. That run is not green: it took
 longer than the 90 minutes that the last issue allows, and model_sndr missed at ss_cold in 8 of
-its 20 draws (signoff/pending, docs/failures.md: the block stage read the N side's sampled charge
-at an over-range input as a switch left on in hold would give). Not signed off.
+its 20 draws (signoff/pending, docs/failures.md: at an over-range input, Vd = +1.2 V, the N side's
+bootstrapped switch turns on again in hold in those draws, a fault of the switch not yet mended). Not signed off.
 
 What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
 (capacitance), naksar_bootstrap and naksar_cdac as schematics (signoff labels a row that holds

@@ -378,7 +378,14 @@ design's figures are in the README's table of results.
   over which the forcing source is integrated, which is what a sampling switch on in hold would
   give. Re-run by hand on sample 6's deck: the same at a 0.5 ns step (so not the step), sane at
   +-1.0 V (6.9e-12 C each side).
-- Cause: not yet found. The switch's own rows (sw_stress, sw_off, sw_hold_off, adc_range's
-  over-range at +-1.2 V) run the nominal circuit, without mismatch, and pass.
-- Fix: open. model_sndr stays on signoff/pending with its figures; the next step is the switch's
-  hold at vin = 0.3 V with mismatch at ss_cold.
+- Cause, as far as found: re-run by hand on sample 6's deck with the N switch's nodes saved, at
+  Vd = +1.2 V the N side's bootstrapped gate (xcore.xswn.gate) is at 1.72 V at 500 ns and 1.94 V
+  at 700 ns, 150 ns and more after sample fell at 350 ns (at Vd = -1.2 V it stays below 4 mV):
+  the switch turns on again in hold, with vinn at 0.3 V and the N top plate at 0.23 V at 550 ns.
+  Why the gate latch floating on the boot capacitor flips in these draws is not yet found. The
+  switch's own rows (sw_stress, sw_off, sw_hold_off, adc_range's over-range at +-1.2 V) run the
+  nominal circuit, without mismatch, and pass; vinn = 0.3 V is beyond full scale (0.35 V at
+  +1.1 V), and whether it happens inside full scale is not yet checked.
+- Fix: open. model_sndr stays on signoff/pending with its figures; the next step is the bootstrap's
+  gate latch in hold at low vin with mismatch at ss_cold, with a row that holds the switch off in
+  hold over the input range under mismatch.
