@@ -90,7 +90,9 @@ violations, 0 antenna violations. The supply current at tt, 47.8 uA: logic 11.0 
 Known limits), analog core on vdd 21.2, reference 5.6, bias 10 (adc_power). The model: SFDR at
 least 77.4 dB, ENOB at least 9.87 bits in every draw that met; INL at most 0.34 LSB; with decision
 3 flipped whenever its overdrive is below 10 mV the sine's codes move by at most 1 LSB
-(model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies).
+(model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies). Both planted
+faults were caught in that run: broken_weight_table (weight_table) and cdac_281_as_271, the 281
+weight drawn as 271 units, which fails model_dnl.
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
@@ -203,7 +205,7 @@ Two commands:
 - `make test` is the CI test: the RTL bench and the product test of the weight table, then
   `signoff run signoff/comparator.toml` (the drawn core: DRC, LVS, extraction, decision time) and
   `signoff run signoff/naksar.toml` (every row); it fails when either fails, and its last line is
-  naksar.toml's verdict (about 95 minutes on 8 cores in the run of 26c1811, over the 90 that the last issue allows). `.ci/run` runs it on a clean clone with an
+  naksar.toml's verdict (5789 s, about 96 minutes, on 8 cores in the run of 26c1811, over the 90 that the last issue allows). `.ci/run` runs it on a clean clone with an
   empty HOME and ends with both verdicts, naksar.toml's last.
 
 `make test-logic` runs the RTL bench, the same bench on the gate netlist and the weight-table test
