@@ -5,7 +5,8 @@
 Reads RUN/spec/values.csv (signoff writes it: row, where, value, unit, netlist) and the rows of
 signoff/naksar.toml and the locked signoff/naksar.limits.toml (their limits, stretch and about),
 and prints one markdown line a row: its name, its figure, its limit, and its value at each corner
-(a sampled row: signoff's value for it at that corner). A row with no value prints "not run". It
+(several values at a corner, as for a sampled row or a statistic's two ends: their range and
+count). A row with no value prints "not run". It
 adds nothing: every figure is as signoff wrote it.
 """
 import csv
@@ -48,15 +49,23 @@ def main():
     for r in rows():
         recs = values.get(r["name"], [])
         cells, other, unit = {}, [], r.get("unit", "")
+        per = {}
         for rec in recs:
             where = rec["where"]
             unit = unit or rec.get("unit", "")
             corner = next((c for c in CORNERS if where == c or where.startswith(c + " ") or where.startswith(c + ",")), None)
-            text = rec["value"] if where == corner else f"{rec['value']} ({where})"
             if corner:
-                cells[corner] = (cells[corner] + "; " + text) if corner in cells else text
+                per.setdefault(corner, []).append((where, float(rec["value"])))
             else:
                 other.append(f"{rec['value']} ({where})")
+        for corner, vals in per.items():
+            if len(vals) == 1 and vals[0][0] == corner:
+                cells[corner] = f"{vals[0][1]:.4g}"
+            else:
+                # several values at a corner (samples, points of `at`, a statistic's two ends):
+                # their range and how many, as signoff wrote them
+                v = [x for _, x in vals]
+                cells[corner] = f"{min(v):.4g} to {max(v):.4g} ({len(v)} values)"
         name = r["name"] + (" (stretch)" if r.get("stretch") else "")
         line = [name, r["figure"], limit(r), unit] + [cells.get(c, "") for c in CORNERS] + ["; ".join(other)]
         if not recs:

@@ -105,8 +105,7 @@ Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
 The project's own rows (design review R1 to R6, the second review's S1, the first-cut review's C1
 to C6; see `docs/review.md`), as read in the CI run of fc7bc25 (the previous issue's); the run of
-26c1811 ran them all again, and `python3 docs/results_table.py` tabulates every row of a run from
-its values:
+26c1811 ran them all again, and its values are in the table of every row below:
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -151,6 +150,99 @@ Printed and not a row: supply current with en low, 0.26 uA at tt and 6.7 uA at f
 vdd, 5.6 uA from vref and 10 uA of bias (adc_power).
 
 Open, in `signoff/pending` (printed by CI): model_sndr (above).
+
+### Every row, as signoff wrote it
+
+Every row of signoff/naksar.toml and its locked limits, with the values that `signoff run
+signoff/naksar.toml` wrote in the CI run of 26c1811 (its spec/values.csv), tabulated by `python3
+docs/results_table.py build/signoff/naksar` (generated: the script's output, pasted; a row with
+several values at a corner shows their range and count; "stretch" rows gate nothing):
+
+| row | figure | limit | unit | tt | ss_cold | ss_hot | ff_hot | other |
+|---|---|---|---|---|---|---|---|---|
+| dc_code_error | adc_dc.code_error_lsb | <= 2 | LSB | 5.684e-14 | 0.6 | 0.8 | 0.8 |  |
+| comparator_offset | comp_offset.offset_mv | -6 to 6 | mV | -3.242 to 2.798 (2 values) |  |  |  |  |
+| comparator_offset_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.242 to 2.798 (2 values) |  |  |  |  |
+| decision_time | comp_decide.t_decide_ns | <= 20 | ns | 0.9187 | 2.535 | 2.947 | 0.6471 |  |
+| supply_current | adc_power.i_supply_ua | <= 160 | uA | 47.81 |  |  |  |  |
+| model_sndr | model_sndr.sndr_db | >= 58 | dB | 61.35 to 61.58 (20 values) | 7.818 to 61.58 (20 values) | 61.24 to 61.39 (20 values) | 61.16 to 61.34 (20 values) |  |
+| model_sndr_stretch (stretch) | model_sndr.sndr_db | >= 60 | dB | 61.35 to 61.58 (20 values) | 7.818 to 61.58 (20 values) | 61.24 to 61.39 (20 values) | 61.16 to 61.34 (20 values) |  |
+| model_dnl | model_dnl.dnl_abs_max_lsb | <= 0.9 | LSB | 0.2286 to 0.3998 (20 values) |  |  |  |  |
+| model_missing_codes | model_dnl.missing_codes | <= 0 |  | 0 to 0 (20 values) |  |  |  |  |
+| model_vs_transistors | model_match.code_diff_max_lsb | <= 1 | LSB | 0 |  |  |  |  |
+| comp_sr_low_before_rise | comp_decide.sr_low_ok | >= 1 |  | 1 | 1 | 1 | 1 |  |
+| comp_offset_corners | comp_offset.offset_mv | -6 to 6 | mV | -3.242 to 2.798 (2 values) | -3.182 to 2.848 (2 values) | -3.279 to 2.909 (2 values) | -3.486 to 2.917 (2 values) |  |
+| comp_offset_corners_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.242 to 2.798 (2 values) | -3.182 to 2.848 (2 values) | -3.279 to 2.909 (2 values) | -3.486 to 2.917 (2 values) |  |
+| comp_offset_cm | comp_offset.offset_mv | -6 to 6 | mV | -3.243 to 2.8 (4 values) |  |  |  |  |
+| comp_offset_cm_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.243 to 2.8 (4 values) |  |  |  |  |
+| power_gate_conversions | adc_power.n_done | 6 to 6 |  | 6 |  |  |  |  |
+| power_gate_code_error | adc_power.code_error_lsb | <= 2 | LSB | 5.684e-14 |  |  |  |  |
+| logic_supply_current | adc_power.i_logic_ua | <= 20 | uA | 11.04 |  |  |  |  |
+| logic_failures | logic.failures | <= 0 |  | 0 | 0 | 0 | 0 |  |
+| logic_gates_failures | logic_gates.failures | <= 0 |  | 0 |  |  |  |  |
+| weight_table | weight_table.weight_table_failures | <= 0 |  | 0 | 0 | 0 | 0 |  |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | ns | 7.26 |  |  |  |  |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | ns | 0.104 |  |  |  |  |
+| flow_drc | flow.drc_violations | <= 0 |  | 0 |  |  |  |  |
+| flow_klayout_drc | flow.klayout_drc_violations | <= 0 |  | 0 |  |  |  |  |
+| flow_antenna | flow.antenna_violations | <= 0 |  | 0 |  |  |  |  |
+| flow_electrical | flow.electrical_violations | <= 0 |  | 0 |  |  |  |  |
+| flow_wires_timed | flow.spef_unannotated_drivers | <= 0 |  | 0 |  |  |  |  |
+| zero_input_code | adc_dc.code_zero | 598 to 602 |  | 600 | 600 | 600 | 600 |  |
+| dc_code_error_mismatch | adc_dc.code_error_lsb | <= 2 | LSB | 5.684e-14 to 0.6 (5 values) | 5.684e-14 to 0.4 (5 values) |  |  |  |
+| zero_input_code_mismatch | adc_dc.code_zero | 596 to 604 |  | 599 to 601 (5 values) | 599 to 601 (5 values) |  |  |  |
+| full_scale_low | adc_range.code_n11 | >= 10 |  | 33 | 36 | 36 | 30 |  |
+| full_scale_high | adc_range.code_p11 | <= 1190 |  | 1167 | 1164 | 1164 | 1170 |  |
+| over_range_high | adc_range.code_p12 | >= 1200 |  | 1200 | 1200 | 1200 | 1200 |  |
+| over_range_low | adc_range.code_n12 | <= 0 |  | 0 | 0 | 0 | 0 |  |
+| power_down_no_done | adc_mode.done_in_cut | <= 0 |  | 0 | 0 | 0 | 0 |  |
+| power_up_code | adc_mode.next_code_diff | <= 1 | LSB | 0 | 0 | 0 | 0 |  |
+| powerup_first_code | adc_powerup.first_code_diff | <= 1 | LSB | 0 | 0 | 0 | 0 |  |
+| order_switch_then_isolation | sample_order.order_switch_ns | >= 1 | ns | 16.3 | 18.12 | 20.18 | 15.43 |  |
+| order_short_then_isolation | sample_order.order_short_ns | >= 1 | ns | 16.8 | 18.67 | 20.66 | 15.81 |  |
+| top_plate_switch_off | top_plate.gate_max_v | <= 0.1 | V | 6.286e-07 | 8.427e-09 | 1.781e-05 | 0.000375 |  |
+| top_plate_parasitic | top_plate.cp_max_ff | <= 650 | fF | 517.5 | 470.9 | 633 | 549.5 |  |
+| top_plate_charge | sample_qv.qv_departure_lsb | <= 0.3 | LSB | 0.07962 | 0.1116 | 0.1104 | 0.1092 |  |
+| dac_reference_current | dac_charge.i_ref_ua | <= 6 | uA | 5.369 |  |  |  |  |
+| dac_predriver_current | dac_charge.i_vdd_ua | <= 5 | uA | 0.0452 |  |  |  |  |
+| dac_charge_search | dac_charge.resid_max_mv | <= 1.9 | mV | 1.218 |  |  |  |  |
+| dac_level_one | dac_levels.lvl1_err_max_mv | <= 1 | mV | 0 | 0 | 0 | 0.001 |  |
+| dac_level_zero | dac_levels.lvl0_max_mv | <= 1 | mV | 0.0002315 | 0.0001181 | 8.862e-05 | 5.684e-05 |  |
+| dac_top_step_sign | dac_levels.top_step_sign | >= 1 |  | 1 | 1 | 1 | 1 |  |
+| dac_settle_450 | dac_settle.settle_k0_frac | <= 0.05 |  | 0 | 1.867e-05 | 2.277e-06 | 0 |  |
+| dac_settle_last_four | dac_settle.settle_late_lsb | <= 0.01 | LSB | 0 | 0 | 0 | 0 |  |
+| dac_c450_units | dac_cap.c450_units | 449.5 to 450.5 | units | 450 | 450 | 450 | 450 |  |
+| dac_c450_mismatch | dac_cap.c450_ff | 7e-05 to 0.00014 |  | 0.0001038 to 0.0001038 (1 values) |  |  |  |  |
+| comp_preamp_offset | comp_parts.preamp_offset_mv | <= 1.05 | mV | 0.9698 to 0.9698 (1 values) |  |  |  |  |
+| comp_latch_offset | comp_parts.latch_offset_mv | <= 5 | mV | 4.515 to 4.515 (1 values) |  |  |  |  |
+| preamp_gain_089 | preamp_ac.gain_089 | >= 10 | V/V | 15 | 18.17 | 14.27 | 11.64 |  |
+| preamp_gain_099 | preamp_ac.gain_099 | >= 10 | V/V | 15.18 | 18.38 | 14.15 | 11.78 |  |
+| preamp_bw_089 | preamp_ac.bw_089_mhz | >= 30 | MHz | 38.94 | 36 | 30.41 | 44.37 |  |
+| preamp_bw_099 | preamp_ac.bw_099_mhz | >= 30 | MHz | 39.26 | 36.22 | 30.44 | 44.47 |  |
+| preamp_sign_1125 | preamp_ac.gain_1125 | >= 1 | V/V | 15.31 | 18.47 | 12.79 | 11.91 |  |
+| preamp_noise | preamp_noise.vn_in_mv | <= 0.35 | mV | 0.1542 | 0.1289 | 0.1805 | 0.2096 |  |
+| preamp_load_noise | preamp_noise.rload_frac_pct | >= 1 | % | 3.256 | 2.366 | 3.11 | 4.171 |  |
+| preamp_current | preamp_iq.i_on_ua | <= 40 | uA | 29.07 | 28.61 | 29.34 | 29.96 |  |
+| preamp_off_current | preamp_iq.i_off_ua | <= 1 | uA | 0.008675 | 0.006885 | 0.02513 | 0.3911 |  |
+| preamp_ibias_held | preamp_iq.v_ibias_off | 0.2 to 1.2 | V | 0.6287 | 0.686 | 0.5893 | 0.5578 |  |
+| preamp_tail_headroom | preamp_headroom.headroom_min_mv | >= 50 | mV | 103 | 72.73 | 107.9 | 137.6 |  |
+| preamp_iso_delay | preamp_iso.t_iso_on_ns | >= 5 | ns | 17.05 | 19.03 | 21.08 | 16.07 |  |
+| preamp_iso_after_short | preamp_iso.gap_fall_ns | >= 0 | ns | 16.85 | 18.74 | 20.82 | 15.92 |  |
+| preamp_iso_bbm | preamp_iso.gap_rise_ns | >= 0 | ns | 29.23 | 35.83 | 33.56 | 26.5 |  |
+| preamp_iso_settle | preamp_iso.settle_err_pct | <= 1 | % | 0.001964 | 0.04569 | 0.07812 | 0.003302 |  |
+| latch_decision_time | latch_decide.t_latch_ns | <= 3 | ns | 0.8035 | 1.515 | 1.789 | 0.6101 |  |
+| sw_turn_off | sw_off.t_off_ns | <= 4 | ns | 0.6916 | 0.839 | 0.7808 | 0.5566 |  |
+| sw_vgs_max | sw_stress.vgs_max_v | <= 1.95 | V | 1.845 | 1.772 | 1.747 | 1.937 |  |
+| sw_vgd_max | sw_stress.vgd_max_v | <= 1.95 | V | 1.843 | 1.771 | 1.74 | 1.937 |  |
+| sw_vds_max | sw_stress.vds_max_v | <= 1.95 | V | 1.843 | 1.808 | 1.738 | 1.933 |  |
+| sw_vgb_nochan | sw_stress.vgb_nochan_max_v | <= 1.95 | V | 1.843 | 1.772 | 1.738 | 1.933 |  |
+| sw_well_forward | sw_stress.well_fwd_max_v | <= 0.3 | V | 0.1379 | 0.1556 | 0.1252 | 0.1382 |  |
+| sw_settle | sw_stress.settle_err_lsb | <= 0.1 | LSB | 0.0015 | 0.001 | 0.0035 | 0.0245 |  |
+| sw_hold_off | sw_stress.hold_step_lsb | <= 0.1 | LSB | 0 | 0 | 0.00015 | 0.0002 |  |
+| sw_ron | sw_ron.ron_max_ohm | <= 300 | ohm | 95.62 | 91.72 | 134.2 | 135.8 |  |
+| sw_droop | sw_droop.droop_lsb | <= 0.1 | LSB | 0.0007 | 0.001 | 0.0045 | 0.0035 |  |
+| model_redundancy_code_diff | model_redundancy.code_diff_max_lsb | <= 1 | LSB | 1 |  |  |  |  |
+| model_redundancy_flips | model_redundancy.flipped_decisions | >= 1 |  | 255 |  |  |  |  |
 
 ## The drawn core
 
