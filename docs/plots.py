@@ -42,7 +42,6 @@ DRAWN = ["naksar_preamp", "naksar_latch"]
 def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     """Both drawn cells in one view, the latch to the right of the preamp, 5 um apart."""
     import klayout.db as db
-    import klayout.lay as lay
     core = db.Layout()
     top = core.create_cell("naksar_comparator_core")
     x = 0
@@ -62,41 +61,38 @@ def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
         box = cell.bbox()
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
         x += box.width() + int(5 / core.dbu)
+    save_view(core, top, out, width, 1.15, 40)
+    print(f"plots: wrote {out}")
+
+
+def save_view(layout, top, out, width, stretch, margin):
+    """A PNG of cell top of layout, every layer of the kit's KLayout layer table, on white: width
+    pixels wide, the cell's aspect times stretch plus margin pixels high."""
+    import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.show_layout(core, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
     box = top.bbox()
-    height = int(width * box.height() / box.width() * 1.15) + 40   # the core's aspect, a margin
-    view.save_image(out, width, height)
-    print(f"plots: wrote {out}")
+    view.save_image(out, width, int(width * box.height() / box.width() * stretch) + margin)
 
 
 def logic_png(runs, out=os.path.join(ROOT, "docs", "logic_layout.png"), width=700):
     """The placed and routed logic block, every layer of the kit's KLayout layer table."""
     import klayout.db as db
-    import klayout.lay as lay
     gds = os.path.join(runs, "spec", "flow", "tt", "results", "sky130hd", "naksar_logic", "base", "6_final.gds")
     if not os.path.exists(gds):
         sys.exit(f"plots: {gds} is missing (the flow bench's run)")
     block = db.Layout()
     block.read(gds)
     top = block.top_cell()
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.show_layout(block, False)
-    view.active_cellview().cell = top
-    view.load_layer_props(LYP)
-    view.max_hier()
-    view.zoom_fit()
-    box = top.bbox()
-    view.save_image(out, width, int(width * box.height() / box.width() * 1.1) + 30)
-    print(f"plots: wrote {out} ({box.width() * block.dbu:.1f} x {box.height() * block.dbu:.1f} um)")
+    box, dbu = top.bbox(), block.dbu      # read first: the view takes the layout and frees it
+    save_view(block, top, out, width, 1.1, 30)
+    print(f"plots: wrote {out} ({box.width() * dbu:.1f} x {box.height() * dbu:.1f} um)")
 
 
 NUMBER = r"([-+0-9.eE]+|nan|inf)"
