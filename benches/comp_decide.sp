@@ -1,6 +1,7 @@
 * comp_decide: decision time for a 1 mV overdrive beyond the comparator's own trip point.
-* The trip point is found first by bisection (as comp_offset: 12 halvings of +-20 mV, one decision a
-* step). Then one transient of four decisions with the input (ideal, CM 0.9 V, through the isolation
+* The trip point is found first by bisection (one decision a step, read 61.5 ns after clk falls, as
+* comp_offset; here 12 halvings of +-20 mV, a bracket of 0.01 mV, small beside the model's smallest
+* overdrive of 0.1 mV, where comp_offset takes 10). Then one transient of four decisions with the input (ideal, CM 0.9 V, through the isolation
 * switches) at trip, trip - 1 mV, trip + 1 mV, trip - 1 mV, each set on the clock's rising edge as the
 * DAC would be and held while the clock is high (62.5 ns). The decision at 187.5 ns sets the SR low,
 * so the one at 312.5 ns must raise outp and the one at 437.5 ns must lower it again: each measured

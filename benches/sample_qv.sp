@@ -12,7 +12,11 @@ naksar sample_qv: top-plate charge against the differential input, Q(Vd) (design
 * read by benches/model_bench.py).
 * Resolution: the three `set` lines at the top of the control block (qv_points evenly spaced over
 * +-qv_vmax, the transient's step qv_step). The row runs 13 points over +-1.2 V at 0.1 ns (about a
-* minute a point); the model's benches set fewer points or a coarser step in their copy.
+* minute a point); the model's benches set fewer points or a coarser step in their copy. Whatever
+* the step, vtpts puts a time point every 50 ps from 349.9 to 355.9 ns, through the switches'
+* turn-off: it is a race inside the switch (CK's kick on px against MQA), and at a 1 ns step
+* ngspice resolved it wrongly in some ss_cold draws, leaving a switch on in hold (docs/failures.md,
+* model_sndr at ss_cold).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 
@@ -24,6 +28,8 @@ vclk clk 0 0
 vlen len 0 0
 ven en 0 {vdd}
 vsample sample 0 pwl(0 0 100n 0 100.2n {vdd} 350n {vdd} 350.2n 0)
+* time points only (a source held at 0 V whose edges are breakpoints): 30 periods of 200 ps
+vtpts tpts 0 pulse(0 0 349.9n 50p 50p 50p 200p 30)
 * bottom plates at their start levels: the up set (k = 0, 3, 6, 8, 11) at 0 V, the down set at vref
 vhi hi 0 {vdd}
 vlo lo 0 0

@@ -378,14 +378,47 @@ design's figures are in the README's table of results.
   over which the forcing source is integrated, which is what a sampling switch on in hold would
   give. Re-run by hand on sample 6's deck: the same at a 0.5 ns step (so not the step), sane at
   +-1.0 V (6.9e-12 C each side).
-- Cause, as far as found: re-run by hand on sample 6's deck with the N switch's nodes saved, at
-  Vd = +1.2 V the N side's bootstrapped gate (xcore.xswn.gate) is at 1.72 V at 500 ns and 1.94 V
-  at 700 ns, 150 ns and more after sample fell at 350 ns (at Vd = -1.2 V it stays below 4 mV):
-  the switch turns on again in hold, with vinn at 0.3 V and the N top plate at 0.23 V at 550 ns.
-  Why the gate latch floating on the boot capacitor flips in these draws is not yet found. The
-  switch's own rows (sw_stress, sw_off, sw_hold_off, adc_range's over-range at +-1.2 V) run the
-  nominal circuit, without mismatch, and pass; vinn = 0.3 V is beyond full scale (0.35 V at
-  +1.1 V), and whether it happens inside full scale is not yet checked.
-- Fix: open. model_sndr stays on signoff/pending with its figures; the next step is the bootstrap's
-  gate latch in hold at low vin with mismatch at ss_cold, with a row that holds the switch off in
-  hold over the input range under mismatch.
+- Cause, as far as found then: re-run on sample 6's deck with the N switch's nodes saved, at
+  Vd = +1.2 V the N side's bootstrapped gate (xcore.xswn.gate) was at 1.72 V at 500 ns and 1.94 V
+  at 700 ns, 150 ns and more after sample fell at 350 ns (at Vd = -1.2 V it stayed below 4 mV):
+  the switch on again in hold, with vinn at 0.3 V and the N top plate at 0.23 V at 550 ns.
+- Cause: the turn-off of naksar_bootstrap is a race. sb rises and CK kicks px up so that MGN pulls
+  the gate down to bb and the latch flips; but q, which sits at bb (= vin) while tracking, is lifted
+  by MQC only as sb rises, and while q is low MQA (gate at vdd) joins px to q and MCQ (17 fF) takes
+  part of the kick. At vin = 0.3 V, ss_cold, this left px at 1.53 V 1 ns after sample fell (one
+  draw at a 10 ps step), enough to flip the latch; at the model's 1 ns step ngspice integrated the
+  race wrongly and the latch flipped back: px 0.52 V, q 0.80 V, MPN and MQA holding it there, the
+  gate at bt. Run on the 8 draws' decks (scratch copies, with signoff's .spiceinit): at a 1 ns step
+  5 of the 8 gave the N side's charge as -1.27e-10 C; with a time point every 20 ps through the
+  turn-off (349.9 to 355.9 ns) and the rest at 1 ns, all 8 gave -8.28e-12 to -8.32e-12 C, and
+  every 50 ps the same on the 5 that had missed. The circuit as drawn turned off in every draw
+  tried; the bench's step made the miss, on a race with little margin.
+- Fix, two parts. (1) The bench: sample_qv.sp puts a time point every 50 ps from 349.9 to 355.9 ns
+  (vtpts, a 0 V pulse source whose edges are breakpoints), whatever its `set` step, so the model's
+  1 ns copy resolves the turn-off (about 4 s more a point). (2) The switch: MQC's gate moves from sb
+  to sx, two inverter stages earlier (the same logic level), so q is on its way up before CK kicks
+  px: px 1.72 V instead of 1.53 V 1 ns after sample falls (one draw, 10 ps step); at the 1 ns step all 8
+  draws give -8.30e-12 to -8.35e-12 C. Turn-off at tt 0.61 ns (was 0.69), ss_cold 0.79 (0.84),
+  ff_hot 0.48 (0.56) (sw_off, `signoff sim ... --corner C`). The cost: for one stage at turn-off
+  MQC and MQB conduct together into bb, and the faster gate fall pulls vin down through the 1 kohm,
+  so the well's largest forward bias is now at turn-off, 0.19 V at ff_hot (was 0.14 V, at the start
+  of tracking; row sw_well_forward, at most 0.3 V). Gating MQB from sample instead of sy, which
+  removes the overlap, gave 0.18 V on the same run and was not taken.
+- Row added: sw_hold_off_mismatch (benches/sw_hold.sp): 20 mismatch draws at every corner, vin 0.3
+  to 1.5 V, the gate at most 0.1 V from 10 to 100 ns after sample falls. On 20 ss_cold draws it read
+  3.0 to 4.1 mV with the mended switch; the switch as it was also read under 4 mV on 20 draws (run
+  without signoff's .spiceinit, so other draws), as the 10 ps step it runs at resolves the race.
+
+## CI over its 90 minutes
+- Seen: the CI run of 26c1811 took 5789 s on 8 cores (the issue allows 90 minutes); the benches'
+  own times summed to 43,200 s of ngspice, of which comp_offset's 240 runs were 11,300 s and
+  comp_parts' 40 runs 3,800 s.
+- Cause: each bisection step of comp_offset and comp_parts simulated 62.5 ns of precharge at the
+  0.05 ns step before its one decision, from an operating point that is already the precharged
+  state, and ran 12 halvings (a 0.01 mV bracket against a 6 mV row); comp_parts swept the preamp's
+  zero at 0.02 mV over +-10 mV (1001 operating points, 93 s of its run).
+- Fix: the decision at 10 ns, read 61.5 ns later as before, and 10 halvings (0.039 mV): on 6 draws
+  over the corners and both common modes the trip points moved 0.015 mV at most, a run 38 s
+  instead of 64 s (one thread, tt). comp_parts' sweep at 0.1 mV: the same preamp offset and gain
+  to the printed digit on a tt draw, 21 s instead of 93 s. comp_decide keeps its 12 halvings, as
+  the model reads decisions at 0.1 mV overdrive from its trip point.
