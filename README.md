@@ -262,11 +262,10 @@ on the axis. Substrate and well taps lie inside each cell; ports are labelled on
 
 - The sampling switch's main devices sit in a p-well that follows the boot capacitor's bottom
   plate (the input while tracking, vss in hold), so that no gate sees more than 1.95 V to its
-  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.19 V of
-  forward bias (sw_well_forward: at turn-off, where the falling gate pulls the input down through
-  the 1 kohm; 0.14 V at the start of tracking); through a stiffer source it goes further at the
-  start of tracking, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
-  sw_stress, not benches of the project, re-run on the switch as it now is), where the parasitic bipolar into the deep n-well, which
+  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.16 V of
+  forward bias at the start of tracking (sw_well_forward); through a stiffer source it goes
+  further, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
+  sw_stress, not benches of the project), where the parasitic bipolar into the deep n-well, which
   the simulation does not model, would conduct. Drive each input through about 1 kohm. The well's
   junction is simulated as a 50 fF capacitor without its leakage (the kit's diode model stalls the
   transient; docs/failures.md).

@@ -232,6 +232,6 @@ Not measured:
 - A late decision near the clock's rising edge: the comparator's output goes to several flip-flops
   at once, and no check covers a change of cmp at that edge. Decision times are at most a few
   nanoseconds against the 62.5 ns of the clock-low phase (model runs: no decision was unresolved).
-- Source impedance: through 1 kohm a side the switch's p-well stays within 0.19 V of forward
+- Source impedance: through 1 kohm a side the switch's p-well stays within 0.16 V of forward
   bias; a stiffer source drives it further (README, Known limits).
 

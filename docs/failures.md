@@ -393,21 +393,28 @@ design's figures are in the README's table of results.
   turn-off (349.9 to 355.9 ns) and the rest at 1 ns, all 8 gave -8.28e-12 to -8.32e-12 C, and
   every 50 ps the same on the 5 that had missed. The circuit as drawn turned off in every draw
   tried; the bench's step made the miss, on a race with little margin.
-- Fix, two parts. (1) The bench: sample_qv.sp puts a time point every 50 ps from 349.9 to 355.9 ns
-  (vtpts, a 0 V pulse source whose edges are breakpoints), whatever its `set` step, so the model's
-  1 ns copy resolves the turn-off (about 4 s more a point). (2) The switch: MQC's gate moves from sb
-  to sx, two inverter stages earlier (the same logic level), so q is on its way up before CK kicks
-  px: px 1.72 V instead of 1.53 V 1 ns after sample falls (one draw, 10 ps step); at the 1 ns step all 8
-  draws give -8.30e-12 to -8.35e-12 C. Turn-off at tt 0.61 ns (was 0.69), ss_cold 0.79 (0.84),
-  ff_hot 0.48 (0.56) (sw_off, `signoff sim ... --corner C`). The cost: for one stage at turn-off
-  MQC and MQB conduct together into bb, and the faster gate fall pulls vin down through the 1 kohm,
-  so the well's largest forward bias is now at turn-off, 0.19 V at ff_hot (was 0.14 V, at the start
-  of tracking; row sw_well_forward, at most 0.3 V). Gating MQB from sample instead of sy, which
-  removes the overlap, gave 0.18 V on the same run and was not taken.
+- Fix: the bench. sample_qv.sp puts a time point every 50 ps from 349.9 to 355.9 ns (vtpts, a
+  0 V pulse source whose edges are breakpoints), whatever its `set` step, so the model's 1 ns copy
+  resolves the turn-off (about 4 s more a point).
+- Attempt on the switch, not kept: MQC's gate moved from sb to sx, two inverter stages earlier
+  (the same logic level), so that q is on its way up before CK kicks px: px 1.72 V instead of
+  1.53 V 1 ns after sample falls (one draw, 10 ps step), all 8 draws right at the 1 ns step,
+  turn-off 0.61 / 0.79 / 0.75 / 0.48 ns (tt, ss_cold, ss_hot, ff_hot; was 0.69 / 0.84 / 0.78 /
+  0.56), the well's forward bias up to 0.19 V at turn-off (was 0.14 V). Its CI run (4612349) met
+  every row but one: adc_power, the gate form at its 2 ns largest step, read codes 0, 291, 340,
+  1186, 909, 1115 (code_error 517 LSB) and 36.3 uA of core current on vdd instead of 21.2. Re-run
+  with the switches' nodes saved (scratch copy to 3.2 us): at conversion 1 (vinp 0.4 V, tt) the P
+  side's latch flipped back after the kick (px 1.33 V, q 1.06 V half a nanosecond after sample
+  fell, then px 0.64 V, q 0.98 V, gate 1.85 V through hold), the same stuck state, so moving
+  MQC's gate does not remove the race: q reaches only about vdd - Vt through MQC, about where
+  MQA turns off. The switch as drawn before was restored; it met adc_power in the CI runs of
+  26c1811 and of the stop before it. The race keeps little margin: a fix would finish q at vdd
+  before the kick (a stronger MQP) or keep px from q while the kick lands; not done in this issue.
 - Row added: sw_hold_off_mismatch (benches/sw_hold.sp): 20 mismatch draws at every corner, vin 0.3
   to 1.5 V, the gate at most 0.1 V from 10 to 100 ns after sample falls. On 20 ss_cold draws it read
-  3.0 to 4.1 mV with the mended switch; the switch as it was also read under 4 mV on 20 draws (run
-  without signoff's .spiceinit, so other draws), as the 10 ps step it runs at resolves the race.
+  3.0 to 4.1 mV with the attempt above and under 4 mV on 20 draws with the switch as drawn (run
+  without signoff's .spiceinit, so other draws): at its 10 ps step the race is resolved, and the
+  row holds the hold state over the range and the mismatch; it did not see the miss above.
 
 ## CI over its 90 minutes
 - Seen: the CI run of 26c1811 took 5789 s on 8 cores (the issue allows 90 minutes); the benches'
