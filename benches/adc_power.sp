@@ -55,6 +55,17 @@ rsn sn vinn 1k
 xadc vinp vinn vref ibias clk en start
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd 0 naksar_top_gates
 
+* Time points every 50 ps through each of the eight turn-offs of the sampling switches (sample falls
+* at 750 ns + k x 2 us; sources held at 0 V whose edges are breakpoints): at the 2 ns largest step
+* the switch's turn-off race was resolved wrongly once (docs/failures.md, model_sndr at ss_cold)
+vtp0 tp0 0 pulse(0 0 749.9n 50p 50p 50p 200p 30)
+vtp1 tp1 0 pulse(0 0 2749.9n 50p 50p 50p 200p 30)
+vtp2 tp2 0 pulse(0 0 4749.9n 50p 50p 50p 200p 30)
+vtp3 tp3 0 pulse(0 0 6749.9n 50p 50p 50p 200p 30)
+vtp4 tp4 0 pulse(0 0 8749.9n 50p 50p 50p 200p 30)
+vtp5 tp5 0 pulse(0 0 10749.9n 50p 50p 50p 200p 30)
+vtp6 tp6 0 pulse(0 0 12749.9n 50p 50p 50p 200p 30)
+vtp7 tp7 0 pulse(0 0 14749.9n 50p 50p 50p 200p 30)
 * KLU: the same timepoints and currents as the default solver on this deck, 1.8 times as fast (header)
 .options klu
 

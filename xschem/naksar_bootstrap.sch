@@ -94,14 +94,14 @@ T {start of tracking: pulls px to bb (= 0, held by MBB)
 through MQA, a ratioed turn-on beside the kick} 1770 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 800 0 0 {name=MQC L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 770 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1680 800 0 1 {name=l50 lab=sb}
+C {lab_pin.sym} 1680 800 0 1 {name=l50 lab=sx}
 C {lab_pin.sym} 1720 830 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 1720 800 0 0 {name=l52 lab=vss}
 T {lifts q to vdd - Vt at turn-off (lvt: high enough at ss_cold
-for MQA); gate at 0 while tracking: no leakage into bb. Turn-off is a
-race: until q is up, MQA shares CK's kick on px with MCQ (its margin
-is thin; docs/failures.md). Gated from sx, two stages earlier, it
-failed adc_power's gate form and was not kept} 1770 750 0 0 0.2 0.2 {}
+for MQA); gate at 0 while tracking: no leakage into bb. Gate on sx,
+two stages ahead of sb: q is on its way up before CK kicks px, so MQA
+does not share the kick with MCQ (px 1.72 V against 1.53 V 1 ns after
+sample falls: vin 0.3 V, one ss_cold draw, 10 ps step; docs/failures.md)} 1770 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1200 0 0 {name=MQP L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 1170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1680 1200 0 1 {name=l54 lab=sy}
@@ -200,8 +200,10 @@ T {isolated p-well of MS, MX, MGN, MPN at bb, in a deep n-well at vdd: their bul
 tracking and 0 in hold, and falls with their gates at turn-off, so that no gate sees more than
 1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: CPW's junction is never
 forward. At the start of tracking MX pulls the well to vin, which leads vout only by the drop
-across Ron while the source's 1 kohm carries the charging current: the well is at most 0.16 V
-above vout (sw_stress, well_fwd_max_v, four corners). A stiff source would forward it (0.55 V
+across Ron while the source's 1 kohm carries the charging current (at most 0.14 V); at turn-off
+the edges lift bb while the falling gate pulls vin down through the 1 kohm: at most 0.19 V for
+about 0.1 ns at vin 0.3 V (sw_stress, well_fwd_max_v: 0.18, 0.18, 0.15, 0.19 V at tt, ss_cold,
+ss_hot, ff_hot, `signoff sim signoff/naksar.toml sw_stress --corner C`). A stiff source would forward it (0.55 V
 through 10 ohm at ff_hot, a scratch copy of sw_stress). CPW is that junction, a well of about 12 x 8 um (96 um2, 40 um of edge): the kit's
 diode_pw2dn gives 33-47 fF over bb's range at tt; 50 fF. The kit's diode itself stalls a
 transient in ngspice 45 (timestep too small; without its series resistance rs it runs); the

@@ -269,6 +269,14 @@ on the axis. Substrate and well taps lie inside each cell; ports are labelled on
   the simulation does not model, would conduct. Drive each input through about 1 kohm. The well's
   junction is simulated as a 50 fF capacitor without its leakage (the kit's diode model stalls the
   transient; docs/failures.md).
+- The sampling switch's turn-off is a race inside the cell: CK's kick on px has to flip the gate
+  latch before MQA, which joins px to q until q has risen, shares the kick with q's load. Every
+  run at a fine step resolves it (sw_hold_off_mismatch: 20 mismatch draws at every corner, vin
+  0.3 to 1.5 V), but its margin is small: at a 1 ns step ngspice resolved it wrongly in some
+  ss_cold draws, and a variant with MQC's gate two stages earlier failed adc_power at its 2 ns
+  step in the same way, and converted right with time points every 50 ps through its turn-offs
+  (a scratch copy; docs/failures.md). sample_qv puts such time points through the turn-off;
+  adc_power, at a 2 ns largest step without them, met with the switch as drawn.
 - The top-plate wiring of the undrawn switch and DAC is an estimate, 331 fF a side
   (spice/naksar_core.spice).
 - The logic's share of the supply current (adc_power's i_logic_ua) is a lower bound: the kit's

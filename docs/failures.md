@@ -408,8 +408,13 @@ design's figures are in the README's table of results.
   fell, then px 0.64 V, q 0.98 V, gate 1.85 V through hold), the same stuck state, so moving
   MQC's gate does not remove the race: q reaches only about vdd - Vt through MQC, about where
   MQA turns off. The switch as drawn before was restored; it met adc_power in the CI runs of
-  26c1811 and of the stop before it. The race keeps little margin: a fix would finish q at vdd
-  before the kick (a stronger MQP) or keep px from q while the kick lands; not done in this issue.
+  26c1811 and of the stop before it. Later, a scratch copy of that failing adc_power deck with a
+  time point every 50 ps through each of the eight turn-offs (and the 2 ns step elsewhere)
+  converted right with the attempt's switch: codes 85, 291, 497, 703, 909, 1115, core current
+  21.19 uA. So that miss too was the step on the race, not a switch that stays on. The race keeps
+  little margin in either form: a fix would finish q at vdd before the kick (a stronger MQP) or
+  keep px from q while the kick lands, and adc_power would put time points through its turn-offs
+  as sample_qv does; neither was done in this issue.
 - Row added: sw_hold_off_mismatch (benches/sw_hold.sp): 20 mismatch draws at every corner, vin 0.3
   to 1.5 V, the gate at most 0.1 V from 10 to 100 ns after sample falls. On 20 ss_cold draws it read
   3.0 to 4.1 mV with the attempt above and under 4 mV on 20 draws with the switch as drawn (run
