@@ -50,14 +50,18 @@ gives SNDR, DNL and INL over mismatch draws. The datasheet is `docs/datasheet.md
 
 ## Results
 
-The figures of the specification's rows below are from the CI run of commit 26c1811 (`.ci/run`
-on a clean clone, empty HOME, 8 cores): its `make test` ran `signoff run signoff/comparator.toml`,
-then `signoff run signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C),
-ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low).
-The bench named is the deck or command that printed the figure. That run is not green: it took
-longer than the 90 minutes that the last issue allows, and model_sndr missed at ss_cold in 8 of
-its 20 draws (signoff/pending, docs/failures.md: at an over-range input, Vd = +1.2 V, the N side's
-bootstrapped switch turns on again in hold in those draws, a fault of the switch not yet mended). Not signed off.
+The figures below are from the CI run of commit 4612349, except the three rows of adc_power, which
+are from `signoff sim signoff/naksar.toml adc_power --corner tt` on commit 9f472a0 (the two commits
+simulate the same circuits and decks but for benches/adc_power.sp, to which 9f472a0 adds time points
+through the switches' turn-offs). The CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) took
+4681 s; its `make test` ran `signoff run signoff/comparator.toml`, then `signoff run
+signoff/naksar.toml`, at the corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C,
+R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is the deck
+or command that printed the figure. That run ended SIGNOFF FAIL on one row, power_gate_code_error
+(517 LSB): at its 2 ns step adc_power resolved the sampling switch's turn-off wrongly at one
+conversion (docs/failures.md); with the time points of 9f472a0 the same deck converts right (the
+three rows below). A whole CI run of 9f472a0 was not completed in this session, so nothing here is
+signed off by one run.
 
 What each bench simulates: naksar_preamp and naksar_latch as extracted from their drawing
 (capacitance), naksar_bootstrap and naksar_cdac as schematics (signoff labels a row that holds
@@ -70,10 +74,10 @@ Rows of the specification:
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | dc_code_error (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.8 | 0.8 |
-| comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | | | |
+| comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.79 | | | |
 | decision_time, 1 mV beyond the trip point (ns), extracted core | comp_decide | <= 20 | 0.92 | 2.54 | 2.95 | 0.65 |
 | supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | 47.8 | | | |
-| model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.35 | 7.8: missed (8 draws 7.8-10.9, 12 draws 61.2-61.6) | 61.24 | 61.16 |
+| model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.36 | 61.47 | 61.27 | 61.05 |
 | model_dnl, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.40 | | | |
 | model_missing_codes, 20 draws | model_dnl | 0 | 0 | | | |
 | model_vs_transistors, raw codes (LSB) | model_match | <= 1 | 0 | | | |
@@ -87,12 +91,12 @@ cell models, 0 failures each (logic, logic_gates); synthesized by Yosys, 281 cel
 (flow/synth.tcl); placed and routed by the OpenROAD flow (bench flow): worst setup slack 7.26 ns
 (slow) and 9.11 ns (fast), worst hold slack 0.59 and 0.10 ns, 0 router and 0 KLayout DRC
 violations, 0 antenna violations. The supply current at tt, 47.8 uA: logic 11.0 (a lower bound:
-Known limits), analog core on vdd 21.2, reference 5.6, bias 10 (adc_power). The model: SFDR at
-least 77.4 dB, ENOB at least 9.87 bits in every draw that met; INL at most 0.34 LSB; with decision
-3 flipped whenever its overdrive is below 10 mV the sine's codes move by at most 1 LSB
-(model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies). Both planted
-faults were caught in that run: broken_weight_table (weight_table) and cdac_281_as_271, the 281
-weight drawn as 271 units, which fails model_dnl.
+Known limits), analog core on vdd 21.2, reference 5.6, bias 10 (adc_power, with its six
+codes as adc_dc's). The model: SFDR at least 77.0 dB and ENOB at least 9.85 bits in every draw; INL at
+most 0.30 LSB; with decision 3 flipped whenever its overdrive is below 10 mV the sine's codes move by
+at most 1 LSB (model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies).
+Both planted faults were caught in that run: broken_weight_table (weight_table) and
+cdac_281_as_271, the 281 weight drawn as 271 units, which fails model_dnl.
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
@@ -104,37 +108,37 @@ Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 | ff_hot | 82, 289, 496, 704, 911, 1119 | 518.5 | 0.8 |
 
 The project's own rows (design review R1 to R6, the second review's S1, the first-cut review's C1
-to C6; see `docs/review.md`), as read in the CI run of fc7bc25 (the previous issue's); the run of
-26c1811 ran them all again, and its values are in the table of every row below:
+to C6; see `docs/review.md`), from the same run:
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | 0 V converts to (R1) | adc_dc | 598 to 602 | 600 | 600 | 600 | 600 |
 | bottom plate with b = 1, largest distance from vref (mV) (R1) | dac_levels | <= 1 | 0.000 | 0.000 | 0.000 | 0.001 |
-| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.08 | 0.11 | 0.11 | 0.11 |
+| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.06 | 0.11 | 0.10 | 0.17 |
 | preamp alone, offset sigma of 40 seeds (mV) (R3) | comp_parts | <= 1.05 | 0.97 | | | |
 | latch alone, offset sigma of 40 seeds (mV) (R3) | comp_parts | <= 5 | 4.51 | | | |
-| switch: largest Vgs / Vgd / Vds of any device (V) (R4) | sw_stress | <= 1.95 | 1.84 / 1.84 / 1.84 | 1.77 / 1.77 / 1.81 | 1.75 / 1.74 / 1.74 | 1.94 / 1.94 / 1.93 |
+| switch: largest Vgs / Vgd / Vds of any device (V) (R4) | sw_stress | <= 1.95 | 1.85 / 1.84 / 1.84 | 1.77 / 1.77 / 1.81 | 1.75 / 1.74 / 1.74 | 1.93 / 1.93 / 1.93 |
 | switch: largest gate-to-bulk while a device has no channel (V) (R4, C4) | sw_stress | <= 1.95 | 1.84 | 1.77 | 1.74 | 1.93 |
-| switch: its p-well's largest forward bias (V) (C4) | sw_stress | <= 0.3 | 0.14 | 0.16 | 0.13 | 0.14 |
+| switch: its p-well's largest forward bias (V) (C4) | sw_stress | <= 0.3 | 0.18 | 0.18 | 0.15 | 0.19 |
 | switch: settled error at 250 ns (LSB) (R4) | sw_stress | <= 0.1 | 0.0015 | 0.001 | 0.0035 | 0.025 |
+| switch: gate in hold, 20 mismatch draws, vin 0.3-1.5 V (V) | sw_hold | <= 0.1 | 0.003 | 0.004 | 0.010 | 0.003 |
 | -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 33 / 1167 | 36 / 1164 | 36 / 1164 | 30 / 1170 |
 | -1.2 V / +1.2 V convert to (over-range) | adc_range | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 |
-| top-plate capacitance outside the weights, largest over CM 0.9-1.125 V (fF) (R5, C6) | top_plate | <= 650 | 518 | 471 | 633 | 549 |
+| top-plate capacitance outside the weights, largest over CM 0.9-1.125 V (fF) (R5, C6) | top_plate | <= 650 | 518 | 471 | 633 | 550 |
 | both sampling switches held off in top_plate's measure, gate (V) (C6) | top_plate | <= 0.1 | 0.000 | 0.000 | 0.000 | 0.0004 |
 | done during a conversion cut by en (R6) | adc_mode | 0 | 0 | 0 | 0 | 0 |
 | next code after en rises, against before (LSB) (R6) | adc_mode | <= 1 | 0 | 0 | 0 | 0 |
 | first code after a supply ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |
-| comparator offset, mean +- 3 sigma of 40 seeds (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | -3.18 to +2.85 | -3.28 to +2.91 | -3.49 to +2.92 |
-| the same at input CM 0.89 / 0.99 V (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 / -3.24 to +2.80 | | | |
+| comparator offset, mean +- 3 sigma of 40 seeds (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.79 | -3.18 to +2.85 | -3.29 to +2.92 | -3.49 to +2.92 |
+| the same at input CM 0.89 / 0.99 V (mV) (C2) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.79 / -3.24 to +2.80 | | | |
 | code error with mismatch, worst of 5 seeds (LSB) (C2) | adc_dc | <= 2 | 0.6 | 0.4 | | |
 | 0 V with mismatch, 5 seeds (C2) | adc_dc | 596 to 604 | 599 to 601 | 599 to 601 | | |
 | preamp tail's Vds - Vdsat, least over input CM 0.85-1.0 V (mV) (C3) | preamp_headroom | >= 50 | 103 | 73 | 108 | 138 |
 | load resistors' share of the preamp's output noise (%) | preamp_noise | >= 1 | 3.26 | 2.37 | 3.11 | 4.17 |
-| switch turn-off time (ns) (C5) | sw_off | <= 4 | 0.69 | 0.84 | 0.78 | 0.56 |
+| switch turn-off time (ns) (C5) | sw_off | <= 4 | 0.61 | 0.79 | 0.75 | 0.48 |
 | DAC current from vref / from vdd at 500 kS/s (uA) (C5) | dac_charge | <= 6 / <= 5 | 5.37 / 0.045 | | | |
 | SR output low before the decision that raises it (C5) | comp_decide | 1 | 1 | 1 | 1 | 1 |
-| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 16.3 | 18.1 | 20.2 | 15.4 |
+| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 16.4 | 18.2 | 20.2 | 15.5 |
 | RTL bench failures / weight-table test failures | logic / weight_table | 0 / 0 | 0 / 0 | | | |
 
 The whole converter's gain beside the top-plate figure: 515, 512, 512 and 518.5 codes/V (adc_dc,
@@ -146,38 +150,40 @@ bandwidth at ss_hot (30.4 MHz), the top-plate capacitance at ss_hot, CM 1.125 V 
 preamp alone's offset sigma (0.97 mV).
 
 Printed and not a row: supply current with en low, 0.26 uA at tt and 6.7 uA at ff_hot (leakage at
-125 C), besides the bench's own 10 uA bias (adc_mode); supply current at tt split as 21.2 uA from
-vdd, 5.6 uA from vref and 10 uA of bias (adc_power).
+125 C), besides the bench's own 10 uA bias (adc_mode).
 
-Open, in `signoff/pending` (printed by CI): model_sndr (above).
+Open, in `signoff/pending` (printed by CI): nothing.
 
 ### Every row, as signoff wrote it
 
 Every row of signoff/naksar.toml and its locked limits, with the values that `signoff run
-signoff/naksar.toml` wrote in the CI run of 26c1811 (its spec/values.csv), tabulated by `python3
+signoff/naksar.toml` wrote in the CI run of 4612349 (its spec/values.csv), tabulated by `python3
 docs/results_table.py build/signoff/naksar` (generated: the script's output, pasted; a row with
-several values at a corner shows their range and count; "stretch" rows gate nothing):
+several values at a corner shows their range and count; "stretch" rows gate nothing). In that run
+adc_power's three rows read the stuck switch (supply_current 62.59 uA, power_gate_code_error
+517 LSB, logic_supply_current 10.92 uA); with 9f472a0's time points they read 47.80 uA, 0 LSB and 11.04 uA (the run
+named above).
 
 | row | figure | limit | unit | tt | ss_cold | ss_hot | ff_hot | other |
 |---|---|---|---|---|---|---|---|---|
 | dc_code_error | adc_dc.code_error_lsb | <= 2 | LSB | 5.684e-14 | 0.6 | 0.8 | 0.8 |  |
-| comparator_offset | comp_offset.offset_mv | -6 to 6 | mV | -3.242 to 2.798 (2 values) |  |  |  |  |
-| comparator_offset_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.242 to 2.798 (2 values) |  |  |  |  |
+| comparator_offset | comp_offset.offset_mv | -6 to 6 | mV | -3.237 to 2.794 (2 values) |  |  |  |  |
+| comparator_offset_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.237 to 2.794 (2 values) |  |  |  |  |
 | decision_time | comp_decide.t_decide_ns | <= 20 | ns | 0.9187 | 2.535 | 2.947 | 0.6471 |  |
-| supply_current | adc_power.i_supply_ua | <= 160 | uA | 47.81 |  |  |  |  |
-| model_sndr | model_sndr.sndr_db | >= 58 | dB | 61.35 to 61.58 (20 values) | 7.818 to 61.58 (20 values) | 61.24 to 61.39 (20 values) | 61.16 to 61.34 (20 values) |  |
-| model_sndr_stretch (stretch) | model_sndr.sndr_db | >= 60 | dB | 61.35 to 61.58 (20 values) | 7.818 to 61.58 (20 values) | 61.24 to 61.39 (20 values) | 61.16 to 61.34 (20 values) |  |
-| model_dnl | model_dnl.dnl_abs_max_lsb | <= 0.9 | LSB | 0.2286 to 0.3998 (20 values) |  |  |  |  |
+| supply_current | adc_power.i_supply_ua | <= 160 | uA | 62.59 |  |  |  |  |
+| model_sndr | model_sndr.sndr_db | >= 58 | dB | 61.36 to 61.55 (20 values) | 61.47 to 61.61 (20 values) | 61.27 to 61.37 (20 values) | 61.05 to 61.32 (20 values) |  |
+| model_sndr_stretch (stretch) | model_sndr.sndr_db | >= 60 | dB | 61.36 to 61.55 (20 values) | 61.47 to 61.61 (20 values) | 61.27 to 61.37 (20 values) | 61.05 to 61.32 (20 values) |  |
+| model_dnl | model_dnl.dnl_abs_max_lsb | <= 0.9 | LSB | 0.2855 to 0.4 (20 values) |  |  |  |  |
 | model_missing_codes | model_dnl.missing_codes | <= 0 |  | 0 to 0 (20 values) |  |  |  |  |
 | model_vs_transistors | model_match.code_diff_max_lsb | <= 1 | LSB | 0 |  |  |  |  |
 | comp_sr_low_before_rise | comp_decide.sr_low_ok | >= 1 |  | 1 | 1 | 1 | 1 |  |
-| comp_offset_corners | comp_offset.offset_mv | -6 to 6 | mV | -3.242 to 2.798 (2 values) | -3.182 to 2.848 (2 values) | -3.279 to 2.909 (2 values) | -3.486 to 2.917 (2 values) |  |
-| comp_offset_corners_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.242 to 2.798 (2 values) | -3.182 to 2.848 (2 values) | -3.279 to 2.909 (2 values) | -3.486 to 2.917 (2 values) |  |
-| comp_offset_cm | comp_offset.offset_mv | -6 to 6 | mV | -3.243 to 2.8 (4 values) |  |  |  |  |
-| comp_offset_cm_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.243 to 2.8 (4 values) |  |  |  |  |
+| comp_offset_corners | comp_offset.offset_mv | -6 to 6 | mV | -3.237 to 2.794 (2 values) | -3.18 to 2.847 (2 values) | -3.29 to 2.921 (2 values) | -3.488 to 2.92 (2 values) |  |
+| comp_offset_corners_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.237 to 2.794 (2 values) | -3.18 to 2.847 (2 values) | -3.29 to 2.921 (2 values) | -3.488 to 2.92 (2 values) |  |
+| comp_offset_cm | comp_offset.offset_mv | -6 to 6 | mV | -3.241 to 2.799 (4 values) |  |  |  |  |
+| comp_offset_cm_stretch (stretch) | comp_offset.offset_mv | -4 to 4 | mV | -3.241 to 2.799 (4 values) |  |  |  |  |
 | power_gate_conversions | adc_power.n_done | 6 to 6 |  | 6 |  |  |  |  |
-| power_gate_code_error | adc_power.code_error_lsb | <= 2 | LSB | 5.684e-14 |  |  |  |  |
-| logic_supply_current | adc_power.i_logic_ua | <= 20 | uA | 11.04 |  |  |  |  |
+| power_gate_code_error | adc_power.code_error_lsb | <= 2 | LSB | 517 |  |  |  |  |
+| logic_supply_current | adc_power.i_logic_ua | <= 20 | uA | 10.92 |  |  |  |  |
 | logic_failures | logic.failures | <= 0 |  | 0 | 0 | 0 | 0 |  |
 | logic_gates_failures | logic_gates.failures | <= 0 |  | 0 |  |  |  |  |
 | weight_table | weight_table.weight_table_failures | <= 0 |  | 0 | 0 | 0 | 0 |  |
@@ -198,11 +204,11 @@ several values at a corner shows their range and count; "stretch" rows gate noth
 | power_down_no_done | adc_mode.done_in_cut | <= 0 |  | 0 | 0 | 0 | 0 |  |
 | power_up_code | adc_mode.next_code_diff | <= 1 | LSB | 0 | 0 | 0 | 0 |  |
 | powerup_first_code | adc_powerup.first_code_diff | <= 1 | LSB | 0 | 0 | 0 | 0 |  |
-| order_switch_then_isolation | sample_order.order_switch_ns | >= 1 | ns | 16.3 | 18.12 | 20.18 | 15.43 |  |
+| order_switch_then_isolation | sample_order.order_switch_ns | >= 1 | ns | 16.4 | 18.18 | 20.22 | 15.52 |  |
 | order_short_then_isolation | sample_order.order_short_ns | >= 1 | ns | 16.8 | 18.67 | 20.66 | 15.81 |  |
 | top_plate_switch_off | top_plate.gate_max_v | <= 0.1 | V | 6.286e-07 | 8.427e-09 | 1.781e-05 | 0.000375 |  |
 | top_plate_parasitic | top_plate.cp_max_ff | <= 650 | fF | 517.5 | 470.9 | 633 | 549.5 |  |
-| top_plate_charge | sample_qv.qv_departure_lsb | <= 0.3 | LSB | 0.07962 | 0.1116 | 0.1104 | 0.1092 |  |
+| top_plate_charge | sample_qv.qv_departure_lsb | <= 0.3 | LSB | 0.05628 | 0.1057 | 0.09737 | 0.1668 |  |
 | dac_reference_current | dac_charge.i_ref_ua | <= 6 | uA | 5.369 |  |  |  |  |
 | dac_predriver_current | dac_charge.i_vdd_ua | <= 5 | uA | 0.0452 |  |  |  |  |
 | dac_charge_search | dac_charge.resid_max_mv | <= 1.9 | mV | 1.218 |  |  |  |  |
@@ -214,7 +220,7 @@ several values at a corner shows their range and count; "stretch" rows gate noth
 | dac_c450_units | dac_cap.c450_units | 449.5 to 450.5 | units | 450 | 450 | 450 | 450 |  |
 | dac_c450_mismatch | dac_cap.c450_ff | 7e-05 to 0.00014 |  | 0.0001038 to 0.0001038 (1 values) |  |  |  |  |
 | comp_preamp_offset | comp_parts.preamp_offset_mv | <= 1.05 | mV | 0.9698 to 0.9698 (1 values) |  |  |  |  |
-| comp_latch_offset | comp_parts.latch_offset_mv | <= 5 | mV | 4.515 to 4.515 (1 values) |  |  |  |  |
+| comp_latch_offset | comp_parts.latch_offset_mv | <= 5 | mV | 4.507 to 4.507 (1 values) |  |  |  |  |
 | preamp_gain_089 | preamp_ac.gain_089 | >= 10 | V/V | 15 | 18.17 | 14.27 | 11.64 |  |
 | preamp_gain_099 | preamp_ac.gain_099 | >= 10 | V/V | 15.18 | 18.38 | 14.15 | 11.78 |  |
 | preamp_bw_089 | preamp_ac.bw_089_mhz | >= 30 | MHz | 38.94 | 36 | 30.41 | 44.37 |  |
@@ -231,16 +237,17 @@ several values at a corner shows their range and count; "stretch" rows gate noth
 | preamp_iso_bbm | preamp_iso.gap_rise_ns | >= 0 | ns | 29.23 | 35.83 | 33.56 | 26.5 |  |
 | preamp_iso_settle | preamp_iso.settle_err_pct | <= 1 | % | 0.001964 | 0.04569 | 0.07812 | 0.003302 |  |
 | latch_decision_time | latch_decide.t_latch_ns | <= 3 | ns | 0.8035 | 1.515 | 1.789 | 0.6101 |  |
-| sw_turn_off | sw_off.t_off_ns | <= 4 | ns | 0.6916 | 0.839 | 0.7808 | 0.5566 |  |
-| sw_vgs_max | sw_stress.vgs_max_v | <= 1.95 | V | 1.845 | 1.772 | 1.747 | 1.937 |  |
-| sw_vgd_max | sw_stress.vgd_max_v | <= 1.95 | V | 1.843 | 1.771 | 1.74 | 1.937 |  |
-| sw_vds_max | sw_stress.vds_max_v | <= 1.95 | V | 1.843 | 1.808 | 1.738 | 1.933 |  |
-| sw_vgb_nochan | sw_stress.vgb_nochan_max_v | <= 1.95 | V | 1.843 | 1.772 | 1.738 | 1.933 |  |
-| sw_well_forward | sw_stress.well_fwd_max_v | <= 0.3 | V | 0.1379 | 0.1556 | 0.1252 | 0.1382 |  |
+| sw_turn_off | sw_off.t_off_ns | <= 4 | ns | 0.6141 | 0.7876 | 0.7466 | 0.4767 |  |
+| sw_vgs_max | sw_stress.vgs_max_v | <= 1.95 | V | 1.848 | 1.773 | 1.75 | 1.931 |  |
+| sw_vgd_max | sw_stress.vgd_max_v | <= 1.95 | V | 1.842 | 1.772 | 1.736 | 1.931 |  |
+| sw_vds_max | sw_stress.vds_max_v | <= 1.95 | V | 1.842 | 1.813 | 1.737 | 1.931 |  |
+| sw_vgb_nochan | sw_stress.vgb_nochan_max_v | <= 1.95 | V | 1.842 | 1.773 | 1.737 | 1.931 |  |
+| sw_well_forward | sw_stress.well_fwd_max_v | <= 0.3 | V | 0.1845 | 0.1823 | 0.1507 | 0.1906 |  |
 | sw_settle | sw_stress.settle_err_lsb | <= 0.1 | LSB | 0.0015 | 0.001 | 0.0035 | 0.0245 |  |
-| sw_hold_off | sw_stress.hold_step_lsb | <= 0.1 | LSB | 0 | 0 | 0.00015 | 0.0002 |  |
-| sw_ron | sw_ron.ron_max_ohm | <= 300 | ohm | 95.62 | 91.72 | 134.2 | 135.8 |  |
-| sw_droop | sw_droop.droop_lsb | <= 0.1 | LSB | 0.0007 | 0.001 | 0.0045 | 0.0035 |  |
+| sw_hold_off | sw_stress.hold_step_lsb | <= 0.1 | LSB | 0 | 0 | 0.0002 | 0.0005 |  |
+| sw_hold_off_mismatch | sw_hold.gate_hold_max_v | <= 0.1 | V | 0.002355 to 0.003063 (20 values) | 0.002996 to 0.004085 (20 values) | 0.007391 to 0.009996 (20 values) | 0.002096 to 0.00255 (20 values) |  |
+| sw_ron | sw_ron.ron_max_ohm | <= 300 | ohm | 95.58 | 92.07 | 133.9 | 135.9 |  |
+| sw_droop | sw_droop.droop_lsb | <= 0.1 | LSB | 0.001 | 0.0008 | 0.0045 | 0.003 |  |
 | model_redundancy_code_diff | model_redundancy.code_diff_max_lsb | <= 1 | LSB | 1 |  |  |  |  |
 | model_redundancy_flips | model_redundancy.flipped_decisions | >= 1 |  | 255 |  |  |  |  |
 
@@ -262,21 +269,21 @@ on the axis. Substrate and well taps lie inside each cell; ports are labelled on
 
 - The sampling switch's main devices sit in a p-well that follows the boot capacitor's bottom
   plate (the input while tracking, vss in hold), so that no gate sees more than 1.95 V to its
-  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.16 V of
-  forward bias at the start of tracking (sw_well_forward); through a stiffer source it goes
-  further, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
-  sw_stress, not benches of the project), where the parasitic bipolar into the deep n-well, which
+  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.19 V of
+  forward bias (sw_well_forward: at turn-off, where the falling gate pulls the input down through
+  the 1 kohm; 0.14 V at the start of tracking); through a stiffer source it goes further at the
+  start of tracking, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
+  sw_stress, not benches of the project, re-run on the switch as it now is), where the parasitic bipolar into the deep n-well, which
   the simulation does not model, would conduct. Drive each input through about 1 kohm. The well's
   junction is simulated as a 50 fF capacitor without its leakage (the kit's diode model stalls the
   transient; docs/failures.md).
 - The sampling switch's turn-off is a race inside the cell: CK's kick on px has to flip the gate
-  latch before MQA, which joins px to q until q has risen, shares the kick with q's load. Every
-  run at a fine step resolves it (sw_hold_off_mismatch: 20 mismatch draws at every corner, vin
-  0.3 to 1.5 V), but its margin is small: at a 1 ns step ngspice resolved it wrongly in some
-  ss_cold draws, and a variant with MQC's gate two stages earlier failed adc_power at its 2 ns
-  step in the same way, and converted right with time points every 50 ps through its turn-offs
-  (a scratch copy; docs/failures.md). sample_qv puts such time points through the turn-off;
-  adc_power, at a 2 ns largest step without them, met with the switch as drawn.
+  latch before MQA, which joins px to q until q has risen, shares the kick with q's load. MQC
+  now lifts q from sx, two stages before the kick; the switch as first drawn (MQC from sb) stayed
+  on in hold in 2 of 20 mismatch draws at tt and ff_hot at vin 0.3-0.35 V (sw_hold_off_mismatch,
+  10 ps step), and at a coarse step ngspice can resolve the race wrongly in either form: benches
+  whose step is coarse (sample_qv in the model's copy, adc_power at 2 ns) put a time point every
+  50 ps through each turn-off (docs/failures.md). The margin is still not wide.
 - The top-plate wiring of the undrawn switch and DAC is an estimate, 331 fF a side
   (spice/naksar_core.spice).
 - The logic's share of the supply current (adc_power's i_logic_ua) is a lower bound: the kit's
@@ -305,7 +312,7 @@ Two commands:
 - `make test` is the CI test: the RTL bench and the product test of the weight table, then
   `signoff run signoff/comparator.toml` (the drawn core: DRC, LVS, extraction, decision time) and
   `signoff run signoff/naksar.toml` (every row); it fails when either fails, and its last line is
-  naksar.toml's verdict (5789 s, about 96 minutes, on 8 cores in the run of 26c1811, over the 90 that the last issue allows). `.ci/run` runs it on a clean clone with an
+  naksar.toml's verdict (4681 s, about 78 minutes, on 8 cores, in the CI run of 4612349, the last whole run). `.ci/run` runs it on a clean clone with an
   empty HOME and ends with both verdicts, naksar.toml's last.
 
 `make test-logic` runs the RTL bench, the same bench on the gate netlist and the weight-table test

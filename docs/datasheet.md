@@ -76,23 +76,28 @@ capacitors high), ss_hot (ss, 1.7 V, 125 C, high), ff_hot (ff, 1.9 V, 125 C, low
 
 ## Results
 
-Every figure below is from the CI run of commit 26c1811 (`.ci/run` on a clean clone, 8 cores, whose `make test` ran `signoff run signoff/naksar.toml` at the four corners); each row names the bench that printed it (a deck or command
-in `benches/`, `flow/`). That run's verdict is not SIGNOFF PASS: model_sndr missed at ss_cold
-(below, and signoff/pending), so nothing here is signed off yet.
+Every figure below is from the CI run of commit 4612349 (`.ci/run` on a clean clone, 8 cores, whose
+`make test` ran `signoff run signoff/naksar.toml` at the four corners), except adc_power's, which
+are from `signoff sim signoff/naksar.toml adc_power --corner tt` on commit 9f472a0 (the two commits
+simulate the same circuits and decks but for benches/adc_power.sp, to which 9f472a0 adds time points
+through the switches' turn-offs); each row names the bench that printed it (a deck or command in
+`benches/`, `flow/`). That CI run ended SIGNOFF FAIL on adc_power's code row alone (its 2 ns step
+resolved the switch's turn-off wrongly once; README, docs/failures.md), and no whole run of 9f472a0
+was completed in this session: nothing here is signed off by one run.
 
 | row (specification) | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.8 | 0.8 |
-| comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.80 | | | |
+| comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.79 | | | |
 | decision time, 1 mV overdrive, extracted core (ns) | comp_decide | <= 20 | 0.92 | 2.54 | 2.95 | 0.65 |
 | supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 47.8 | | | |
-| model SNDR, -1 dBFS at 249.88 kHz, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.35 | 7.8 (8 of 20 draws below 11; the others 61.2 to 61.6) | 61.24 | 61.16 |
+| model SNDR, -1 dBFS at 249.88 kHz, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.36 | 61.47 | 61.27 | 61.05 |
 | model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.40 | | | |
 | model missing codes, 20 draws | model_dnl | 0 | 0 | | | |
 | model against transistors, 6 DC codes, raw (LSB) | model_match | <= 1 | 0 | | | |
 
-Also from that run: SFDR of the model's sine at least 77.4 dB and ENOB at least 9.87 bits in every draw where
-SNDR met (model_sndr); INL at most 0.34 LSB (model_dnl); 0 V converts to 600 at every corner
+Also from that run: SFDR of the model's sine at least 77.0 dB and ENOB at least 9.85 bits in every draw
+(model_sndr); INL at most 0.30 LSB (model_dnl); 0 V converts to 600 at every corner
 (adc_dc); the model and the transistor converter give the same codes, 85, 291, 497, 703, 909, 1115
 and 600 at 0 V (model_match); with decision 3 flipped whenever its overdrive is below 10 mV, the
 codes of the sine differ by at most 1 LSB (model_redundancy). The comparator's noise that the model
@@ -166,7 +171,7 @@ whenever its overdrive is below 10 mV, far inside its range of 37 codes, and the
 
 ## Supply current
 
-At 500 kS/s, tt (adc_power on naksar_top_gates, and preamp_iq, in that run):
+At 500 kS/s, tt (adc_power on naksar_top_gates, in the run of 9f472a0 named above, and preamp_iq, in the CI run of 4612349):
 
 | part | uA | how it is read |
 |---|---|---|
@@ -232,6 +237,6 @@ Not measured:
 - A late decision near the clock's rising edge: the comparator's output goes to several flip-flops
   at once, and no check covers a change of cmp at that edge. Decision times are at most a few
   nanoseconds against the 62.5 ns of the clock-low phase (model runs: no decision was unresolved).
-- Source impedance: through 1 kohm a side the switch's p-well stays within 0.16 V of forward
+- Source impedance: through 1 kohm a side the switch's p-well stays within 0.19 V of forward
   bias; a stiffer source drives it further (README, Known limits).
 

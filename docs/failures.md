@@ -391,35 +391,39 @@ design's figures are in the README's table of results.
   gate at bt. Run on the 8 draws' decks (scratch copies, with signoff's .spiceinit): at a 1 ns step
   5 of the 8 gave the N side's charge as -1.27e-10 C; with a time point every 20 ps through the
   turn-off (349.9 to 355.9 ns) and the rest at 1 ns, all 8 gave -8.28e-12 to -8.32e-12 C, and
-  every 50 ps the same on the 5 that had missed. The circuit as drawn turned off in every draw
-  tried; the bench's step made the miss, on a race with little margin.
+  every 50 ps the same on the 5 that had missed. In these draws the circuit as drawn turned off
+  at the finer steps, and the bench's step made the miss, on a race with little margin; in other
+  draws it did not turn off at any step ((2) below).
 - Fix: the bench. sample_qv.sp puts a time point every 50 ps from 349.9 to 355.9 ns (vtpts, a
   0 V pulse source whose edges are breakpoints), whatever its `set` step, so the model's 1 ns copy
   resolves the turn-off (about 4 s more a point).
-- Attempt on the switch, not kept: MQC's gate moved from sb to sx, two inverter stages earlier
-  (the same logic level), so that q is on its way up before CK kicks px: px 1.72 V instead of
-  1.53 V 1 ns after sample falls (one draw, 10 ps step), all 8 draws right at the 1 ns step,
-  turn-off 0.61 / 0.79 / 0.75 / 0.48 ns (tt, ss_cold, ss_hot, ff_hot; was 0.69 / 0.84 / 0.78 /
-  0.56), the well's forward bias up to 0.19 V at turn-off (was 0.14 V). Its CI run (4612349) met
-  every row but one: adc_power, the gate form at its 2 ns largest step, read codes 0, 291, 340,
-  1186, 909, 1115 (code_error 517 LSB) and 36.3 uA of core current on vdd instead of 21.2. Re-run
-  with the switches' nodes saved (scratch copy to 3.2 us): at conversion 1 (vinp 0.4 V, tt) the P
-  side's latch flipped back after the kick (px 1.33 V, q 1.06 V half a nanosecond after sample
-  fell, then px 0.64 V, q 0.98 V, gate 1.85 V through hold), the same stuck state, so moving
-  MQC's gate does not remove the race: q reaches only about vdd - Vt through MQC, about where
-  MQA turns off. The switch as drawn before was restored; it met adc_power in the CI runs of
-  26c1811 and of the stop before it. Later, a scratch copy of that failing adc_power deck with a
-  time point every 50 ps through each of the eight turn-offs (and the 2 ns step elsewhere)
-  converted right with the attempt's switch: codes 85, 291, 497, 703, 909, 1115, core current
-  21.19 uA. So that miss too was the step on the race, not a switch that stays on. The race keeps
-  little margin in either form: a fix would finish q at vdd before the kick (a stronger MQP) or
-  keep px from q while the kick lands, and adc_power would put time points through its turn-offs
-  as sample_qv does; neither was done in this issue.
+- Fix of the switch, in three runs. (1) MQC's gate moved from sb to sx, two inverter stages
+  earlier (the same logic level), so that q is on its way up before CK kicks px: px 1.72 V
+  instead of 1.53 V 1 ns after sample falls (one draw, 10 ps step), all 8 draws right at the 1 ns
+  step, turn-off 0.61 / 0.79 / 0.75 / 0.48 ns (tt, ss_cold, ss_hot, ff_hot; was 0.69 / 0.84 /
+  0.78 / 0.56), the well's forward bias up to 0.19 V at turn-off (was 0.14 V, at the start of
+  tracking; row sw_well_forward, at most 0.3 V). Its CI run (4612349) met every row but one:
+  adc_power, the gate form at its 2 ns largest step, read codes 0, 291, 340, 1186, 909, 1115
+  (code_error 517 LSB) and 36.3 uA of core current on vdd instead of 21.2; re-run with the
+  switches' nodes saved (scratch copy to 3.2 us), at conversion 1 (vinp 0.4 V, tt) the P side's
+  latch had flipped back after the kick (px 1.33 V, q 1.06 V half a nanosecond after sample fell,
+  then px 0.64 V, q 0.98 V, gate 1.85 V through hold). (2) The switch as drawn before was
+  restored (0dc041a); its CI run missed the new row sw_hold_off_mismatch at a 10 ps step: draws 6
+  and 9 at tt (vin 0.3 V) and at ff_hot (vin 0.3 and 0.35 V, the latter inside full scale) held
+  the gate at 1.80 to 1.84 V in hold, so the old switch stays on in hold in some draws, and not
+  through the step. (3) A scratch copy of 4612349's adc_power deck with a time point every 50 ps
+  through each of its eight turn-offs (the 2 ns step elsewhere) converted right with MQC on sx:
+  codes 85, 291, 497, 703, 909, 1115, core current 21.19 uA, supply 47.80 uA; so that miss was
+  the step. Kept: MQC on sx (it met sw_hold_off_mismatch on all 80 draws in 4612349's run: at
+  most 10 mV), and adc_power with those time points (benches/adc_power.sp): on 9f472a0,
+  `signoff sim signoff/naksar.toml adc_power --corner tt` gave the same six codes, 47.80 uA of
+  supply and 11.04 uA of logic, in 36 minutes of one thread.
+- What is left: the race keeps some margin only; q reaches about vdd - Vt through MQC, about where
+  MQA turns off. A stronger finish of q (MQP) or keeping px from q while the kick lands would
+  widen it; not done in this issue.
 - Row added: sw_hold_off_mismatch (benches/sw_hold.sp): 20 mismatch draws at every corner, vin 0.3
-  to 1.5 V, the gate at most 0.1 V from 10 to 100 ns after sample falls. On 20 ss_cold draws it read
-  3.0 to 4.1 mV with the attempt above and under 4 mV on 20 draws with the switch as drawn (run
-  without signoff's .spiceinit, so other draws): at its 10 ps step the race is resolved, and the
-  row holds the hold state over the range and the mismatch; it did not see the miss above.
+  to 1.5 V, the main switch's gate at most 0.1 V from 10 to 100 ns after sample falls, at a 10 ps
+  step. It is the row that found the old switch's fault in (2).
 
 ## CI over its 90 minutes
 - Seen: the CI run of 26c1811 took 5789 s on 8 cores (the issue allows 90 minutes); the benches'
@@ -433,4 +437,5 @@ design's figures are in the README's table of results.
   over the corners and both common modes the trip points moved 0.015 mV at most, a run 38 s
   instead of 64 s (one thread, tt). comp_parts' sweep at 0.1 mV: the same preamp offset and gain
   to the printed digit on a tt draw, 21 s instead of 93 s. comp_decide keeps its 12 halvings, as
-  the model reads decisions at 0.1 mV overdrive from its trip point.
+  the model reads decisions at 0.1 mV overdrive from its trip point. The CI run of 4612349, with
+  these and the new row sw_hold_off_mismatch (80 runs), took 4681 s.
