@@ -1,11 +1,12 @@
 * comp_decide: decision time for a 1 mV overdrive beyond the comparator's own trip point.
 * The trip point is found first by bisection (one decision a step, read 61.5 ns after clk falls, as
 * comp_offset; here 12 halvings of +-20 mV, a bracket of 0.01 mV, small beside the model's smallest
-* overdrive of 0.1 mV, where comp_offset takes 10). Then one transient of four decisions with the input (ideal, CM 0.9 V, through the isolation
-* switches) at trip, trip - 1 mV, trip + 1 mV, trip - 1 mV, each set on the clock's rising edge as the
-* DAC would be and held while the clock is high (62.5 ns). The decision at 187.5 ns sets the SR low,
-* so the one at 312.5 ns must raise outp and the one at 437.5 ns must lower it again: each measured
-* decision changes the SR state (a measure that finds no crossing voids the run).
+* overdrive of 0.1 mV, where comp_offset takes 10). Then one transient of four decisions with the
+* input (ideal, CM 0.9 V, through the isolation switches) at trip, trip - 1 mV, trip + 1 mV, trip -
+* 1 mV, each set on the clock's rising edge as the DAC would be and held while the clock is high
+* (62.5 ns). The decision at 187.5 ns sets the SR low, so the one at 312.5 ns must raise outp and
+* the one at 437.5 ns must lower it again: each measured decision changes the SR state (a measure
+* that finds no crossing voids the run).
 * t_decide_ns: from the clock's fall through vdd/2 (len high) to outp crossing vdd/2, the slower of
 * the two polarities; t_rise_ns and t_fall_ns are both. trip_mv is the trip point found.
 * vlow: outp 2.5 ns before the decision that must raise it (at 310 ns); sr_low_ok = 1 when vlow is

@@ -89,14 +89,14 @@ both cells pass.
 The logic (that run): the RTL bench and the same bench on the synthesized netlist with the kit's
 cell models, 0 failures each (logic, logic_gates); synthesized by Yosys, 281 cells, 2734 um2
 (flow/synth.tcl); placed and routed by the OpenROAD flow (bench flow): worst setup slack 7.26 ns
-(slow) and 9.11 ns (fast), worst hold slack 0.59 and 0.10 ns, 0 router and 0 KLayout DRC
-violations, 0 antenna violations. The supply current at tt, 47.8 uA: logic 11.0 (a lower bound:
-Known limits), analog core on vdd 21.2, reference 5.6, bias 10 (adc_power, with its six
-codes as adc_dc's). The model: SFDR at least 77.0 dB and ENOB at least 9.85 bits in every draw; INL at
-most 0.30 LSB; with decision 3 flipped whenever its overdrive is below 10 mV the sine's codes move by
-at most 1 LSB (model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies).
-Both planted faults were caught in that run: broken_weight_table (weight_table) and
-cdac_281_as_271, the 281 weight drawn as 271 units, which fails model_dnl.
+(slow) and 9.11 ns (fast), worst hold slack 0.59 and 0.10 ns, 0 router and 0 KLayout DRC violations,
+0 antenna violations. The supply current at tt, 47.8 uA: logic 11.0 (a lower bound: Known limits),
+analog core on vdd 21.2, reference 5.6, bias 10 (adc_power, with its six codes as adc_dc's). The
+model: SFDR at least 77.0 dB and ENOB at least 9.85 bits in every draw; INL at most 0.30 LSB; with
+decision 3 flipped whenever its overdrive is below 10 mV the sine's codes move by at most 1 LSB
+(model_redundancy, with 255 flipped decisions; 0 with the noise off in both copies). Both planted
+faults were caught in that run: broken_weight_table (weight_table) and cdac_281_as_271, the 281
+weight drawn as 271 units, which fails model_dnl.
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V):
 
@@ -160,9 +160,9 @@ Every row of signoff/naksar.toml and its locked limits, with the values that `si
 signoff/naksar.toml` wrote in the CI run of 4612349 (its spec/values.csv), tabulated by `python3
 docs/results_table.py build/signoff/naksar` (generated: the script's output, pasted; a row with
 several values at a corner shows their range and count; "stretch" rows gate nothing). In that run
-adc_power's three rows read the stuck switch (supply_current 62.59 uA, power_gate_code_error
-517 LSB, logic_supply_current 10.92 uA); with 9f472a0's time points they read 47.80 uA, 0 LSB and 11.04 uA (the run
-named above).
+adc_power's three rows read the stuck switch (supply_current 62.59 uA, power_gate_code_error 517
+LSB, logic_supply_current 10.92 uA); with 9f472a0's time points they read 47.80 uA, 0 LSB and 11.04
+uA (the run named above).
 
 | row | figure | limit | unit | tt | ss_cold | ss_hot | ff_hot | other |
 |---|---|---|---|---|---|---|---|---|
@@ -267,16 +267,16 @@ on the axis. Substrate and well taps lie inside each cell; ports are labelled on
 
 ## Known limits
 
-- The sampling switch's main devices sit in a p-well that follows the boot capacitor's bottom
-  plate (the input while tracking, vss in hold), so that no gate sees more than 1.95 V to its
-  bulk without a channel. Through the bench's 1 kohm a side the well stays within 0.19 V of
-  forward bias (sw_well_forward: at turn-off, where the falling gate pulls the input down through
-  the 1 kohm; 0.14 V at the start of tracking); through a stiffer source it goes further at the
-  start of tracking, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of
-  sw_stress, not benches of the project, re-run on the switch as it now is), where the parasitic bipolar into the deep n-well, which
-  the simulation does not model, would conduct. Drive each input through about 1 kohm. The well's
-  junction is simulated as a 50 fF capacitor without its leakage (the kit's diode model stalls the
-  transient; docs/failures.md).
+- The sampling switch's main devices sit in a p-well that follows the boot capacitor's bottom plate
+  (the input while tracking, vss in hold), so that no gate sees more than 1.95 V to its bulk without
+  a channel. Through the bench's 1 kohm a side the well stays within 0.19 V of forward bias
+  (sw_well_forward: at turn-off, where the falling gate pulls the input down through the 1 kohm;
+  0.14 V at the start of tracking); through a stiffer source it goes further at the start of
+  tracking, 0.38 V through 100 ohm and 0.55 V through 10 ohm at ff_hot (scratch copies of sw_stress,
+  not benches of the project, re-run on the switch as it now is), where the parasitic bipolar into
+  the deep n-well, which the simulation does not model, would conduct. Drive each input through
+  about 1 kohm. The well's junction is simulated as a 50 fF capacitor without its leakage (the kit's
+  diode model stalls the transient; docs/failures.md).
 - The sampling switch's turn-off is a race inside the cell: CK's kick on px has to flip the gate
   latch before MQA, which joins px to q until q has risen, shares the kick with q's load. MQC
   now lifts q from sx, two stages before the kick; the switch as first drawn (MQC from sb) stayed
@@ -312,8 +312,9 @@ Two commands:
 - `make test` is the CI test: the RTL bench and the product test of the weight table, then
   `signoff run signoff/comparator.toml` (the drawn core: DRC, LVS, extraction, decision time) and
   `signoff run signoff/naksar.toml` (every row); it fails when either fails, and its last line is
-  naksar.toml's verdict (4681 s, about 78 minutes, on 8 cores, in the CI run of 4612349, the last whole run). `.ci/run` runs it on a clean clone with an
-  empty HOME and ends with both verdicts, naksar.toml's last.
+  naksar.toml's verdict (4681 s, about 78 minutes, on 8 cores, in the CI run of 4612349, the
+  last whole run). `.ci/run` runs it on a clean clone with an empty HOME and ends with both
+  verdicts, naksar.toml's last.
 
 `make test-logic` runs the RTL bench, the same bench on the gate netlist and the weight-table test
 alone; `make` netlists the xschem leaf cells into `build/spice/`, draws the comparator core into
