@@ -14,7 +14,7 @@
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
 #                   weight table
 #   make test       the CI test: the logic's benches (test-logic), then `signoff run` of
-#                   signoff/comparator.toml and of signoff/naksar.toml
+#                   signoff/drawn.toml and of signoff/naksar.toml
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -43,7 +43,7 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 DRAWN       := naksar_preamp naksar_latch
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds)
-$(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl
+$(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl > magic.log 2>&1 \
 	    || { tail -n 30 magic.log; exit 1; }
@@ -134,13 +134,13 @@ demo: all
 	signoff sim signoff/naksar.toml adc_dc --corner tt
 
 # The CI test: the logic's benches, then the sign-off of the drawn comparator core
-# (signoff/comparator.toml) and of the whole converter (signoff/naksar.toml), both run whatever the
+# (signoff/drawn.toml) and of the whole converter (signoff/naksar.toml), both run whatever the
 # first gives; it fails when either fails. Only SIGNOFF PASS is signed off; the last line is
 # naksar.toml's verdict.
 test: all
 	@$(MAKE) -s test-logic
 	@status=0; \
-	signoff run signoff/comparator.toml || status=1; \
+	signoff run signoff/drawn.toml || status=1; \
 	signoff run signoff/naksar.toml || status=1; \
 	exit $$status
 
