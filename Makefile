@@ -10,7 +10,7 @@
 #   make gate-bench the RTL bench on the gate netlist with the kit's cell models
 #   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
-#   make demo       convert the six DC inputs at tt and print codes and errors
+#   make demo       convert the six DC inputs once at tt (no mismatch draws) and print codes and errors
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
 #                   weight table
 #   make test       the CI test: the logic's benches (test-logic), then `signoff run` of
@@ -129,9 +129,18 @@ weight-table:
 
 test-logic: rtl-bench gate-bench weight-table
 
-# Six DC inputs at tt on transistors: codes and their distance from the endpoint line.
+# Six DC inputs at tt on transistors, once (--samples 0 leaves out adc_dc's mismatch draws, which
+# belong to the sign-off): the codes and their distance from the endpoint line. ngspice in batch
+# prints nothing until it ends, so the demo says what it runs and prints the time spent each minute.
 demo: all
-	signoff sim signoff/naksar.toml adc_dc --corner tt
+	@echo "demo: the whole converter on transistors at tt (1.8 V, 27 C) converts -1.0, -0.6, -0.2, 0.2,"
+	@echo "demo: 0.6 and 1.0 V and 0 V (benches/adc_dc.sp; one ngspice run of 16.6 us, about 11 minutes"
+	@echo "demo: of one core): signoff sim signoff/naksar.toml adc_dc --corner tt --samples 0"
+	@signoff sim signoff/naksar.toml adc_dc --corner tt --samples 0 -j 1 & pid=$$!; t=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+	    sleep 5; t=$$((t + 5)); \
+	    if [ $$((t % 60)) = 0 ] && kill -0 $$pid 2>/dev/null; then echo "demo: simulating, $$((t / 60)) min so far"; fi; \
+	done; wait $$pid
 
 # The CI test: the logic's benches, then the sign-off of the drawn comparator core
 # (signoff/drawn.toml) and of the whole converter (signoff/naksar.toml), both run whatever the
