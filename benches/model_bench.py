@@ -10,7 +10,8 @@ $SIGNOFF_NETLIST (the leaf cells the bench lists in `cell`), and $SIGNOFF_DIR, w
    so each sample is that draw's mismatch at that corner: each deck's first line, then the header
    and the netlist, then the rest of the deck with its `.include $ROOT/...` levels written in (as
    signoff runs a deck). A deck's resolution is set only through the `set` lines it names for that
-   purpose (BLOCKS below); its circuit and its measures are the block bench's own:
+   purpose (BLOCKS below); its circuit is the block bench's own, and so are its measures but those
+   that MEASURES below takes another way, each with its reason:
      dac_cap      every weight of both DAC sides (two instances, each its own draw), AC at 1 kHz
      top_plate    each side's top-plate parasitic at the common modes 0.9, 0.99 and 1.125 V
      sample_qv    each side's top-plate charge Q(Vd) after sampling (the forcing voltage is v0)
@@ -30,9 +31,12 @@ $SIGNOFF_NETLIST (the leaf cells the bench lists in `cell`), and $SIGNOFF_DIR, w
                histogram's dnl_abs_max_lsb, inl_abs_max_lsb (end-point) and missing_codes, over
                the codes strictly between the lowest and highest reached; per code in
                model_dnl_transfer.txt
-   match       benches/adc_dc.sp (the transistor converter, naksar_top through d_cosim) and the
-               model on the same inputs in the same order, noise off in the model (the transistor
-               run has none): code_diff_max_lsb over adc_dc's six inputs, raw codes
+   match       benches/model_match.sp (the transistor converter, naksar_top through d_cosim, with
+               adc_dc's circuit and timing) and the model on the same inputs in the same order, the
+               model with sndr's block settings and its noise off (the transistor run has none):
+               code_diff_max_lsb over adc_dc's six inputs and adc_range's -1.1 and +1.1 V, raw
+               codes, none of them a point of the model's Q(Vd); each converter's gain, the
+               least-squares line through its eight codes (transistor_ and model_gain_codes_per_v)
    redundancy  the model and a copy patched with tests/faults/model_flip_decision3.patch (decision
                3 flipped whenever its overdrive is below 10 mV), both on sndr's sine with the same
                figures and seed: code_diff_max_lsb and flipped_decisions (the rows'), and the same
@@ -60,13 +64,17 @@ CYCLES = 16                # a conversion: two sampling cycles and fourteen deci
 FULL_SCALE_V = 1.1         # the specification's full scale, +-1.1 V differential
 SINE_N, SINE_J = 4096, 2047  # coherent: J odd, so every one of the N samples is a distinct phase
 RAMP_PER_CODE = 12         # conversions per nominal code of the ramp
+# model_match's inputs: adc_dc's six and adc_range's -1.1 and +1.1 V, none a point of sndr's Q(Vd)
+MATCH_INPUTS = [-1.1, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0, 1.1]
 OVERDRIVES = "( 0.1m 1m 10m )"
 
 # The block decks and the resolution each is run at (the deck's `set` lines, replaced). The rows'
 # own runs of these decks keep the decks' values; the model's runs take these, each compared with
 # the deck's own where it was chosen (docs/failures.md: what a coarser step changed, and why these).
-# sndr, dnl, redundancy: Q(Vd) on 3 points at 1 ns, where only its offset and curvature matter;
-# the trip point by 10 halvings (a bracket of 0.04 mV) and the decisions at one step, 0.4 ns.
+# Q(Vd) on 3 points (-1.2, 0, 1.2 V) at 1 ns: its charge taken as the trapezoid over the simulator's
+# own steps (MEASURES below) is the 0.1 ns deck's to 1e-5 (docs/failures.md); the trip point by 10
+# halvings (a bracket of 0.04 mV) and the decisions at one step, 0.4 ns. Every bench of the model
+# takes the same settings, so that model_match tests the model that makes the other rows.
 BLOCKS = {
     "sndr": {
         "dac_cap": {},
@@ -76,18 +84,27 @@ BLOCKS = {
                         "overdrives": OVERDRIVES},
         "preamp_noise": {},
     },
-    # model_match compares raw codes: every deck at its own resolution, Q(Vd) at adc_dc's six
-    # inputs (6 points over +-1.0 V: -1.0, -0.6, ... 1.0)
-    "match": {
-        "dac_cap": {},
-        "top_plate": {},
-        "sample_qv": {"qv_points": "6", "qv_vmax": "1.0"},
-        "comp_decide": {"overdrives": OVERDRIVES},
-        "preamp_noise": {},
-    },
 }
 BLOCKS["dnl"] = BLOCKS["sndr"]
+BLOCKS["match"] = BLOCKS["sndr"]
 BLOCKS["redundancy"] = BLOCKS["sndr"]
+
+# Measures that the model's copies take another way (a deck's line, replaced by lines that give the
+# same figure). sample_qv's charge: ngspice's `meas ... integ` sums by Simpson's rules wherever
+# neighbouring time steps are equal, so at a coarse step it is not the charge that the transient
+# moved; at 1 ns it read Q(Vd)'s slope 0.17% low, which put the model's gain 0.16% under the
+# transistors' (docs/failures.md, "The model's gain 0.16% low"). integ() of the saved current, read
+# at both ends of the window, gives the charge the transient moved at any step.
+MEASURES = {
+    "sample_qv": {
+        f"  meas tran q{s} integ i(vcm_{s}) from=600n to=800n": [
+            f"  let q{s}_t = integ(i(vcm_{s}))",
+            f"  meas tran q{s}_600 find q{s}_t at=600n",
+            f"  meas tran q{s}_800 find q{s}_t at=800n",
+            f"  let q{s} = q{s}_800 - q{s}_600",
+        ] for s in ("p", "n")
+    },
+}
 
 
 class BenchFailed(Exception):
@@ -132,6 +149,11 @@ def make_deck(bench, knobs):
         if len(hits) != 1:
             raise BenchFailed(f"{bench}.sp has {len(hits)} lines 'set {name} = ...', not one")
         lines[hits[0]] = re.sub(r"=.*", f"= {value}", lines[hits[0]])
+    for line, instead in MEASURES.get(bench, {}).items():
+        hits = [i for i, l in enumerate(lines) if l == line]
+        if len(hits) != 1:
+            raise BenchFailed(f"{bench}.sp has {len(hits)} lines '{line.strip()}', not one")
+        lines[hits[0]:hits[0] + 1] = instead
     return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n"
 
@@ -363,36 +385,38 @@ def bench_dnl(fig, params):
 
 
 def bench_match(fig, params):
-    # the transistor converter: benches/adc_dc.sp as signoff runs it, in this folder
-    out = run_deck("adc_dc", make_deck("adc_dc", {}))
-    tran = [int(round(figure(out, f"code_{i}", "adc_dc"))) for i in range(1, 7)]
-    tran_zero = int(round(figure(out, "code_zero", "adc_dc")))
-    # adc_dc's inputs in its order (its header): a first conversion at 0 V, the six, then 0 V; read
-    # from its source vvd, the levels of its PWL with repeats dropped
-    vin = re.search(r"^vvd vd 0 pwl\((.*?)\)", (ROOT / "benches" / "adc_dc.sp").read_text()
-                    .replace("\n+", " "), re.M | re.S)
-    if not vin:
-        raise BenchFailed("adc_dc.sp: no input source vvd")
-    inputs = []
-    for v in vin.group(1).split()[1::2]:
-        if not inputs or float(v) != inputs[-1]:
-            inputs.append(float(v))
-    if len(inputs) != 8 or inputs[0] != 0 or inputs[7] != 0:
-        raise BenchFailed(f"adc_dc.sp's inputs not read as 0 V, six inputs, 0 V: {inputs}")
+    # the transistor converter: benches/model_match.sp (adc_dc's circuit, source and timing on the
+    # eight inputs), run as signoff runs a deck, in this folder
+    out = run_deck("model_match_transistors", make_deck("model_match", {}))
+    conv = rows(out, r"^conversion (\S+): vd (\S+) V, code (\S+)", "model_match.sp", 9)
+    numbers = [int(k) for k, _, _ in conv]
+    if numbers != list(range(1, 10)):
+        raise BenchFailed(f"model_match.sp printed conversions {numbers}, not 1..9")
+    inputs = [round(v, 6) for _, v, _ in conv]
+    tran = [int(round(c)) for _, _, c in conv]
+    if inputs != MATCH_INPUTS + [0.0]:
+        raise BenchFailed(f"model_match.sp's inputs read as {inputs}, not {MATCH_INPUTS} and 0 V")
+    # the model on the same inputs in the same order, after the same first conversion at 0 V
     vvp = compile_model(ROOT / "model", "model")
-    codes, _, unresolved = run_model(vvp, params, inputs, "model_match", model_seed(),
+    codes, _, unresolved = run_model(vvp, params, [0.0] + inputs, "model_match", model_seed(),
                                      extra=["+noise_off"])
-    model = [int(c) for c in codes[1:7]]
-    diff = [abs(a - b) for a, b in zip(model, tran)]
+    model = [int(c) for c in codes[1:]]
+    n = len(MATCH_INPUTS)
+    diff = [abs(a - b) for a, b in zip(model[:n], tran[:n])]
+    # gain: the least-squares line through the eight codes against the inputs, each converter
+    gain_model = float(np.polyfit(MATCH_INPUTS, model[:n], 1)[0])
+    gain_tran = float(np.polyfit(MATCH_INPUTS, tran[:n], 1)[0])
     with open(RUN / "model_match_codes.txt", "w") as f:
-        f.write("# model_match at tt: input (V), transistor code (adc_dc), model code (noise off)\n")
-        for v, a, b in zip(inputs[1:7], tran, model):
+        f.write(f"# model_match, corner {os.environ.get('SIGNOFF_CORNER')}: input (V), transistor "
+                f"code (benches/model_match.sp), model code (noise off, model_sndr's settings)\n")
+        for v, a, b in zip(inputs, tran, model):
             f.write(f"{v:.3f} {a} {b}\n")
-        f.write(f"0.000 {tran_zero} {int(codes[7])}\n")
-    for i, (a, b) in enumerate(zip(tran, model), 1):
-        figures((f"transistor_code_{i}", a), (f"model_code_{i}", b))
-    figures(("transistor_code_zero", tran_zero),
-            ("model_code_zero", int(codes[7])),
+    for i, (v, a, b) in enumerate(zip(MATCH_INPUTS, tran, model), 1):
+        figures((f"vd_{i}_v", v), (f"transistor_code_{i}", a), (f"model_code_{i}", b))
+    figures(("transistor_code_zero", tran[n]),
+            ("model_code_zero", model[n]),
+            ("transistor_gain_codes_per_v", gain_tran),
+            ("model_gain_codes_per_v", gain_model),
             ("unresolved_decisions", unresolved),
             ("code_diff_max_lsb", max(diff)))
 
