@@ -107,7 +107,9 @@ build/synth/naksar_logic.spice: build/synth/naksar_logic.v spice/gates_spice.py
 	python3 spice/gates_spice.py $< $@
 
 # The RTL bench on the gate netlist (build/synth/naksar_logic.v) with the kit's functional cell
-# models; prints each case and `failures = N`, as rtl-bench. The cells' flip-flops switch
+# models; prints each case and `failures = N`, as rtl-bench, then the flip-flops that cmp reaches
+# through the netlist's gates, `cmp_flops = N` (flow/cmp_flops.py: one, sar_ctrl's dec, the one
+# capture of the decision; the design review's D4). The cells' flip-flops switch
 # UNIT_DELAY after the clock: 0.3 ns, near the kit's clock-to-output, below the 1 ns after each
 # rising edge at which the bench reads the outputs (at #1 the two meet in one time step and race:
 # docs/failures.md). Under signoff it compiles into its own run folder and does not remake the
@@ -122,6 +124,7 @@ gate-bench: $(if $(SIGNOFF_DIR),,build/synth/naksar_logic.v) rtl/tb_naksar_logic
 	@iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.3' -s tb_naksar_logic -o $(RTL_BENCH_DIR)/tb_naksar_gates.vvp \
 	    $(GATE_MODELS) rtl/naksar_pkg.sv build/synth/naksar_logic.v rtl/tb_naksar_logic.sv
 	@set -o pipefail; vvp -n $(RTL_BENCH_DIR)/tb_naksar_gates.vvp | grep -v '\$$finish called'
+	@python3 flow/cmp_flops.py build/synth/naksar_logic.v
 
 # The product test of the weight table: prints each case and `weight_table_failures = N`.
 weight-table:

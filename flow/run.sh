@@ -10,6 +10,8 @@
 #   2. ... drc                                  the platform's KLayout DRC deck on the final GDS
 #   3. ... run RUN_SCRIPT=flow/slack.tcl        worst setup and hold slack at each corner
 #   4. flow/figures.py                          reads the flow's reports and prints the figures
+#   5. flow/cmp_flops.py                        the flip-flops that cmp reaches in the routed
+#                                               netlist (cmp_flops)
 # The flow's `make lvs` is not called: on sky130hd it stops while reading the platform's cell CDL
 # (docs/failures.md). Each step's output goes to its log in the work folder (flow.log, drc.log,
 # slack.log); a step that fails prints the end of its log and the script exits 1. The flow's cores:
@@ -46,3 +48,5 @@ step drc drc.log drc
 step slack slack.log run RUN_SCRIPT="$root/flow/slack.tcl"
 echo "flow: whole run $((SECONDS - start)) s on $cores cores"
 python3 "$root/flow/figures.py" "$work"
+# the flip-flops that cmp reaches in the routed netlist (the design review's D4: one)
+python3 "$root/flow/cmp_flops.py" "$work/results/sky130hd/naksar_logic/base/6_final.v"

@@ -24,18 +24,18 @@ module naksar_logic
   wire start = in_vec[1];
   wire cmp   = in_vec[0];
 
-  logic                 sample, len, done, take, last;
-  logic [N_DEC-1:0]     bp, bn;
-  logic [KBITS-1:0]     k;
+  logic                 sample, len, done, dec, last;
+  logic [N_DEC-1:0]     bp, bn, mv;
   logic [CODE_BITS-1:0] code;
 
+  // cmp goes to sar_ctrl alone, into its one flip-flop dec; the DAC and the code both read dec
   sar_ctrl u_ctrl (
     .clk, .en, .start, .cmp,
-    .sample, .len, .done, .bp, .bn, .take, .k, .last
+    .sample, .len, .done, .bp, .bn, .dec, .mv, .last
   );
 
   weight_acc u_acc (
-    .clk, .clear(sample), .take, .k, .last, .kept(cmp), .code
+    .clk, .clear(sample), .dec, .mv, .last, .code
   );
 
   assign out_vec = {sample, len, done, code, bp, bn};

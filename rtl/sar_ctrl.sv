@@ -4,8 +4,8 @@
 //   2 cycles   sample = 1: the bootstrapped switches track; every bottom plate at its start level
 //              (the up set at 0 V, the down set at vref).
 //   14 cycles  decisions k = 0..13: len = 1, so the latch evaluates in each clock-low phase and
-//              its SR output is taken at the next rising edge. After decision k, cap k moves on one
-//              side only (single-side switching from the balanced start): an up-set cap rises
+//              its SR output cmp is taken at the next rising edge. After decision k, cap k moves on
+//              one side only (single-side switching from the balanced start): an up-set cap rises
 //              (0 -> vref) on the N side if the input was above, on the P side if below; a down-set
 //              cap falls (vref -> 0) on the P side if above, on the N side if below. The weight-1
 //              cap (k = 13) is decided and never moves.
@@ -15,6 +15,28 @@
 // at their start levels, sample, len and done low; the code is kept); en's rise is taken through two
 // flip-flops, so the logic leaves reset on clock edges only, and len changes only at rising edges,
 // that is during the latch's precharge.
+//
+// One capture of the decision. cmp is read by one flip-flop only, dec, at the rising edge that ends
+// a decision (and held at every other edge). Every use of the decision reads dec: the plates of the
+// weight just decided and the code's sum (weight_acc), so a cmp that changes at the edge itself,
+// whichever way dec then takes it, moves the DAC and counts in the code alike; with cmp read by
+// several flip-flops, each could take it another way, an error that no redundancy corrects.
+//   The plates of weight k follow dec from the edge that ends decision k to the next rising edge,
+// which writes them into bp_r and bn_r: mv, one-hot, names the weight whose plates follow dec:
+//     bp = bp_r ^ (mv & (UP_SET ^ dec)),  bn = bn_r ^ (mv & ~(UP_SET ^ dec))
+// (a plate moves by toggling from its start level; the P side moves when UP_SET[k] ^ dec). So the
+// plates still move right after the rising edge that ends each decision, as when each was its own
+// flip-flop reading cmp.
+//   The lines are gates of flip-flops clocked by one edge, and can pulse at that edge. A line
+// can change only where its term mv & ... changes: at the rising edge that ends decision k, the
+// two lines of weight k (mv[k] rises as dec takes the new decision) and of weight k - 1 (mv[k-1]
+// falls as bp_r and bn_r take its level and dec changes). Each may pulse for the skew between
+// those flip-flops' clock-to-output (a few tens of ps in sky130_fd_sc_hd); no other line can, as
+// its bit of mv stays 0 and its register keeps its level. Such a pulse starts a bottom plate
+// towards the other level and back: the floating top plate lends it charge and gets the same
+// charge back when the line returns, so the converted charge is unchanged once the DAC settles.
+// It falls in clk's high phase, with the latch in precharge, 62.5 ns before the next evaluation;
+// the DAC's own settling there is timed from that same edge (dac_settle, flow/constraint.sdc).
 `timescale 1ns / 1ps
 module sar_ctrl
   import naksar_pkg::*;
@@ -28,23 +50,35 @@ module sar_ctrl
   output logic             done,
   output logic [N_DEC-1:0] bp,      // P-side bottom plates: 1 = vref, 0 = 0 V
   output logic [N_DEC-1:0] bn,      // N-side bottom plates
-  output logic             take,    // this cycle ends with decision k taken from cmp
-  output logic [KBITS-1:0] k,
-  output logic             last     // decision 13
+  output logic             dec,     // the decision, as captured: 1 = input above
+  output logic [N_DEC-1:0] mv,      // one-hot: the weight whose decision dec holds (0 = none)
+  output logic             last     // this edge ends decision 13: the code is complete
 );
 
   typedef enum logic [1:0] {IDLE, SAMPLE, DECIDE} phase_t;
-  phase_t     phase;
-  logic [1:0] en_sync;              // en's rise, taken on two clock edges
-  logic       ready;
+  phase_t           phase;
+  logic [KBITS-1:0] k;
+  logic [1:0]       en_sync;        // en's rise, taken on two clock edges
+  logic             ready, take;
+  logic [N_DEC-1:0] bp_r, bn_r;     // the plates' levels before the weight that follows dec
+  logic [N_DEC-1:0] move_p;         // the P side of weight k moves if decided so (dec's value)
 
   always_ff @(posedge clk or negedge en)
     if (!en) en_sync <= 2'b00;
     else     en_sync <= {en_sync[0], 1'b1};
   assign ready = en_sync[1];
 
-  assign take = (phase == DECIDE);
+  assign take = (phase == DECIDE);  // this cycle ends with decision k taken from cmp
   assign last = take && (k == KBITS'(N_DEC - 1));
+
+  // The one flip-flop that reads cmp. It has no reset: en low leaves it holding the last decision,
+  // which the code (weight_acc) still reads after a conversion cut by en.
+  always_ff @(posedge clk)
+    if (take) dec <= cmp;
+
+  assign move_p = UP_SET ^ {N_DEC{dec}};
+  assign bp = bp_r ^ (mv & move_p);
+  assign bn = bn_r ^ (mv & ~move_p);
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -53,10 +87,14 @@ module sar_ctrl
       sample <= 1'b0;
       len    <= 1'b0;
       done   <= 1'b0;
-      bp     <= START_LEVELS;
-      bn     <= START_LEVELS;
+      mv     <= '0;
+      bp_r   <= START_LEVELS;
+      bn_r   <= START_LEVELS;
     end else begin
       done <= 1'b0;
+      bp_r <= bp;                          // the weight that followed dec keeps its level
+      bn_r <= bn;
+      mv   <= '0;
       case (phase)
         IDLE:
           if (ready && start) begin
@@ -74,18 +112,14 @@ module sar_ctrl
             k <= k + 1'b1;
           end
         DECIDE:
-          if (!last) begin
-            if (UP_SET[k]) begin
-              if (cmp) bn[k] <= 1'b1; else bp[k] <= 1'b1;
-            end else begin
-              if (cmp) bp[k] <= 1'b0; else bn[k] <= 1'b0;
-            end
-            k <= k + 1'b1;
+          if (!last) begin                 // decision k taken into dec: its plates follow dec
+            mv[k] <= 1'b1;
+            k     <= k + 1'b1;
           end else begin                   // decision 13 taken: the code is complete
             done  <= 1'b1;
             len   <= 1'b0;
-            bp    <= START_LEVELS;
-            bn    <= START_LEVELS;
+            bp_r  <= START_LEVELS;
+            bn_r  <= START_LEVELS;
             k     <= '0;
             if (start) begin
               phase  <= SAMPLE;

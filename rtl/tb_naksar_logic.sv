@@ -8,18 +8,28 @@
 // ends with `failures = N` (N = failing checks over all cases).
 //
 // Cases: sequence, dac_controls, code_random, code_closed_loop, over_range, redundancy,
-// back_to_back, start_ignored, en_low_mid, en_rise_low_phase, edges_only.
+// back_to_back, start_ignored, en_low_mid, en_rise_low_phase, edges_only, cmp_at_edge.
+//
+// cmp_at_edge (design review D4): cmp changes within 3 ps of the rising edge that ends a decision,
+// before it, on it and after it, both ways (0 to 1 and 1 to 0), in six decisions of each conversion
+// (the first, three in the middle, the last two). Whatever the logic took, the DAC and the code
+// must agree: each weight's plates show one decision (one side moved, never both or neither), and
+// the code is the sum of the weights that the plates show kept, plus 0 or the last weight (decision
+// 13 moves no plate). A change 1 to 3 ps before the edge must be taken, one 1 to 3 ps after it must
+// not (the RTL's flip-flops have no setup or hold time; the gate netlist's cells switch 0.3 ns after
+// the clock); a change on the edge itself may go either way, and the bench counts both.
 `timescale 1ns / 1ps
 module tb_naksar_logic;
   import naksar_pkg::*;
 
   localparam real TCLK = 125.0;               // 8 MHz
-  localparam int  NCASE = 11;
+  localparam int  NCASE = 12;
   int fails [NCASE];
   string first_msg [NCASE];
 
   typedef enum int {SEQUENCE, DAC_CONTROLS, CODE_RANDOM, CODE_CLOSED_LOOP, OVER_RANGE, REDUNDANCY,
-                    BACK_TO_BACK, START_IGNORED, EN_LOW_MID, EN_RISE_LOW_PHASE, EDGES_ONLY} case_t;
+                    BACK_TO_BACK, START_IGNORED, EN_LOW_MID, EN_RISE_LOW_PHASE, EDGES_ONLY,
+                    CMP_AT_EDGE} case_t;
 
   // ---- the device ----------------------------------------------------------------------------
   logic clk = 1'b0, en = 1'b0, start = 1'b0, cmp = 1'b0;
@@ -62,6 +72,7 @@ module tb_naksar_logic;
       EN_LOW_MID:        case_name = "en_low_mid";
       EN_RISE_LOW_PHASE: case_name = "en_rise_low_phase";
       EDGES_ONLY:        case_name = "edges_only";
+      CMP_AT_EDGE:       case_name = "cmp_at_edge";
       default:           case_name = "unknown";
     endcase
   endfunction
@@ -102,6 +113,20 @@ module tb_naksar_logic;
   always @(posedge clk) begin
     if (!len || !en) dec_index <= 0;
     else             dec_index <= dec_index + 1;
+  end
+
+  // cmp_at_edge: in SCRIPT mode, each decision k of edge_mask turns to the other level edge_delta
+  // from the rising edge that ends it (negative: before the edge).
+  logic [N_DEC-1:0] edge_mask = '0;
+  real edge_delta = 0.0;                 // ns
+  task automatic turn_at(input int kk, input real t);
+    #t cmp = !script[kk];
+  endtask
+  always @(negedge clk) begin
+    if (len && en && mode == SCRIPT && edge_mask[dec_index])
+      fork
+        turn_at(dec_index, TCLK / 2.0 + edge_delta);
+      join_none
   end
 
   // ---- reference of the DAC controls and code for a decision stream --------------------------
@@ -165,6 +190,54 @@ module tb_naksar_logic;
     if (done) fail(SEQUENCE, "done high for more than one cycle");
   endtask
 
+  // ---- one conversion, read from the plates: the decisions the DAC applied ------------------
+  // Starts with start high for one cycle; after each decision k < 13 reads which side of weight k
+  // moved (one side, never both or neither, and the earlier weights as they were), and returns the
+  // decisions the plates show, the code and the code less their kept weights.
+  task automatic convert_from_plates(output logic [N_DEC-1:0] shown, output int c_out,
+                                     output int rest);
+    logic [2*N_DEC-1:0] expect_dac;
+    bit moved_p, moved_n;
+    int n_sample;
+    shown = '0;
+    @(negedge clk);
+    start = 1'b1;
+    @(posedge clk); #1;
+    start = 1'b0;
+    n_sample = 0;
+    while (sample && n_sample < 4) begin
+      n_sample++;
+      @(posedge clk); #1;
+    end
+    for (int k = 0; k < N_DEC; k++) begin
+      @(posedge clk); #1;
+      if (k == N_DEC - 1) break;
+      moved_p = (bp[k] !== START_LEVELS[k]);
+      moved_n = (bn[k] !== START_LEVELS[k]);
+      if (moved_p == moved_n)
+        fail(CMP_AT_EDGE, $sformatf("decision %0d: P side %0s, N side %0s", k,
+             moved_p ? "moved" : "still", moved_n ? "moved" : "still"));
+      shown[k] = UP_SET[k] ? moved_n : moved_p;     // above: an up-set cap rises on N, a down-set falls on P
+      expect_dac = ref_dac(shown, k + 1);
+      if ({bp, bn} !== expect_dac)
+        fail(CMP_AT_EDGE, $sformatf("decision %0d: plates %b/%b, not those of the decisions shown %b/%b",
+             k, bp, bn, expect_dac[2*N_DEC-1:N_DEC], expect_dac[N_DEC-1:0]));
+    end
+    if (!done) fail(CMP_AT_EDGE, "done not high after decision 13");
+    c_out = code;
+    rest = code;
+    for (int k = 0; k < N_DEC - 1; k++) if (shown[k]) rest -= w(k);
+    if (rest != 0 && rest != w(N_DEC - 1))
+      fail(CMP_AT_EDGE, $sformatf("code %0d: %0d more than the weights the plates kept, neither 0 nor %0d",
+           code, rest, w(N_DEC - 1)));
+    else shown[N_DEC - 1] = (rest != 0);
+    // the code holds through the next cycles (decision 13's copy into dec_last, sel's fall)
+    repeat (3) begin
+      @(posedge clk); #1;
+      if (code != c_out) fail(CMP_AT_EDGE, $sformatf("code %0d moved to %0d after done", c_out, code));
+    end
+  endtask
+
   // ---- watch: outputs move only at rising clock edges, or at once when en falls ---------------
   logic [41:0] last_out;
   time         last_edge = 0;
@@ -177,6 +250,7 @@ module tb_naksar_logic;
   end
 
   // ---- the cases ----------------------------------------------------------------------------
+  int EDGE_DECISIONS [6] = '{0, 4, 7, 10, 12, 13};
   int c, c2, prev_code, period, t_done [$];
   initial begin
     for (int i = 0; i < NCASE; i++) fails[i] = 0;
@@ -321,6 +395,42 @@ module tb_naksar_logic;
     repeat (20) @(posedge clk);
     convert(1'b0, c);
     if (c != 1000) fail(EN_RISE_LOW_PHASE, $sformatf("first code after en rose %0d, not 1000", c));
+
+    // cmp_at_edge: cmp turns 3, 2 or 1 ps before, on, or 1, 2 or 3 ps after the rising edge that
+    // ends decisions 0, 4, 7, 10, 12 and 13, both ways; six conversions for each time
+    begin
+      logic [N_DEC-1:0] shown;
+      int rest, n_taken, n_kept;
+      int turned [2];                  // on the edge: turns taken and turns not taken
+      mode = SCRIPT;
+      edge_mask = '0;
+      turned[0] = 0; turned[1] = 0;
+      repeat (5) @(posedge clk);
+      for (int dps = -3; dps <= 3; dps++) begin
+        edge_delta = dps * 1.0e-3;
+        for (int n = 0; n < 6; n++) begin
+          for (int k = 0; k < N_DEC; k++) script[k] = rnd(0, 1);
+          edge_mask = '0;
+          foreach (EDGE_DECISIONS[i]) begin
+            edge_mask[EDGE_DECISIONS[i]] = 1'b1;
+            script[EDGE_DECISIONS[i]] = (n + i) % 2;   // before the turn: 0 and 1 alike
+          end
+          convert_from_plates(shown, c, rest);
+          edge_mask = '0;
+          foreach (EDGE_DECISIONS[i]) begin
+            int k;
+            k = EDGE_DECISIONS[i];
+            if (dps < 0 && shown[k] !== !script[k])
+              fail(CMP_AT_EDGE, $sformatf("decision %0d: cmp turned %0d ps before the edge, not taken", k, -dps));
+            if (dps > 0 && shown[k] !== script[k])
+              fail(CMP_AT_EDGE, $sformatf("decision %0d: cmp turned %0d ps after the edge, taken", k, dps));
+            if (dps == 0) turned[shown[k] !== script[k]]++;
+          end
+          repeat (rnd(0, 2)) @(posedge clk);
+        end
+      end
+      $display("cmp_at_edge: on the edge, %0d turns taken and %0d not taken", turned[1], turned[0]);
+    end
 
     // report
     begin
