@@ -439,3 +439,46 @@ design's figures are in the README's table of results.
   to the printed digit on a tt draw, 21 s instead of 93 s. comp_decide keeps its 12 halvings, as
   the model reads decisions at 0.1 mV overdrive from its trip point. The CI run of 4612349, with
   these and the new row sw_hold_off_mismatch (80 runs), took 4681 s.
+
+## The model: its gain 0.16% under the transistors' at model_sndr's settings (design review D1)
+- Seen: the model with model_sndr's block settings (Q(Vd) on 3 points, -1.2, 0 and 1.2 V, at a 1 ns
+  step), noise off, converted -1.1, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 and 1.1 V at tt to 34, 86, 291,
+  497, 703, 909, 1114, 1166, against the transistors' 33, 85, 291, 497, 703, 909, 1115, 1167 (adc_dc
+  and adc_range in the CI run of 4612349): 1 LSB apart at four of the eight, gain 514.41 against
+  515.21 codes/V (least-squares line through the eight). A scratch command bench running
+  model_bench.py's block stage and the model on those inputs, in a throw-away configuration that
+  includes signoff/naksar.toml, on the tree of d08bae0. model_match, which took Q(Vd) at 0.1 ns on
+  adc_dc's six inputs, had read 0 LSB.
+- Cause: not the circuit but the measure. sample_qv's held top plate at 599 ns, before the forcing,
+  was the same at both steps (P side at Vd = -1.2 V: 0.309345 V at 1 ns, 0.309352 V at 0.1 ns); the
+  charge read from the forcing current was not. ngspice's `meas tran ... integ` (com_measure2.c,
+  measure_rms_integral) sums by Simpson's 3/8 and 1/3 rules wherever neighbouring time steps are
+  equal, by trapezoids elsewhere, while each step of the transient (ngspice's default method,
+  trapezoidal) moves the trapezoid of the current; at a step that is coarse against the forcing
+  switch's 2.3 ns the Simpson sum is not the charge moved. An RC alone (11.5 pF from 0.3 to 0.9 V through sample_qv's 200 ohm
+  switch) read 6.842 pC at a 1 ns step and 6.899 pC at 0.1 ns against 6.900 pC, where integ() of
+  the same saved current read 6.900 pC at 1 ns (ngspice 45, a scratch deck). sample_qv's deck at
+  tt, 3 points (scratch copies through signoff's tt header): slope 11.4098 pF at 1 ns and 11.4290 pF
+  at 0.1 ns with `meas integ`, 11.4300 and 11.4301 pF with integ(); time points every 20 ps through
+  600-602 ns gave 11.4136 pF, through 600-610 ns 11.4261 pF, and reltol 1e-4 gave 11.4146 pF. The
+  slope's move with the step in "The model's block stage: sample_qv at a coarse time step" above
+  was this measure.
+- Fix: the model's copies of sample_qv take each side's charge as integ() of the saved current,
+  read at 600 and 800 ns (benches/model_bench.py, MEASURES); the step, the points and the block
+  stage's time are unchanged. With it the model at model_sndr's settings gave the transistors'
+  eight codes, gain 515.21 codes/V both (the same scratch bench). model_match now takes those
+  settings and compares the eight inputs, none a point of Q(Vd), with a transistor run of its own
+  (benches/model_match.sp: adc_dc's circuit and timing, ten conversions). sample_qv's own row still
+  reads `meas integ`, at its 0.1 ns step, where the two measures differ by 1e-4 of the slope.
+
+## The logic: the RTL bench alone cannot see a decision taken two ways (design review D4)
+- Seen: the RTL bench's new case cmp_at_edge (cmp turned 1 to 3 ps before, on, and 1 to 3 ps after
+  the rising edge that ends a decision, both ways) passed on the RTL of d08bae0 too, where cmp went
+  into 48 flip-flops of the synthesized netlist, the 28 plate registers and the sum's and the
+  code's through the adder (flow/cmp_flops.py on that tree's `make synth` netlist).
+- Cause: in a simulation without delays every flip-flop takes cmp at the same instant; a decision
+  split between flip-flops needs their different paths and setup windows, which neither the RTL
+  nor the gate bench's functional cell models hold.
+- Fix: the count itself is the check: rows logic_cmp_flops (the synthesized netlist) and
+  flow_cmp_flops (the routed one) want 1, sar_ctrl's dec. The case stays, as the check that the
+  plates and the code agree however dec takes an edge-time change.
