@@ -30,13 +30,17 @@
 //   The lines are gates of flip-flops clocked by one edge, and can pulse at that edge. A line
 // can change only where its term mv & ... changes: at the rising edge that ends decision k, the
 // two lines of weight k (mv[k] rises as dec takes the new decision) and of weight k - 1 (mv[k-1]
-// falls as bp_r and bn_r take its level and dec changes). Each may pulse for the skew between
-// those flip-flops' clock-to-output (a few tens of ps in sky130_fd_sc_hd); no other line can, as
-// its bit of mv stays 0 and its register keeps its level. Such a pulse starts a bottom plate
-// towards the other level and back: the floating top plate lends it charge and gets the same
-// charge back when the line returns, so the converted charge is unchanged once the DAC settles.
-// It falls in clk's high phase, with the latch in precharge, 62.5 ns before the next evaluation;
-// the DAC's own settling there is timed from that same edge (dac_settle, flow/constraint.sdc).
+// falls as bp_r and bn_r take its level and dec changes). Each may pulse for the spread between
+// the paths from those flip-flops to the line; no other line can, as its bit of mv holds 0 at
+// a gate between dec and the line (in the synthesized netlist each line is xnor2(its register,
+// nand2(dec or its inverse, its bit of mv))) and its register keeps its level. In the routed
+// block the lines settle 2.2 to 5.2 ns after the clock edge at the port at the flow's slow corner
+// and 0.8 to 1.6 ns at its fast one (a scratch OpenSTA run on the bench flow's result, commit
+// ddf7e36), so a pulse is over within about 3 ns. It starts a bottom plate towards the other
+// level and back: the floating top plate lends it charge and gets the same charge back when the
+// line returns, so the converted charge is unchanged once the DAC settles. It falls in clk's high
+// phase, with the latch in precharge, 57 ns and more before the next evaluation; the DAC's
+// settling is timed from the lines' last change (flow/constraint.sdc's 30 ns before the fall).
 `timescale 1ns / 1ps
 module sar_ctrl
   import naksar_pkg::*;
