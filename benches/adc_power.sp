@@ -1,7 +1,7 @@
 naksar adc_power: supply current at 500 kS/s with the logic's gates on transistors (row supply_current, tt)
 * i_supply_ua: the average current from the supply (vdd), the reference (vref) and the bias source
 * over six whole conversions at 500 kS/s (clock 8 MHz, start held high), after two conversions of
-* settling. The converter is naksar_top_gates: the synthesized logic (281 sky130_fd_sc_hd cells
+* settling. The converter is naksar_top_gates: the synthesized logic (303 sky130_fd_sc_hd cells
 * from `make synth`, written as the kit's cell subcircuits by `make gates-spice`) and one kit clock
 * buffer run on transistors from the same vdd as the analog core, so i_vdd_ua counts the logic.
 * The bias source (10 uA) has its own supply so that its share is counted once.
@@ -22,14 +22,16 @@ naksar adc_power: supply current at 500 kS/s with the logic's gates on transisto
 * the codes of conversions 1 to 6 (inputs -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V, as adc_dc's), each read
 * 60 ns after its done rises (code_1 .. code_6), with code_error_lsb, their largest distance from the
 * line through the first and the last, computed as adc_dc computes it.
-* Simulation: the logic adds 3126 transistors to the core's 330 or so, each an instance of the kit's
+* Simulation: the logic adds 3856 transistors to the core's 330 or so, each an instance of the kit's
 * binned model subcircuit; at the default largest step (tstep, 0.2 ns) the deck ran past signoff's 30
 * minutes (docs/failures.md). Here the largest step is 2 ns (the step control still shortens it at
 * every edge) and the solver KLU: on a copy of this deck to 1 us the logic's and vdd's average
 * currents moved 0.5% and 0.2% from 0.2 ns, and KLU gave the same timepoints and currents as the
 * default solver; the d_cosim form of this bench gives 36.820 uA at 2 ns against 36.817 uA at 0.2 ns.
-* Run time at tt: 38 minutes (`signoff sim signoff/naksar.toml adc_power --corner tt`, one core of
-* 8, the machine lightly loaded), of which about 7 are ngspice's set-up of the cells' models.
+* Run time at tt: 48 minutes (2863 s; `signoff sim signoff/naksar.toml adc_power --corner tt -j 1`
+* on commit a2293dd, one core of 8 with the machine shared by other runs); the logic of 281 cells
+* (3126 transistors) took 38 minutes on a lightly loaded machine, of which about 7 were ngspice's
+* set-up of the cells' models.
 * The kit's cell file below is for a hand run: signoff drops the deck's .include of it and writes the
 * cells that the deck uses into the run's cells.spice, each equal to the kit's.
 .include $ROOT/spice/naksar_comparator.spice
