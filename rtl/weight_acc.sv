@@ -12,7 +12,7 @@
 // no edge ends a decision, so dec holds decision 13; dec_last takes it while sel is high and sel
 // falls one edge later, when dec_last already equals dec & sel: kept_last has one level from the
 // edge that raises done to the next conversion's, and so has the code (in the synthesized netlist
-// kept_last is one a21oi cell, whose output does not move while one input changes and the others
+// kept_last comes out of one a21oi cell, whose output does not move while one input changes and the others
 // hold its level). These registers have no reset, so that en low keeps the code.
 `timescale 1ns / 1ps
 module weight_acc
