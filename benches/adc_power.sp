@@ -29,7 +29,7 @@ naksar adc_power: supply current at 500 kS/s with the logic's gates on transisto
 * currents moved 0.5% and 0.2% from 0.2 ns, and KLU gave the same timepoints and currents as the
 * default solver; the d_cosim form of this bench gives 36.820 uA at 2 ns against 36.817 uA at 0.2 ns.
 * Run time at tt: 48 minutes (2863 s; `signoff sim signoff/naksar.toml adc_power --corner tt -j 1`
-* on commit a2293dd, one core of 8 with the machine shared by other runs); the logic of 281 cells
+* on commit ddf7e36, one core of 8 with the machine shared by other runs); the logic of 281 cells
 * (3126 transistors) took 38 minutes on a lightly loaded machine, of which about 7 were ngspice's
 * set-up of the cells' models.
 * The kit's cell file below is for a hand run: signoff drops the deck's .include of it and writes the
