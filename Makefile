@@ -1,5 +1,5 @@
 # naksar: build, demo and test.
-#   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
+#   make            netlist the xschem leaf cells into build/spice/, draw the comparator into
 #                   build/gds/, compile the logic for d_cosim, synthesize it and write its gates
 #                   as SPICE
 #   make synth      synthesize the logic on sky130_fd_sc_hd (Yosys): build/synth/naksar_logic.v
@@ -8,7 +8,8 @@
 #   make gates-spice the gate netlist as SPICE of the kit's cells (spice/gates_spice.py):
 #                   build/synth/naksar_logic.spice, which naksar_top_gates (adc_power) runs
 #   make gate-bench the RTL bench on the gate netlist with the kit's cell models
-#   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
+#   make layout     draw the comparator (naksar_preamp, naksar_latch, and naksar_comparator, the two
+#                   placed and wired) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
@@ -38,16 +39,22 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# The drawn comparator core: one Magic script draws both cells (run in build/layout/, where Magic
-# leaves its scratch files).
-DRAWN       := naksar_preamp naksar_latch
+# The drawn comparator: one Magic script draws the preamp, the latch and naksar_comparator, the
+# two placed and wired (run in build/layout/, where Magic leaves its scratch files). It runs once
+# for each cell and writes the one NAKSAR_CELL names: a second GDS write in one Magic session
+# drops the poly resistors' RPM layer (the script's end).
+DRAWN       := naksar_preamp naksar_latch naksar_comparator
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds)
 $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl > magic.log 2>&1 \
-	    || { tail -n 30 magic.log; exit 1; }
-	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; done
+	@for c in $(DRAWN); do \
+	    rm -f build/gds/$$c.gds; \
+	    echo "cd build/layout && NAKSAR_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl"; \
+	    (cd build/layout && NAKSAR_CELL=$$c magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl \
+	        > magic.$$c.log 2>&1) || { tail -n 30 build/layout/magic.$$c.log; exit 1; }; \
+	    test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; \
+	done
 
 # The docs' pictures, made by one script (docs/plots.py; its header says what each is made from)
 # from the build's own output: the layout from build/gds/, the others from a signoff run's folder,

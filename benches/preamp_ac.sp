@@ -1,6 +1,7 @@
 * preamp_ac: the preamp's differential gain and -3 dB bandwidth, in its place in the comparator
-* (loaded by the latch, precharged as while the DAC settles; both cells extracted with their wiring),
-* driven by ideal sources through its isolation switches (sample low, en high).
+* (loaded by the latch, precharged as while the DAC settles; the drawn comparator extracted: both
+* cells and the route between them, with their wiring), driven by ideal sources through its
+* isolation switches (sample low, en high).
 * Prints gain_089, bw_089_mhz, gain_099, bw_099_mhz (input CM 0.89 and 0.99 V), gain_1125 (CM 1.125 V,
 * decision 1: only its sign is asked for), and cin_ff: the differential input capacitance of one
 * side at CM 0.99 V (what the preamp adds to a top plate), from the input current at 100 kHz.

@@ -9,7 +9,7 @@
 * resistors' segments in the run's netlist, whatever extraction named them, and prints
 * rload_frac_pct: their share (percent of output noise power), which shows that the poly resistors
 * make noise in .noise (no 4kT/R is added by hand), and rload_nv: one load's output noise density
-* at 1 kHz (nV/rtHz), near sqrt(4kTR) = 38 nV/rtHz at tt.
+* at 1 kHz (nV/rtHz), near sqrt(4kTR) = 33 nV/rtHz at tt (R = 64.5 kohm).
 .include $ROOT/spice/naksar_comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u

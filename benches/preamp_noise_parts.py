@@ -1,10 +1,12 @@
 """preamp_noise's post script: the load resistors' share of the preamp's output noise.
 
 Extraction renumbers devices, so the loads are found in the run's own netlist (cells.spice): the
-res_high_po instances of naksar_preamp that are 0.69 um wide (the loads' segments; RDLY is 0.35
-um; the dummy strips, both ends on vss, are left out). ngspice names their noise sources
-r.x1.xpre.<instance>[.x0].rbody and .rhead (.x0 when the netlist calls the kit's fixed-width
-wrapper, as Magic's does). Reads what the deck wrote: noise_total.txt (each source's integrated
+res_high_po instances that are 0.69 um wide (the loads' segments; RDLY is 0.35 um; the dummy
+strips, both ends on vss, are left out), in naksar_comparator where its extraction is one flat
+netlist (the drawn comparator), else in naksar_preamp (a hierarchical comparator, as --schematic
+runs it). ngspice names their noise sources r.x1.<instance>.x0.rbody and .rhead in the flat
+comparator, r.x1.xpre.<instance>[.x0].rbody in the preamp (.x0 when the netlist calls the kit's
+fixed-width wrapper, as Magic's does). Reads what the deck wrote: noise_total.txt (each source's integrated
 output noise, V rms) and noise_1k.txt (each source's output density at 1 kHz, V/rtHz). Prints
 rload_segments, the number of load segments found (16); rload_frac_pct, the loads' share of the
 output noise power in percent; and rload_nv, one load's output density at 1 kHz in nV/rtHz (both
@@ -25,12 +27,12 @@ def values(name):
     return out
 
 
-def loads():
-    """Vector stems of the load segments in naksar_preamp, e.g. r.x1.xpre.x12.x0"""
+def segments(cell, prefix):
+    """Vector stems of the load segments among the instances of subcircuit cell"""
     stems, inside = [], False
     for line in open(os.path.join(run, "cells.spice")):
         low = line.lower()
-        if low.startswith(".subckt naksar_preamp "):
+        if low.startswith(f".subckt {cell} "):
             inside = True
         elif low.startswith(".ends"):
             inside = False
@@ -40,10 +42,19 @@ def loads():
                 continue  # a dummy strip, both ends on vss
             model = next(w for w in low.split() if "res_high_po" in w)
             if model.endswith("_0p69"):
-                stems.append(f"r.x1.xpre.{name}.x0")
+                stems.append(f"{prefix}{name}.x0")
             elif re.search(r"\bw\s*=\s*0\.69\b", low):
-                stems.append(f"r.x1.xpre.{name}")
+                stems.append(f"{prefix}{name}")
     return stems
+
+
+def loads():
+    """Vector stems of the load segments, e.g. r.x1.x12.x0 (flat comparator) or r.x1.xpre.x12.x0"""
+    for cell, prefix in (("naksar_comparator", "r.x1."), ("naksar_preamp", "r.x1.xpre.")):
+        stems = segments(cell, prefix)
+        if stems:
+            return stems
+    return []
 
 
 stems = loads()

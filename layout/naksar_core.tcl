@@ -1,10 +1,12 @@
-# naksar_core.tcl: draws the comparator core of naksar, naksar_preamp and naksar_latch, into
-# build/gds/naksar_preamp.gds and build/gds/naksar_latch.gds. Magic in batch, from the project's
-# root through `make layout`, which runs it in build/layout/ (Magic's scratch files stay there):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         ../../layout/naksar_core.tcl
-# Devices come from the kit's generators (magic::gencell sky130::...); every wire, via, tap and
-# label is drawn here. Ports are labelled on metal in each cell's top, in the schematic's names.
+# naksar_core.tcl: draws the comparator core of naksar: naksar_preamp, naksar_latch, and
+# naksar_comparator, the two placed as they are used and wired together. Magic in batch, from the
+# project's root through `make layout`, which runs it in build/layout/ (Magic's scratch files stay
+# there), once for each cell, the cell named by NAKSAR_CELL (see the end of the script):
+#   NAKSAR_CELL=naksar_preamp magic -dnull -noconsole \
+#         -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/naksar_core.tcl
+# writes build/gds/naksar_preamp.gds. Devices come from the kit's generators (magic::gencell
+# sky130::...); every wire, via, tap and label is drawn here. Ports are labelled on metal in each
+# cell's top, in the schematic's names.
 
 set out [file normalize [file join [pwd] .. gds]]
 file mkdir $out
@@ -16,7 +18,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # From left to right: the delay resistor RDLY; the logic and switches as a row of PMOS over a row
 # of NMOS with a routing channel between them (metal2 stubs up and down to one metal3 track a
 # net), the tail mirror under them; the input pair; the load resistors. A vss bus runs along the
-# bottom, vdd along the top of the logic and in metal3 to the loads.
+# bottom, vdd along the top of the logic and in metal3, over the pair's top tap T1, to the loads.
 # start from an empty cell, never from a .mag an older run left in build/layout
 file delete -force naksar_preamp.mag
 load naksar_preamp
@@ -127,7 +129,13 @@ stub rc [xd 4] 16.6
 # row 2's drains join them by two metal3 verticals: wiring on the outputs is what costs the
 # preamp its bandwidth, so the loads sit next to the pair and the mirror is out of the way.
 set xB [expr {$xLogic + 11.0}]
-set yT1 15.5; set y1 11.5; set yGn 7.5; set yGp 6.7; set y2 2.9; set yT2 -1.1
+# the pair's units: fingers wP x lP (the schematic's note on M1); the rows' centres y1 and y2,
+# the gate lines between them, the taps outside, all spaced from the fingers' width
+set wP 9; set lP 1
+set y1 11.5
+set yGn [expr {$y1 - $wP/2.0 - 1.0}]; set yGp [expr {$yGn - 0.8}]
+set y2 [expr {$yGp - $wP/2.0 - 0.8}]
+set yT1 [expr {$y1 + $wP/2.0 + 1.0}]; set yT2 [expr {$y2 - $wP/2.0 - 1.0}]
 set xvNt [expr {$xLogic + 0.7}]; set xvIb [expr {$xLogic + 1.5}]
 set xvGp [expr {$xLogic + 2.3}]; set xvGn [expr {$xLogic + 3.1}]
 set xTail [expr {$xB - 6.5}]; set xOutn [expr {$xB + 7.6}]; set xOutp [expr {$xB + 9.4}]
@@ -158,10 +166,10 @@ proc dummy {name w l x y gs yt} {
 set xL [expr {$xB - 2.25}]; set xR [expr {$xB + 2.25}]
 foreach {row y gs A B yt} [list 1 $y1 -1 $xL $xR $yT1  2 $y2 1 $xR $xL $yT2] {
     set lt [expr {$y - 2.4}]; set ln($row) [expr {$y - 0.4}]; set lp($row) [expr {$y + 1.4}]
-    unit M1_$row 6 1.5 $A $y {tail outn tail} [list $lt $ln($row) $lt] $gs $yGp [expr {$A + 0.5}]
-    unit M2_$row 6 1.5 $B $y {tail outp tail} [list $lt $lp($row) $lt] $gs $yGn [expr {$B - 0.5}]
-    dummy MDL_$row 6 1.5 [expr {$xB - 5.95}] $y [expr {-$gs}] $yt
-    dummy MDR_$row 6 1.5 [expr {$xB + 5.95}] $y [expr {-$gs}] $yt
+    unit M1_$row $wP $lP $A $y {tail outn tail} [list $lt $ln($row) $lt] $gs $yGp [expr {$A + 0.5}]
+    unit M2_$row $wP $lP $B $y {tail outp tail} [list $lt $lp($row) $lt] $gs $yGn [expr {$B - 0.5}]
+    dummy MDL_$row $wP $lP [expr {$xB - 5.95}] $y [expr {-$gs}] $yt
+    dummy MDR_$row $wP $lP [expr {$xB + 5.95}] $y [expr {-$gs}] $yt
     wire m2 0.26 $xTail $lt [expr {$xR + 1.79}] $lt
     via $xTail $lt m2 m3 narrow
     tap p [expr {$xB - 7.6}] [expr {$xB + 7.6}] $yt
@@ -184,8 +192,8 @@ foreach {xv ya yb} [list $xOutn $ln(2) $ln(1) $xOutp $lp(2) $lp(1)] {
 # straight down to the top plate (outn's from outp's height, so that both run alike beside their
 # gate's wire); a gate from its line, 1 um inside its output, down past the plate, then a via3
 # and metal3 onto the plate's edge, not over the capm (capm.11). Under the plates is substrate.
-# their size: the schematic's note on CN1
-set wCn 2.2; set yCn -4.1
+# their size: the schematic's note on CN1; 3 um under T2
+set wCn 2.7; set yCn [expr {$yT2 - 3.0}]
 # the bottom plate's top edge: turned, the capm's centre is 0.73 um above the origin
 set yTop [expr {$yCn + 0.73 + $wCn / 2 + 0.2}]
 foreach {cn xc yo yg xg d} [list CN1 $xL $lp(2) $yGp [expr {$xL + 1}] -1 \
@@ -210,13 +218,14 @@ wire m1 0.5 [expr {$xB + 7.35}] $yT2 [expr {$xB + 7.35}] $yBus
 # its bottom one): dummy, MT half, MB, MT half, dummy, so that the diode sits at the centre of the
 # tail it sets. Sources on the vss line (y3 + 3), MT drains on the tail line (y3), gates down to
 # nt and ibias; MB's drain joins its own gate strap (the diode). tail runs in metal3 to the pair.
-set xM 30.0; set y3 -11.3; set yNt -17.3; set yIb -18.1
+# MT's fingers are 10 um (four, 40 um), MB's wB (two; the mirror's ratio, the schematic's note).
+set xM 30.0; set y3 -11.3; set yNt -17.3; set yIb -18.1; set wB 8
 set xMTa [expr {$xM - 5.6}]; set xMTb [expr {$xM + 5.6}]
 set lv [expr {$y3 + 3}]
 unit MTa 10 2 $xMTa $y3 {vss tail vss} [list $lv $y3 $lv] -1 $yNt $xMTa
-unit MB 10 2 $xM $y3 {vss "" vss} [list $lv $y3 $lv] -1 $yIb $xM
+unit MB $wB 2 $xM $y3 {vss "" vss} [list $lv $y3 $lv] -1 $yIb $xM
 unit MTb 10 2 $xMTb $y3 {vss tail vss} [list $lv $y3 $lv] -1 $yNt $xMTb
-rect m1 [expr {$xM-0.115}] [expr {$y3-4.9}] [expr {$xM+0.115}] [expr {$y3-5.2}]
+rect m1 [expr {$xM-0.115}] [expr {$y3-$wB/2.0+0.1}] [expr {$xM+0.115}] [expr {$y3-$wB/2.0-0.2}]
 dummy MDL_3 10 2 [expr {$xM - 10.0}] $y3 1 $yVss
 dummy MDR_3 10 2 [expr {$xM + 10.0}] $y3 1 $yVss
 wire m2 0.26 [expr {$xM - 8.855}] $lv [expr {$xM + 8.855}] $lv
@@ -236,28 +245,32 @@ foreach {n xv yl} [list gp $xvGp $yGp gn $xvGn $yGn nt $xvNt $yNt ibias $xvIb $y
     lappend span($n) $xv
 }
 
-# Load resistors RLP, RLN: 18 strips of 0.69 x 22.15 um (eight in series a load: the resistance
-# of one 185 um strip within 0.01% at tt, 0.2% over -40 to 125 C), interleaved
+# Load resistors RLP, RLN: 18 strips of 0.69 x lR um (eight in series a load), interleaved
 # D P | N N | P P | N N | P P | N N | P P | N N | P D (dummies D tied to vss) so that both loads
 # have their centroid at the centre. Each pair of strips has its own guard ring (vss): a ring
 # between every P and N strip, whose anti-phase coupling costs bandwidth (docs/failures.md).
 # Heads (the pads level with row 1): outp leaves strip 1 and outn strip 2, the ones nearest the
 # pair, vdd enters strips 15 and 16; P jumps 4-5, 8-9, 12-13 in metal1, N jumps 3-6, 7-10, 11-14
 # in metal2. Feet: P jumps 1-4, 5-8, 9-12, 13-16 in metal2, N 2-3, 6-7, 10-11, 14-15 in metal1.
+# The strips' centre yR keeps their heads at 11.075-13.075 um, level with row 1's output lines,
+# whatever their length; the feet's wiring is drawn from yF, the feet's shift from a 22.15 um strip.
+set lR 16.0
+set yR [expr {13.075 - 2.0 - $lR/2.0}]; set yF [expr {2.0*$yR}]
 set xRL [expr {$xB + 23.9}]
 for {set g 0} {$g < 9} {incr g} {
-    device RL$g res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] 0 w 0.69 l 22.15 nx 2 viagb 100 viagt 100
+    device RL$g res_high_po_0p69 [expr {$xRL + ($g - 4) * 3.56}] $yR w 0.69 l $lR nx 2 viagb 100 viagt 100
 }
 proc xr {i} { return [expr {$::xRL + ($i / 2 - 4) * 3.56 + ($i % 2 ? 0.585 : -0.585)}] }
 foreach i {0 17} {
     rect m1 [expr {[xr $i]-0.295}] 13.0 [expr {[xr $i]+0.295}] 13.7
-    rect m1 [expr {[xr $i]-0.295}] -13.0 [expr {[xr $i]+0.295}] -13.7
+    rect m1 [expr {[xr $i]-0.295}] [expr {$yF-13.0}] [expr {[xr $i]+0.295}] [expr {$yF-13.7}]
 }
-wire m1 0.23 [expr {$xRL - 15.5}] -13.72 [expr {$xRL + 15.5}] -13.72
+wire m1 0.23 [expr {$xRL - 15.5}] [expr {$yF-13.72}] [expr {$xRL + 15.5}] [expr {$yF-13.72}]
 foreach {a b} {4 5  8 9  12 13} { wire m1 0.26 [xr $a] 12.2 [xr $b] 12.2 }
-foreach {a b} {2 3  6 7  10 11  14 15} { wire m1 0.26 [xr $a] -11.6 [xr $b] -11.6 }
+foreach {a b} {2 3  6 7  10 11  14 15} { wire m1 0.26 [xr $a] [expr {$yF-11.6}] [xr $b] [expr {$yF-11.6}] }
 foreach {a b} {3 6  7 10  11 14} { via [xr $a] 12.2 m1 m2 narrow; via [xr $b] 12.2 m1 m2 narrow; wire m2 0.26 [xr $a] 12.2 [xr $b] 12.2 }
-foreach {a b} {1 4  5 8  9 12  13 16} { via [xr $a] -12.4 m1 m2 narrow; via [xr $b] -12.4 m1 m2 narrow; wire m2 0.26 [xr $a] -12.4 [xr $b] -12.4 }
+set y [expr {$yF-12.4}]
+foreach {a b} {1 4  5 8  9 12  13 16} { via [xr $a] $y m1 m2 narrow; via [xr $b] $y m1 m2 narrow; wire m2 0.26 [xr $a] $y [xr $b] $y }
 wire m2 0.26 $xR $lp(1) [xr 1] $lp(1)
 via [xr 1] $lp(1) m1 m2 narrow
 wire m2 0.26 $xL $ln(1) [xr 2] $ln(1)
@@ -265,13 +278,14 @@ via [xr 2] $ln(1) m1 m2 narrow
 wire m1 0.26 [xr 15] 12.6 [xr 16] 12.6
 via [xr 16] 12.6 m1 m3 narrow
 set xVdd [expr {$xLogic - 0.6}]
+# vdd from the logic's rail to the loads in metal3, over T1, not over row 1's drains
 via $xVdd $yVdd m1 m3 narrow
-wire m3 0.3 $xVdd $yVdd [xr 16] $yVdd [xr 16] 12.6
+wire m3 0.3 $xVdd $yVdd $xVdd $yT1 [xr 16] $yT1 [xr 16] 12.6
 
 # the vss bus along the bottom, a tap itself: the rings, the logic's rail and the pair's taps
 tap p 5.6 [expr {[xr 17] + 1.0}] $yBus
 wire m1 0.5 0.2 $yBus 5.8 $yBus
-wire m1 0.5 [xr 0] -13.7 [xr 0] $yBus
+wire m1 0.5 [xr 0] [expr {$yF-13.7}] [xr 0] $yBus
 wire m1 0.5 $xD -18.2 $xD $yBus
 wire m1 0.5 5.85 $yVss 5.85 $yBus
 
@@ -292,7 +306,6 @@ pin vss m1 10 $yBus 9
 foreach n {gp gn iso isob sh shb nt} { pin $n m3 [lindex [lsort -real $span($n)] 0] $track($n) }
 pin tail m3 $xTail $y3
 
-gds write [file join $out naksar_preamp.gds]
 
 # ---- naksar_latch ---------------------------------------------------------------------------
 # Two rows about one axis of mirror symmetry (x = 0): the nfets (diffusions top-aligned at yn,
@@ -477,6 +490,72 @@ wire m2 [sx MIP 0] 3.3 [sx MIN 2] 3.3
 pin vdd m1 [expr {-$xw+0.15}] 12.24 7
 pin vss m1 [expr {-$xw+0.1}] 0.24 8
 
-gds write $out/naksar_latch.gds
+
+# ---- naksar_comparator ------------------------------------------------------------------------
+# The two cells as placed: the latch over the preamp, its inputs (its bottom edge, metal2) facing
+# the preamp's outputs, which leave the pair for the loads' heads at the top of the preamp. Each
+# latch input runs straight down in metal2 onto its output line: inn onto outn at the via over load
+# strip 2's head (outn's own strip), inp onto outp's line over the pair, 7.4 um to the left; the
+# outn line runs 1.8 um below outp's, so inn's drop is that much the longer. The latch's supplies
+# have their own straps: vdd down its left side in metal2 onto the preamp's metal3 vdd line over
+# T1, vss along its bottom rail and down the preamp's right side in metal1 onto the preamp's vss
+# bus, so that the latch's currents do not pass through the pair's substrate taps. Ports are
+# labelled in this cell on metal drawn in it, over the cells' own port metal; signoff flattens the
+# cell and keeps only these labels, so the subcells' own port names do not meet here.
+cellname create naksar_comparator
+load naksar_comparator
+# the latch's origin: its inn over strip 2's via (x), its bottom rail 0.55 um over the pair's
+# top tap T1 (y)
+set xLat [expr {[xr 2] - [sx MIN 1]}]
+set yLat [expr {$yT1 + 0.8}]
+foreach {cell inst x y} [list naksar_preamp xpre 0 0 naksar_latch xlat $xLat $yLat] {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+    identify $inst
+    select clear
+}
+# the route: each latch input's metal2 down onto its output line (pop: outp, pon: outn)
+set xPop [expr {$xLat + [sx MIP 1]}]
+set xPon [expr {$xLat + [sx MIN 1]}]
+wire m2 0.26 $xPop $yLat $xPop $lp(1)
+wire m2 0.26 $xPon $yLat $xPon $ln(1)
+pin pop m2 $xPop [expr {$yLat - 1}]
+pin pon m2 $xPon [expr {$yLat - 1}]
+# vdd: the latch's rail (its top, 12.24 um up) run left of the cell, down in metal2 onto the
+# preamp's metal3 vdd line over T1
+set xVl [expr {$xLat - $xw - 1.0}]
+set yVl [expr {$yLat + 12.24}]
+rect m1 [expr {$xVl - 0.2}] [expr {$yVl - 0.24}] [expr {$xLat - $xw + 0.5}] [expr {$yVl + 0.24}]
+via $xVl $yVl m1 m2
+wire m2 0.5 $xVl $yVl $xVl $yT1
+via $xVl $yT1 m2 m3
+# vss: the latch's rail (its bottom) run right past the preamp's edge and down to the vss bus
+set xSl [expr {[xr 17] + 2.0}]
+set ySl [expr {$yLat + 0.24}]
+wire m1 0.48 [expr {$xLat + $xw - 0.5}] $ySl $xSl $ySl $xSl $yBus [expr {[xr 17] + 0.5}] $yBus
+# ports: the preamp's where the preamp labels them, the latch's over its pins
+foreach {n i layer x y} [list \
+        inp 1 m3 [lindex [lsort -real $span(inp)] 0] $track(inp) \
+        inn 2 m3 [lindex [lsort -real $span(inn)] 0] $track(inn) \
+        en 4 m3 [lindex [lsort -real $span(en)] 0] $track(en) \
+        sample 6 m3 [lindex [lsort -real $span(sample)] 0] $track(sample) \
+        ibias 7 m3 [lindex [lsort -real $span(ibias)] 0] $track(ibias) \
+        vdd 10 m1 10 $yVdd  vss 11 m1 10 $yBus \
+        clk 3 m2 [expr {$xLat + 1.2}] [expr {$yLat + 12.7}] \
+        len 5 m2 [expr {$xLat - 1.75}] [expr {$yLat + 12.7}] \
+        outp 8 m3 [expr {$xLat - $xw + 0.2}] [expr {$yLat + 10.6}] \
+        outn 9 m3 [expr {$xLat + $xw - 0.2}] [expr {$yLat + 2.0}]] {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pin $n $layer $x $y $i
+}
+
+# Magic writes a cell's GDS rightly only once a session: a second `gds write` of a cell holding a
+# poly resistor leaves out its RPM layer (86/20), which the tech file's bloat-all makes, and the
+# resistor extracts as res_generic_po. So each run draws all three cells and writes one, the one
+# named by NAKSAR_CELL (`make layout` runs the script once a cell), naksar_comparator by default.
+set cell [expr {[info exists ::env(NAKSAR_CELL)] ? $::env(NAKSAR_CELL) : "naksar_comparator"}]
+if {$cell ni {naksar_preamp naksar_latch naksar_comparator}} { error "NAKSAR_CELL: no cell $cell" }
+load $cell
+gds write [file join $out $cell.gds]
 
 quit -noprompt

@@ -439,3 +439,78 @@ design's figures are in the README's table of results.
   to the printed digit on a tt draw, 21 s instead of 93 s. comp_decide keeps its 12 halvings, as
   the model reads decisions at 0.1 mV overdrive from its trip point. The CI run of 4612349, with
   these and the new row sw_hold_off_mismatch (80 runs), took 4681 s.
+
+## naksar_comparator drawn: the loads lost their RPM layer in the comparator's GDS
+- Seen: the first drawn naksar_comparator (the two cells placed by layout/naksar_core.tcl, one
+  Magic run writing all three GDS files) failed LVS in `signoff run signoff/drawn.toml --only
+  drc,lvs,pex`: "res_generic_po: 3 in the layout, 0 in the schematic; res_high_po: 0 in the
+  layout, 3 in the schematic" (RDLY, RLP, RLN), while naksar_preamp.gds of the same run passed.
+- Cause: Magic writes a cell's GDS rightly only once a session. The RPM layer (86/20), which the
+  tech file makes by bloat-all from the resistor's body, is missing from the resistor cells the
+  second time they are written: a scratch run writing naksar_preamp.gds twice in one session gave
+  10 RPM shapes in the first file and none in the second.
+- Fix: the script draws all three cells and writes the one NAKSAR_CELL names; `make layout` runs
+  it once for each cell. naksar_preamp.gds is then the same layout as before (KLayout's
+  LayoutDiff), and the comparator's passes LVS. The same bloat-all makes the deep n-well's NWELL
+  (rpw dnwell), so a script that writes two cells with such a well in one session would lose it.
+
+## naksar_comparator drawn: the route took the preamp's last bandwidth; the preamp resized
+- Seen: naksar_comparator drawn as placed (the latch over the preamp, its inputs dropping 3.4 and
+  5.2 um in metal2 onto the outputs, the supplies strapped) and simulated as one flat extraction,
+  the preamp's sizes of d08bae0: the route and straps added 1.75 fF of wiring (wiring_fF 268.1
+  against 208.3 + 58.1 for the cells apart), far from the review's 5 fF, but the margins the issue
+  asks for (5%: at least 31.5 MHz, at most 617 fF) were not there before it either. With `signoff
+  sim signoff/naksar.toml BENCH --corner C` (tt / ss_cold / ss_hot / ff_hot): preamp_ac
+  bw_089_mhz 38.57 / 35.66 / 30.14 / 43.92 (30.41 at ss_hot without the route), bw_099_mhz 38.88
+  / 35.88 / 30.18 / 44.02; top_plate cp_max_ff 518.0 / 471.4 / 633.3 / 549.8; comp_decide
+  t_decide_ns 0.918 / 2.529 / 2.943 / 0.647; comp_parts at tt, 40 seeds: preamp alone 0.974 mV,
+  latch alone 4.08 mV (the flat extraction deals the seeds anew; 0.970 and 4.51 before).
+- Cause: the bandwidth is the outputs' pole, 88 kohm against the outputs' capacitance. The top
+  plate's largest figure, at ss_hot and input CM 1.125 V, is the pair near triode: the loads (R
+  high at ss_hot) drop 1.0 V, so the outputs sit at 0.67 V under a gate at 1.125 V, and the
+  gate-drain capacitance times the gain grew the top plate from 507 fF at CM 0.99 V to 633 fF.
+- Tried (scratch runs: the drawn comparator's extracted netlist with the sizes changed in it,
+  through the preamp_ac and top_plate decks of the runs above; bandwidth at ss_hot, CM 0.89 V;
+  top plate and gain at their worst corner):
+  1. Tail 25 uA (MT 50/2), loads 0.8 times as long, so the same drop: 38.0 MHz, gain 11.37, but a
+     top plate of 663 fF at ss_hot: the same outputs' level with more current in the same pair
+     brought it nearer triode. The pair at W/L 20 (26.8/1.34, the same area) as well: 37.0 MHz,
+     670 fF.
+  2. The pair at W/L 36 (36/1, the same 36 um2 for the offset, near weak inversion, so its gm/Id
+     keeps the gain with less drop across the loads), tail 25 uA, loads 0.70 times as long: 546 fF
+     at ss_hot (out of triode) but 581 fF at ff_hot (the wider pair's overlap, times the gain, less
+     than CN takes back), gain 11.27; with CN1 and CN2 at 2.5 um: 555 fF at ff_hot, 37.0 MHz.
+  3. The same pair, CN at 2.5 um and the tail kept at 20 uA (loads 0.9 times as long): 28.9 MHz:
+     the current is what buys the bandwidth.
+- Fix: the pair 36/1 (four fingers of 9 um), the tail 25 uA by MB 16/2 (MT 40/2 kept, so the
+  mirror is 2.5:1 and fits the drawn rows; its Vdsat rises, the pair's Vgs falls), loads of
+  eight 0.69 x 16.0 um strips (64.5 kohm at tt), CN1 and CN2 2.7 x 2.7 um; the pair's rows, the
+  loads and CN redrawn (layout/naksar_core.tcl), and the vdd line in metal3 moved from over row
+  1's drains to over its tap. Scratch run of these sizes on the old drawing: 35.3 MHz, 534.5 fF,
+  gain 11.52. Drawn and extracted (`signoff sim signoff/naksar.toml BENCH --corner C`, tt /
+  ss_cold / ss_hot / ff_hot):
+  - preamp_ac bw_089_mhz 42.72 / 41.56 / 34.01 / 48.48, bw_099_mhz 43.30 / 42.01 / 34.79 / 48.63;
+    gain_089 14.89 / 18.01 / 14.30 / 11.51, gain_099 15.08 / 18.24 / 14.33 / 11.66, gain_1125
+    15.25 / 18.39 / 13.98 / 11.81; cin_ff 148.9 / 75.3 / 110.5 / 197.9 fF.
+  - top_plate cp_max_ff 487.3 / 414.1 / 478.1 / 535.6 (ss_hot: 444.1 / 448.1 / 478.1 at CM 0.9 /
+    0.99 / 1.125 V): ff_hot now sets it, 81 fF under 617 for the drawn switch's junctions and
+    wiring.
+  - comp_decide t_decide_ns 0.820 / 1.542 / 1.710 / 0.621 (the preamp's outputs sit 0.06 to 0.1 V
+    higher, where the latch is faster); latch_decide t_latch_ns 0.788 / 1.215 / 1.301 / 0.608.
+  - preamp_noise vn_in_mv 0.136 / 0.119 / 0.161 / 0.183, rload_frac_pct 3.26 / 2.23 / 3.06 / 4.29;
+    preamp_headroom headroom_min_mv 107.1 / 77.7 / 111.0 / 141.0; preamp_iq i_on_ua 33.99 /
+    33.56 / 34.35 / 34.88 (row 40), i_off_ua at most 0.39; preamp_iso settle_err_pct at most
+    0.049, its delays as before.
+  - comp_parts at tt, 40 seeds: preamp alone 0.741 mV, latch alone 4.33 mV.
+
+## naksar_comparator drawn: sample_order's probes of the preamp through naksar_core
+- Seen: with the comparator simulated as one flat extraction, `signoff sim signoff/naksar.toml
+  sample_order --corner tt` stopped: "no such vector as ov_shn" and 16 more.
+- Cause: signoff maps a probe of an inner net of a cell that the deck itself instantiates to the
+  flat netlist's name (preamp_headroom's v(x1.xpre.tail) runs as v(x1.xpre_tail)), but not one
+  through a level that the deck includes: sample_order reaches the preamp's iso, isob, sh, shb, gp
+  and gn through naksar_core (v(xcore.xcmp.xpre.iso)), which stays as written and names no vector.
+- Fix, not on this branch (sample_order is the switch's bench): those probes written with the flat
+  names, v(xcore.xcmp.xpre_iso) and so on. A scratch copy so written ran at tt (the comparator
+  resized as above, the switch a schematic): order_switch_ns 16.40, order_short_ns 16.80. Under
+  `--schematic` the flat names do not exist, so that copy runs only on the extraction.
