@@ -502,6 +502,14 @@ design's figures are in the README's table of results.
     33.56 / 34.35 / 34.88 (row 40), i_off_ua at most 0.39; preamp_iso settle_err_pct at most
     0.049, its delays as before.
   - comp_parts at tt, 40 seeds: preamp alone 0.741 mV, latch alone 4.33 mV.
+  - comp_offset, 40 seeds, mean +- 3 sigma (`--samples 40`, which at each corner also ran the CM
+    0.89 and 0.99 V draws): tt -2.27 to +2.07 mV (0.89 and 0.99 V: -2.27 to +2.07), ss_cold -2.21
+    to +2.06 (-2.21 to +2.07), ss_hot -2.30 to +2.10 (-2.30 to +2.10), ff_hot -2.47 to +2.19
+    (-2.47 to +2.19); before, -3.24 to +2.79 at tt and -3.49 to +2.92 at ff_hot. One run of the
+    deck at tt, one thread: 17.0 s against 24.4 to 26.2 s for the sizes of d08bae0 (the same
+    draw, back to back).
+  - Benches that hold the comparator through naksar_core, at tt: adc_dc's codes as before (85,
+    291, 497, 703, 909, 1115; 0 V to 600), sample_qv qv_departure_lsb 0.057.
 
 ## naksar_comparator drawn: sample_order's probes of the preamp through naksar_core
 - Seen: with the comparator simulated as one flat extraction, `signoff sim signoff/naksar.toml
