@@ -154,8 +154,29 @@ def make_deck(bench, knobs):
         if len(hits) != 1:
             raise BenchFailed(f"{bench}.sp has {len(hits)} lines '{line.strip()}', not one")
         lines[hits[0]:hits[0] + 1] = instead
+    lines = drop_netlist_cells(lines, os.environ["SIGNOFF_NETLIST"])
     return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n"
+
+
+def drop_netlist_cells(lines, netlist):
+    """The deck's lines without its own copy of any subcircuit that the run's netlist defines (a
+    drawn cell's extraction, such as naksar_comparator's), as signoff drops a deck's copies of the
+    cells it supplies."""
+    cells = {m.group(1).lower() for m in
+             re.finditer(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+    out, skip = [], None
+    for line in lines:
+        m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if skip is None and m and m.group(1).lower() in cells:
+            skip = m.group(1).lower()
+            continue
+        if skip is not None:
+            if re.match(r"\s*\.ends\b", line, re.I):
+                skip = None
+            continue
+        out.append(line)
+    return out
 
 
 def run_deck(name, text):
