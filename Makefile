@@ -1,14 +1,15 @@
 # naksar: build, demo and test.
-#   make            netlist the xschem leaf cells into build/spice/, draw the comparator core into
-#                   build/gds/, compile the logic for d_cosim, synthesize it and write its gates
-#                   as SPICE
+#   make            netlist the xschem leaf cells into build/spice/, draw the comparator core and
+#                   the sampling switch into build/gds/, compile the logic for d_cosim, synthesize
+#                   it and write its gates as SPICE
 #   make synth      synthesize the logic on sky130_fd_sc_hd (Yosys): build/synth/naksar_logic.v
 #   make flow       place and route the logic by the OpenROAD flow (flow/run.sh) into build/flow/,
 #                   and print its slack, DRC and antenna figures (about 7 minutes on 2 cores)
 #   make gates-spice the gate netlist as SPICE of the kit's cells (spice/gates_spice.py):
 #                   build/synth/naksar_logic.spice, which naksar_top_gates (adc_power) runs
 #   make gate-bench the RTL bench on the gate netlist with the kit's cell models
-#   make layout     draw the comparator core (naksar_preamp, naksar_latch) into build/gds/
+#   make layout     draw the comparator core (naksar_preamp, naksar_latch) and the sampling switch
+#                   (naksar_bootstrap) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
 #   make demo       convert the six DC inputs at tt and print codes and errors
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
@@ -42,12 +43,19 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 # leaves its scratch files).
 DRAWN       := naksar_preamp naksar_latch
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds
 $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_core.tcl > magic.log 2>&1 \
 	    || { tail -n 30 magic.log; exit 1; }
 	@for c in $(DRAWN); do test -s build/gds/$$c.gds || { echo "layout: build/gds/$$c.gds not written"; exit 1; }; done
+
+# The drawn sampling switch: its own script, its own Magic run (in build/layout/ too).
+build/gds/naksar_bootstrap.gds: layout/naksar_bootstrap.tcl layout/common.tcl
+	@mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_bootstrap.tcl > magic_bootstrap.log 2>&1 \
+	    || { tail -n 30 magic_bootstrap.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
 
 # The docs' pictures, made by one script (docs/plots.py; its header says what each is made from)
 # from the build's own output: the layout from build/gds/, the others from a signoff run's folder,

@@ -1,8 +1,11 @@
 naksar_bootstrap stress and settling: full-scale steps both ways
 * The DAC array is modelled as an ideal capacitor of 11.37 pF from vout to vss
 * (11.04 pF of array and 0.33 pF of wiring a side).
+* The source resistance is the parameter rsrc, 1 kohm (the benches' source) unless a row sets it:
+* sw_well_forward_stiff runs at 1 mohm (an ideal source, as a buffer in front of the IP) and
+* sw_settle_source at 2 kohm (the largest source resistance that the IP takes).
 * sample: tracking 250 ns every 500 ns from 10 ns (100 ps edges), hold in between. The source
-* (1 kohm series) moves only in hold, each time in a 1 ns ramp, so that each tracking phase starts
+* moves only in hold, each time in a 1 ns ramp, so that each tracking phase starts
 * with the top plate at the previous input, as the bottom-plate reset leaves it:
 *   0.3 V (tracking at 10 ns) -> 1.5 V (at 400 ns; tracking at 510 ns) -> 0.3 V (900; 1010)
 *   -> 0.35 V (1400; 1510) -> 1.45 V (1900; 2010) -> 0.35 V (2400; 2510).
@@ -26,34 +29,71 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * transient): it carries the device's size, corner, temperature, body bias and DIBL at each
 * instant, where one fixed figure would not. So a device counts while neither end of its channel
 * is inverted; weak inversion and accumulation (gate past its source the other way) are counted
-* too, which is the stricter reading.
+* too, which is the stricter reading. The drawn cell's devices are renumbered in its extraction, so
+* each device's vth comes from a replica beside the cell: a device of the same model and size whose
+* gate, drain, source and bulk copy the cell's labelled nets through ideal sources (as
+* benches/preamp_headroom.sp reads the preamp's tail); it carries the same bias at every instant.
 * well_fwd_max_v: the largest forward bias of the p-well at bb against the n+ regions in it (vin,
-* vout, gate, px), row sw_well_forward: the well's junctions stay off through the bench's 1 kohm.
+* vout, gate, px): rows sw_well_forward (1 kohm) and sw_well_forward_stiff (ideal source).
+* Timing: one transient of 2.9 us at a 10 ps largest step, about a minute and a half at tt.
 
+.param rsrc = 1k
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vsrc src 0 PWL(0 0.3 400n 0.3 401n 1.5 900n 1.5 901n 0.3 1400n 0.3 1401n 0.35 1900n 0.35 1901n 1.45 2400n 1.45 2401n 0.35)
-Rsrc src vin 1k
+Rsrc src vin {rsrc}
 Vsam sample 0 PULSE(0 {vdd} 10n 100p 100p 249.9n 500n)
 X1 vin vout sample vdd vss naksar_bootstrap
 Cdac vout vss 11.37p
 .ic v(vout)=0.3 v(x1.gate)=0 v(x1.px)={vdd}
 
+* Replicas for BSIM4's threshold of every device (the gate-to-bulk reading): the cell's nets
+* copied by ideal sources onto r_NET, and one device of each model and size on them
+Er_bb r_bb 0 x1.bb 0 1
+Er_bt r_bt 0 x1.bt 0 1
+Er_gate r_gate 0 x1.gate 0 1
+Er_px r_px 0 x1.px 0 1
+Er_q r_q 0 x1.q 0 1
+Er_sb r_sb 0 x1.sb 0 1
+Er_sbd r_sbd 0 x1.sbd 0 1
+Er_sd1 r_sd1 0 x1.sd1 0 1
+Er_sx r_sx 0 x1.sx 0 1
+Er_sy r_sy 0 x1.sy 0 1
+Er_vin r_vin 0 vin 0 1
+Er_vout r_vout 0 vout 0 1
+Er_sample r_sample 0 sample 0 1
+Er_vdd r_vdd 0 vdd 0 1
+Er_vss r_vss 0 vss 0 1
+xr_ms r_vout r_gate r_vin r_bb sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
+xr_mx r_vin r_gate r_bb r_bb sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1
+xr_mbt r_bt r_gate r_vdd r_bt sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
+xr_mcb r_vss r_bb r_vss r_vss sky130_fd_pr__nfet_01v8 l=2 w=24 nf=1
+xr_mbb r_bb r_sbd r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xr_mgp r_gate r_px r_bt r_bt sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
+xr_mgn r_gate r_px r_bb r_bb sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xr_mpp r_px r_gate r_bt r_bt sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1
+xr_mpn r_px r_gate r_bb r_bb sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 nf=1
+xr_mqa r_px r_vdd r_q r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xr_mqb r_q r_sample r_bb r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+xr_mqc r_vdd r_sx r_q r_vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1
+xr_mqp r_q r_sy r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.5 nf=1
+xr_mi1p r_sx r_sample r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1
+xr_mi1n r_sx r_sample r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+xr_mcx r_vss r_sx r_vss r_vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
+xr_mcxp r_vdd r_sx r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1
+xr_mi2p r_sy r_sx r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+xr_mi2n r_sy r_sx r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xr_mip r_sb r_sy r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=1
+xr_min r_sb r_sy r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
+xr_md1p r_sd1 r_sb r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+xr_md1n r_sd1 r_sb r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+xr_mdc r_vss r_sd1 r_vss r_vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
+xr_md2p r_sbd r_sd1 r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
+xr_md2n r_sbd r_sd1 r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1
 .save v(vdd) v(vss) v(vin) v(vout) v(src) v(sample) v(x1.bb) v(x1.bt) v(x1.gate) v(x1.px) v(x1.q) v(x1.sb) v(x1.sbd) v(x1.sd1) v(x1.sx) v(x1.sy)
-* BSIM4's threshold of every device, for the gate-to-bulk reading
-.save @m.x1.xms.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmx.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmbt.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmcb.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmbb.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmgp.msky130_fd_pr__pfet_01v8[vth]
-+ @m.x1.xmgn.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmpp.msky130_fd_pr__pfet_01v8[vth]
-+ @m.x1.xmpn.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmqa.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmqb.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmqc.msky130_fd_pr__nfet_01v8_lvt[vth]
-+ @m.x1.xmqp.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmcq.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmi1p.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmi1n.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmcx.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmi2p.msky130_fd_pr__pfet_01v8[vth]
-+ @m.x1.xmi2n.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmip.msky130_fd_pr__pfet_01v8[vth]
-+ @m.x1.xmin.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmd1p.msky130_fd_pr__pfet_01v8[vth]
-+ @m.x1.xmd1n.msky130_fd_pr__nfet_01v8[vth] @m.x1.xmdc.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xmd2p.msky130_fd_pr__pfet_01v8[vth] @m.x1.xmd2n.msky130_fd_pr__nfet_01v8[vth]
+.save @m.xr_ms.msky130_fd_pr__nfet_01v8[vth] @m.xr_mx.msky130_fd_pr__nfet_01v8[vth] @m.xr_mbt.msky130_fd_pr__pfet_01v8[vth] @m.xr_mcb.msky130_fd_pr__nfet_01v8[vth] @m.xr_mbb.msky130_fd_pr__nfet_01v8[vth] @m.xr_mgp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mgn.msky130_fd_pr__nfet_01v8[vth] @m.xr_mpp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mpn.msky130_fd_pr__nfet_01v8[vth]
+.save @m.xr_mqa.msky130_fd_pr__nfet_01v8[vth] @m.xr_mqb.msky130_fd_pr__nfet_01v8[vth] @m.xr_mqc.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr_mqp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mi1p.msky130_fd_pr__pfet_01v8[vth] @m.xr_mi1n.msky130_fd_pr__nfet_01v8[vth] @m.xr_mcx.msky130_fd_pr__nfet_01v8[vth] @m.xr_mcxp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mi2p.msky130_fd_pr__pfet_01v8[vth] @m.xr_mi2n.msky130_fd_pr__nfet_01v8[vth]
+.save @m.xr_mip.msky130_fd_pr__pfet_01v8[vth] @m.xr_min.msky130_fd_pr__nfet_01v8[vth] @m.xr_md1p.msky130_fd_pr__pfet_01v8[vth] @m.xr_md1n.msky130_fd_pr__nfet_01v8[vth] @m.xr_mdc.msky130_fd_pr__nfet_01v8[vth] @m.xr_md2p.msky130_fd_pr__pfet_01v8[vth] @m.xr_md2n.msky130_fd_pr__nfet_01v8[vth]
 .tran 10p 2900n 0 10p
 
 .control
@@ -74,33 +114,33 @@ let nv_sbd = v(x1.sbd)
 let nv_sd1 = v(x1.sd1)
 let nv_sx = v(x1.sx)
 let nv_sy = v(x1.sy)
-* BSIM4's threshold of each device by its name, for the gate-to-bulk loop below
-let vt_ms = @m.x1.xms.msky130_fd_pr__nfet_01v8[vth]
-let vt_mx = @m.x1.xmx.msky130_fd_pr__nfet_01v8[vth]
-let vt_mbt = @m.x1.xmbt.msky130_fd_pr__pfet_01v8[vth]
-let vt_mcb = @m.x1.xmcb.msky130_fd_pr__nfet_01v8[vth]
-let vt_mbb = @m.x1.xmbb.msky130_fd_pr__nfet_01v8[vth]
-let vt_mgp = @m.x1.xmgp.msky130_fd_pr__pfet_01v8[vth]
-let vt_mgn = @m.x1.xmgn.msky130_fd_pr__nfet_01v8[vth]
-let vt_mpp = @m.x1.xmpp.msky130_fd_pr__pfet_01v8[vth]
-let vt_mpn = @m.x1.xmpn.msky130_fd_pr__nfet_01v8[vth]
-let vt_mqa = @m.x1.xmqa.msky130_fd_pr__nfet_01v8[vth]
-let vt_mqb = @m.x1.xmqb.msky130_fd_pr__nfet_01v8[vth]
-let vt_mqc = @m.x1.xmqc.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vt_mqp = @m.x1.xmqp.msky130_fd_pr__pfet_01v8[vth]
-let vt_mcq = @m.x1.xmcq.msky130_fd_pr__nfet_01v8[vth]
-let vt_mi1p = @m.x1.xmi1p.msky130_fd_pr__pfet_01v8[vth]
-let vt_mi1n = @m.x1.xmi1n.msky130_fd_pr__nfet_01v8[vth]
-let vt_mcx = @m.x1.xmcx.msky130_fd_pr__nfet_01v8[vth]
-let vt_mi2p = @m.x1.xmi2p.msky130_fd_pr__pfet_01v8[vth]
-let vt_mi2n = @m.x1.xmi2n.msky130_fd_pr__nfet_01v8[vth]
-let vt_mip = @m.x1.xmip.msky130_fd_pr__pfet_01v8[vth]
-let vt_min = @m.x1.xmin.msky130_fd_pr__nfet_01v8[vth]
-let vt_md1p = @m.x1.xmd1p.msky130_fd_pr__pfet_01v8[vth]
-let vt_md1n = @m.x1.xmd1n.msky130_fd_pr__nfet_01v8[vth]
-let vt_mdc = @m.x1.xmdc.msky130_fd_pr__nfet_01v8[vth]
-let vt_md2p = @m.x1.xmd2p.msky130_fd_pr__pfet_01v8[vth]
-let vt_md2n = @m.x1.xmd2n.msky130_fd_pr__nfet_01v8[vth]
+* BSIM4's threshold of each device by its name (its replica), for the gate-to-bulk loop below
+let vt_ms = @m.xr_ms.msky130_fd_pr__nfet_01v8[vth]
+let vt_mx = @m.xr_mx.msky130_fd_pr__nfet_01v8[vth]
+let vt_mbt = @m.xr_mbt.msky130_fd_pr__pfet_01v8[vth]
+let vt_mcb = @m.xr_mcb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mbb = @m.xr_mbb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mgp = @m.xr_mgp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mgn = @m.xr_mgn.msky130_fd_pr__nfet_01v8[vth]
+let vt_mpp = @m.xr_mpp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mpn = @m.xr_mpn.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqa = @m.xr_mqa.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqb = @m.xr_mqb.msky130_fd_pr__nfet_01v8[vth]
+let vt_mqc = @m.xr_mqc.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_mqp = @m.xr_mqp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi1p = @m.xr_mi1p.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi1n = @m.xr_mi1n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mcx = @m.xr_mcx.msky130_fd_pr__nfet_01v8[vth]
+let vt_mcxp = @m.xr_mcxp.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi2p = @m.xr_mi2p.msky130_fd_pr__pfet_01v8[vth]
+let vt_mi2n = @m.xr_mi2n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mip = @m.xr_mip.msky130_fd_pr__pfet_01v8[vth]
+let vt_min = @m.xr_min.msky130_fd_pr__nfet_01v8[vth]
+let vt_md1p = @m.xr_md1p.msky130_fd_pr__pfet_01v8[vth]
+let vt_md1n = @m.xr_md1n.msky130_fd_pr__nfet_01v8[vth]
+let vt_mdc = @m.xr_mdc.msky130_fd_pr__nfet_01v8[vth]
+let vt_md2p = @m.xr_md2p.msky130_fd_pr__pfet_01v8[vth]
+let vt_md2n = @m.xr_md2n.msky130_fd_pr__nfet_01v8[vth]
 meas tran e1 find v(vout) at=2260n
 meas tran s1 find v(src) at=2260n
 meas tran e2 find v(vout) at=2760n
@@ -127,12 +167,12 @@ if hold2 > hold1
 end
 echo "hold_step_lsb = $&hold_step_lsb"
 
-* Every transistor of the cell: name, gate, drain, source (as netlisted; bulk left out). The two
-* MIM capacitors (CB, CK) are not transistors and are not listed.
-set dn = ( MS   MX   MBT  MCB MBB MGP  MGN  MPP  MPN  MQA MQB MQC MQP MCQ MI1P   MI1N   MCX MI2P MI2N MIP MIN MD1P MD1N MDC MD2P MD2N )
-set dg = ( gate gate gate bb  sbd px   px   gate gate vdd sy  sb  sy  q   sample sample sx  sx   sx   sy  sy  sb   sb   sd1 sd1  sd1  )
-set dd = ( vout vin  bt   vss bb  gate gate px   px   px  q   vdd q   vss sx     sx     vss sy   sy   sb  sb  sd1  sd1  vss sbd  sbd  )
-set ds = ( vin  bb   vdd  vss vss bt   bb   bt   bb   q   bb  q   vdd vss vdd    vss    vss vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
+* Every transistor of the cell: name, gate, drain, source (as netlisted; bulk left out). The three
+* MIM capacitors (CB, CK, CBK) are not transistors and are not listed.
+set dn = ( MS   MX   MBT  MCB MBB MGP  MGN  MPP  MPN  MQA MQB    MQC MQP MI1P   MI1N   MCX MCXP MI2P MI2N MIP MIN MD1P MD1N MDC MD2P MD2N )
+set dg = ( gate gate gate bb  sbd px   px   gate gate vdd sample sx  sy  sample sample sx  sx   sx   sx   sy  sy  sb   sb   sd1 sd1  sd1  )
+set dd = ( vout vin  bt   vss bb  gate gate px   px   px  q      vdd q   sx     sx     vss vdd  sy   sy   sb  sb  sd1  sd1  vss sbd  sbd  )
+set ds = ( vin  bb   vdd  vss vss bt   bb   bt   bb   q   bb     q   vdd vdd    vss    vss vdd  vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
 let vgs_max_v = 0
 let vgd_max_v = 0
 let vds_max_v = 0
@@ -159,8 +199,8 @@ foreach nm $dn
 end
 * Gate to bulk of every device while it has no channel (see the header). Bulk and model of each
 * device, in the order of dn; type 1 for an nfet (MQC is the lvt one), 3 for a pfet.
-set db = ( bb   bb   bt   vss vss bt   bb   bt   bb   vss vss vss vdd vss vdd    vss    vss vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
-set dm = ( 1    1    3    1   1   3    1    3    1    1   1   1   3   1   3      1      1   3    1    3   1   3    1    1   3    1    )
+set db = ( bb   bb   bt   vss vss bt   bb   bt   bb   vss vss    vss vdd vdd    vss    vss vdd  vdd  vss  vdd vss vdd  vss  vss vdd  vss  )
+set dm = ( 1    1    3    1   1   3    1    3    1    1   1      1   3   3      1      1   3    3    1    3   1   3    1    1   3    1    )
 let vgb_nochan_max_v = 0
 let i = 0
 foreach nm $dn

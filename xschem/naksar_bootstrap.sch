@@ -11,14 +11,18 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=bb}
 T {main switch, W 10: Ron <= 96 ohm at tt and ss_cold, <= 136 ohm at ss_hot and ff_hot
 (budget 300, sw_ron); small gate: pedestal 0.66-0.87 LSB at tt, its spread over the input
-0.21-0.39 LSB at the four corners (sw_droop). Bulk at bb (isolated p-well, see CPW)} 70 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MX L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+0.21-0.39 LSB at the four corners (sw_droop). Bulk at bb (isolated p-well, see the note below)} 70 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MX L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l5 lab=vin}
 C {lab_pin.sym} -20 400 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=bb}
 C {lab_pin.sym} 20 400 0 0 {name=l8 lab=bb}
-T {ties bb to vin while tracking; W 1, modest, so that bb (and gate)
-follow the pin rather than lead it at the start of tracking} 70 350 0 0 0.2 0.2 {}
+T {ties bb to vin while tracking; 0.42/1, weak on purpose: at the start of tracking
+the well (with CB, MCB, CBK, about 1 pF) climbs to vin over some 10 ns, while the top
+plate follows the boosted gate ahead of it, so bb never leads vout, whatever the source.
+With MX at 1/0.15 (d08bae0) bb reached vin in about 2 ns, ahead of vout, and an ideal
+source forward-biased the well by 0.51 V at tt and 0.57 V at ff_hot, 2 ns into tracking
+(a scratch copy of sw_stress with its source at 1 mohm; docs/failures.md)} 70 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=bb}
 C {lab_pin.sym} 500 30 0 0 {name=l10 lab=bt}
@@ -31,13 +35,14 @@ C {lab_pin.sym} 520 430 0 0 {name=l13 lab=bt}
 C {lab_pin.sym} 520 400 0 0 {name=l14 lab=bt}
 T {recharges bt to vdd in hold (gate at 0); well at bt,
 off while tracking (gate = bt)} 570 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MCB L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MCB L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 480 800 0 1 {name=l16 lab=bb}
 C {lab_pin.sym} 520 830 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 520 800 0 0 {name=l18 lab=vss}
-T {load on bb, 12 x 2 um (about 0.2 pF): keeps bb near its level
-while the edges kick px} 570 750 0 0 0.2 0.2 {}
+T {load on bb, 24 x 2 um (about 0.4 pF): keeps bb near its level while the
+edges kick px and the gate's charge falls into bb; with 12 x 2 um the largest
+stress at ff_hot rose by 12 mV (bb 10 mV further below vss at the start of tracking)} 570 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MBB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l19 lab=bb}
 C {lab_pin.sym} 480 1200 0 1 {name=l20 lab=sbd}
@@ -73,11 +78,15 @@ C {lab_pin.sym} 1120 1230 0 0 {name=l37 lab=bb}
 C {lab_pin.sym} 1120 1200 0 0 {name=l38 lab=bb}
 T {latch feedback, 0.42/0.3: weak, so that the turn-off kick
 on px wins; holds px at bb while tracking} 1170 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=CK W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=CK W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 1570 0 0 {name=l39 lab=sb}
 C {lab_pin.sym} 1100 1630 0 0 {name=l40 lab=px}
-T {kick, 4 x 4 um (38 fF, about 2 x the px node): sb rising lifts px
-(turn-off); sb falling pulls px down (start of tracking)} 1170 1550 0 0 0.2 0.2 {}
+T {kick, 6 x 6 um (about 80 fF, 3 to 4 x the px node): sb rising lifts px (turn-off),
+sb falling pulls px down (start of tracking). The size sets a window of load on px: with
+4 x 4 um the switch stayed on in hold once px carried 12 fF more than its devices (the wiring
+of the first drawing), with 6 x 6 um it turns off and on again with up to 40 fF more at every
+corner (a scratch copy of sw_hold that also reads the gate while tracking, a capacitor on px;
+docs/failures.md)} 1170 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MQA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 0 {name=l41 lab=px}
 C {lab_pin.sym} 1680 0 0 1 {name=l42 lab=vdd}
@@ -85,23 +94,24 @@ C {lab_pin.sym} 1720 30 0 0 {name=l43 lab=q}
 C {lab_pin.sym} 1720 0 0 0 {name=l44 lab=vss}
 T {protects MQB: px reaches vin + vdd in hold transitions,
 q stays near vdd then} 1770 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MQB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MQB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 370 0 0 {name=l45 lab=q}
-C {lab_pin.sym} 1680 400 0 1 {name=l46 lab=sy}
+C {lab_pin.sym} 1680 400 0 1 {name=l46 lab=sample}
 C {lab_pin.sym} 1720 430 0 0 {name=l47 lab=bb}
 C {lab_pin.sym} 1720 400 0 0 {name=l48 lab=vss}
-T {start of tracking: pulls px to bb (= 0, held by MBB)
-through MQA, a ratioed turn-on beside the kick} 1770 350 0 0 0.2 0.2 {}
+T {start of tracking: pulls px to bb (= 0, held by MBB) through MQA, beside
+the kick. Gate on sample itself: at turn-off it cuts q from bb three stages
+before sb rises, so the kick finds q (a few fF, nothing holding it) and no
+path into bb. 0.42 um: its gate couples sample's edge into that small q
+(1 um: q 38 mV over vdd at ff_hot, px 0.17 V under vss at ss_cold)} 1770 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 800 0 0 {name=MQC L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 770 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1680 800 0 1 {name=l50 lab=sx}
 C {lab_pin.sym} 1720 830 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 1720 800 0 0 {name=l52 lab=vss}
-T {lifts q to vdd - Vt at turn-off (lvt: high enough at ss_cold
-for MQA); gate at 0 while tracking: no leakage into bb. Gate on sx,
-two stages ahead of sb: q is on its way up before CK kicks px, so MQA
-does not share the kick with MCQ (px 1.72 V against 1.53 V 1 ns after
-sample falls: vin 0.3 V, one ss_cold draw, 10 ps step; docs/failures.md)} 1770 750 0 0 0.2 0.2 {}
+T {lifts q to vdd - Vt at turn-off (lvt: high enough at ss_cold), so that MQA
+sees at most vdd while px rides at vin + vdd (without it MQA's Vds reached
+1.83 V at ss_cold); gate at 0 while tracking: no leakage into bb} 1770 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1200 0 0 {name=MQP L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 1170 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1680 1200 0 1 {name=l54 lab=sy}
@@ -109,13 +119,16 @@ C {lab_pin.sym} 1720 1230 0 0 {name=l55 lab=q}
 C {lab_pin.sym} 1720 1200 0 0 {name=l56 lab=vdd}
 T {finishes q at vdd in hold; 0.5/0.5: little leakage into bb
 while tracking at ff_hot} 1770 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1600 0 0 {name=MCQ L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1570 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1680 1600 0 1 {name=l58 lab=q}
-C {lab_pin.sym} 1720 1630 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1720 1600 0 0 {name=l60 lab=vss}
-T {load on q, 2 x 1 um (17 fF): absorbs the sy edge coupled
-through MQB and MQP (q <= vdd + 38 mV at ff_hot)} 1770 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1600 0 0 {name=CBK W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1700 1570 0 0 {name=l57 lab=bb}
+C {lab_pin.sym} 1700 1630 0 0 {name=l58 lab=sy}
+T {kick on bb, 3 x 3 um (about 20 fF) from sy: sy falls a stage before CK lifts
+px at turn-off, so bb starts lower by what the kick and the gate's charge then
+add (the well's forward bias at turn-off, the largest before, falls to the level
+of the start of tracking), and sy rises with the gate at the start of tracking,
+giving back what the gate takes from CB, so bb stays near vss. MCQ, the
+17 fF load on q that it replaces, shared the turn-off kick with px while q was
+low (the race of docs/failures.md), and the kick now depends on no lift of q} 1770 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 800 0 0 {name=MI1P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 770 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2880 800 0 1 {name=l62 lab=sample}
@@ -129,12 +142,21 @@ C {lab_pin.sym} 2880 1200 0 1 {name=l66 lab=sample}
 C {lab_pin.sym} 2920 1230 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 2920 1200 0 0 {name=l68 lab=vss}
 T {input buffer, stage 1} 2970 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1600 0 0 {name=MCX L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1600 0 0 {name=MCX L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 1570 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 2880 1600 0 1 {name=l70 lab=sx}
 C {lab_pin.sym} 2920 1630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2920 1600 0 0 {name=l72 lab=vss}
-T {load on sx, 1 x 1 um} 2970 1550 0 0 0.2 0.2 {}
+T {load on sx, 2 x 1 um, with MCXP: sx is the weakest-driven node (MI1, minimum size), and the
+edges of sample couple into it through MI1 and, once drawn, through the wiring (about 1 fF);
+MCX holds it while high, MCXP while low. With MCX at 1 x 1 um alone the drawn cell took sx 49 mV
+below vss at ff_hot as sample fell (MI1P's Vds 1.949 V against 1.95)} 2970 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1600 0 0 {name=MCXP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1570 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 3480 1600 0 1 {name=l114 lab=sx}
+C {lab_pin.sym} 3520 1630 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 3520 1600 0 0 {name=l116 lab=vdd}
+T {load on sx while low, 2 x 1 um (see MCX)} 3570 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 3480 0 0 1 {name=l74 lab=sx}
@@ -193,39 +215,36 @@ C {lab_pin.sym} 2880 400 0 1 {name=l106 lab=sd1}
 C {lab_pin.sym} 2920 430 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2920 400 0 0 {name=l108 lab=vss}
 T {sbd driver} 2970 350 0 0 0.2 0.2 {}
-C {capa.sym} 500 2000 0 0 {name=CPW m=1 value=50f}
-C {lab_pin.sym} 500 2030 0 0 {name=l109 lab=bb}
-C {lab_pin.sym} 500 1970 0 0 {name=l110 lab=vdd}
 T {isolated p-well of MS, MX, MGN, MPN at bb, in a deep n-well at vdd: their bulk is vin while
 tracking and 0 in hold, and falls with their gates at turn-off, so that no gate sees more than
-1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: CPW's junction is never
-forward. At the start of tracking MX pulls the well to vin, which leads vout only by the drop
-across Ron while the source's 1 kohm carries the charging current (at most 0.14 V); at turn-off
-the edges lift bb while the falling gate pulls vin down through the 1 kohm: at most 0.19 V for
-about 0.1 ns at vin 0.3 V (sw_stress, well_fwd_max_v: 0.18, 0.18, 0.15, 0.19 V at tt, ss_cold,
-ss_hot, ff_hot, `signoff sim signoff/naksar.toml sw_stress --corner C`). A stiff source would forward it (0.55 V
-through 10 ohm at ff_hot, a scratch copy of sw_stress). CPW is that junction, a well of about 12 x 8 um (96 um2, 40 um of edge): the kit's
-diode_pw2dn gives 33-47 fF over bb's range at tt; 50 fF. The kit's diode itself stalls a
-transient in ngspice 45 (timestep too small; without its series resistance rs it runs); the
-junction's reverse leakage is left out, the nfets' own junctions to the well (BSIM4) are kept} 570 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1100 2000 0 0 {name=DDN model=model__parasitic__diode_ps2dn area=192 perim=56 spiceprefix=X}
-C {lab_pin.sym} 1100 2030 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1100 1970 0 0 {name=l112 lab=vdd}
-T {deep n-well to substrate, about 16 x 12 um} 1170 1950 0 0 0.2 0.2 {}
+1.95 V to its bulk without a channel (sw_vgb_nochan). bb stays below vdd: the well's junction to
+the deep n-well is never forward. The well against the n+ regions in it (vin, vout, gate, px):
+at the start of tracking MX lets bb climb slower than vout, and at turn-off CBK takes bb down
+before the kick and the gate's charge lift it, so that an ideal source as well as the bench's
+1 kohm keeps the forward bias far below 0.3 V (rows sw_well_forward and sw_well_forward_stiff).
+The two junctions of the deep n-well (to the p-well, bb to vdd; to the substrate, vdd to vss)
+are no devices here: Magic extracts them as area capacitance (0.12 fF/um2 between p-well and
+deep n-well, the same from the deep n-well to the substrate), which every bench of the drawn
+cell simulates. The kit's diode_pw2dn puts about 0.38 fF/um2 and 0.37 fF/um of edge on that
+junction; its model stalls a transient (docs/failures.md), and more capacitance on bb only
+slows its moves, which lowers the forward bias and the stress (a scratch run with 50 fF more
+from bb to vdd: docs/failures.md)} 570 1950 0 0 0.2 0.2 {}
 C {ipin.sym} -500 0 0 0 {name=p1 lab=vin}
 C {opin.sym} -500 40 0 0 {name=p2 lab=vout}
 C {ipin.sym} -500 80 0 0 {name=p3 lab=sample}
 C {iopin.sym} -500 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -500 160 0 0 {name=p5 lab=vss}
 T {naksar_bootstrap: bootstrapped NMOS sampling switch (one per side), top-plate sampling.
-Ports: vin vout sample vdd vss. sample high = track; it drives only the gates of MI1P/MI1N (0.84 um).
-The main switch's gate is the node "gate" (probe v(x....gate) from a level above).
+Ports: vin vout sample vdd vss. sample high = track; it drives only the gates of MI1P/MI1N (0.84 um)
+and MQB (0.42 um). The main switch's gate is the node "gate" (probe v(x....gate) from a level above).
 Hold (sample low): bb = 0, bt = vdd (CB charged), gate = bb = 0, px = bt.
 Tracking: px = bb = vin, gate = bt = vin + 0.83-0.92 vdd; MGP/MGN and MPP/MPN form a latch floating on CB.
-Turn-off: sb rises and CK kicks px up: MGN pulls gate down to bb (= vin) and the latch flips;
-then sbd (about 0.5 ns later) lets MBB take bb, bt and gate down together, so no device
-sees vin + vdd across two of its terminals. Start of tracking: CK pulls px down and MQB/MQA
-pull it to bb, MGP raises gate, MX ties bb to vin. MS, MX, MGN, MPN sit in a p-well at bb (deep n-well
-at vdd), never at vin in hold (bb = 0); the other nfets' bulk is vss;
-the pfets at bt sit in an n-well tied to bt.
-Sizes: see the note beside each device. Stress, Ron, droop and turn-off: benches/sw_*.sp.} -500 -500 0 0 0.3 0.3 {}
+Turn-off: sample falls and MQB cuts q from bb; sb rises three stages later and CK kicks px up: MGN pulls
+gate down to bb (= vin) and the latch flips; then sbd (about 0.5 ns later) lets MBB take bb, bt and gate
+down together, so no device sees vin + vdd across two of its terminals. The kick meets no path into bb
+(MQB is off) and only q's own few fF beyond MQA, so it flips the latch whether or not MQC has lifted q
+yet (MQC and MQP set q at vdd for MQA's sake, not for the turn-off).
+Start of tracking: MQB pulls q and, through MQA, px to bb (held at 0 by MBB); CK pulls px down,
+MGP raises gate, MX ties bb to vin (slowly: see MX). MS, MX, MGN, MPN sit in a p-well at bb (deep n-well
+at vdd), never at vin in hold (bb = 0); the other nfets' bulk is vss; the pfets at bt sit in an n-well
+tied to bt. Sizes: see the note beside each device. Stress, Ron, droop and turn-off: benches/sw_*.sp.} -500 -500 0 0 0.3 0.3 {}
