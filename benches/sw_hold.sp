@@ -1,9 +1,10 @@
 naksar_bootstrap held off through hold, over the input range and beyond it
 * What it measures: whether the switch stays off once it has turned off. The cell's gate latch
-* floats on the boot capacitor and is flipped at turn-off by CK's kick on px, against MQA, which
-* shares px with q until q is up; a latch that flips back leaves the switch on in hold
-* (docs/failures.md, model_sndr at ss_cold). The row runs this bench on 20 mismatch draws at every
-* corner; the switch's other benches run the nominal circuit.
+* floats on the boot capacitor and is flipped at turn-off by CK's kick on px; a latch that flips
+* back leaves the switch on in hold (docs/failures.md, model_sndr at ss_cold: then the kick was
+* shared through MQA with q's 17 fF; the cell now cuts q from bb before the kick and q holds a few
+* fF). The row sw_hold_off_mismatch runs this bench on 20 mismatch draws at every corner, and
+* signoff/drawn.toml's switch_hold_off runs it once at every corner on the drawn switch alone.
 * How: the DAC array is an ideal 11.37 pF from vout to vss (11.04 pF of array and 0.33 pF of wiring
 * a side); the source (1 kohm series) sits at vx, and vout starts there too (.ic). The cell starts
 * in its hold state (gate low, px high), tracks from 20 ns to 50 ns and sample falls at 50 ns

@@ -9,9 +9,11 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=bb}
-T {main switch, W 10: Ron <= 96 ohm at tt and ss_cold, <= 136 ohm at ss_hot and ff_hot
-(budget 300, sw_ron); small gate: pedestal 0.66-0.87 LSB at tt, its spread over the input
-0.21-0.39 LSB at the four corners (sw_droop). Bulk at bb (isolated p-well, see the note below)} 70 -50 0 0 0.2 0.2 {}
+T {main switch, W 10 (two fingers of 5 um on one vout strip): Ron <= 89 ohm at tt and ss_cold,
+<= 133 ohm at ss_hot and ff_hot (budget 300; sw_ron on the drawn switch, b39ff79); small gate:
+the pedestal's spread over the input 0.20-0.30 LSB at the four corners (sw_droop). Drawn, its
+own strips put 1.5 fF between vin and vout: 0.08 LSB of held charge for a 1.1 V step of the source
+in hold (sw_hold_off, sw_droop). Bulk at bb (isolated p-well, see the note below)} 70 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MX L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l5 lab=vin}
 C {lab_pin.sym} -20 400 0 1 {name=l6 lab=gate}
@@ -27,7 +29,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB W=16 L=16 MF=1 model=cap_mi
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=bb}
 C {lab_pin.sym} 500 30 0 0 {name=l10 lab=bt}
 T {boot capacitor, 16 x 16 um (525 fF), about 10 x the gate-side load:
-gate - vin 1.56-1.66 V while tracking (0.83-0.92 vdd)} 570 -50 0 0 0.2 0.2 {}
+gate - vin 1.45-1.57 V while tracking (0.78-0.89 vdd; sw_ron's vgsw on the drawn switch)} 570 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MBT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 480 400 0 1 {name=l12 lab=gate}

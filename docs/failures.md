@@ -439,3 +439,90 @@ design's figures are in the README's table of results.
   to the printed digit on a tt draw, 21 s instead of 93 s. comp_decide keeps its 12 halvings, as
   the model reads decisions at 0.1 mV overdrive from its trip point. The CI run of 4612349, with
   these and the new row sw_hold_off_mismatch (80 runs), took 4681 s.
+
+## naksar_bootstrap: the p-well forward-biased from a stiff source (review D3)
+- Seen: a scratch copy of sw_stress with its source at 1 mohm, on the cell of d08bae0: the well's
+  forward bias 0.51 V at tt and 0.57 V at ff_hot, about 2 ns into tracking after the 0.3 to 1.5 V
+  step (510 ns), and MS's gate 2.15 V (tt) and 2.26 V (ff_hot) above its drain (vout) there.
+- Cause: MX (1/0.15) took bb to vin in about 2 ns while the top plate, 11.37 pF through MS, was
+  still at the old sample; the gate rides on bb, so it too ran ahead of vout. Through the bench's
+  1 kohm the source's own drop held vin, and so bb, back.
+- Fix, in three steps (scratch runs of sw_stress at 0 ohm and 1 kohm, ss_cold and ff_hot, on
+  hand-edited copies of the netlist): (1) MX 0.42/1, so that bb climbs over some 10 ns: 0.10-0.11 V
+  at the start of tracking, but the turn-off now set the figure, bb lifted by the kick and by the
+  gate's charge with a weaker hold: 0.18-0.19 V at 0 ohm, 0.22 V at 1 kohm; (2) MCB 24 x 2 um:
+  0.14 and 0.12 V at 0 ohm, 0.17 V at 1 kohm; (3) CBK, 3 x 3 um from sy to bb: sy falls a stage
+  before the kick, so bb starts lower by what the kick then adds: 0.03-0.04 V at 0 ohm and 0.10 V
+  at 1 kohm on the schematic. On the drawn switch (b39ff79, `signoff sim signoff/naksar.toml
+  sw_stress --corner C`): 0.136 / 0.124 / 0.093 / 0.145 V through 1 kohm and 0.097 / 0.101 /
+  0.056 / 0.101 V from an ideal source (tt, ss_cold, ss_hot, ff_hot; rows sw_well_forward and
+  sw_well_forward_stiff), every device within 1.84 / 1.75 / 1.74 / 1.93 V at both.
+- The largest source the IP takes: the settled error at 250 ns grows with the source's time
+  constant and with leakage through it (ff_hot): 0.078 LSB at 2 kohm and 0.123 LSB at 2.2 kohm on
+  the schematic at ff_hot (scratch); on the drawn switch at 2 kohm 0.029 / 0.029 / 0.047 / 0.068
+  LSB (row sw_settle_source_max, 0.1 LSB).
+
+## naksar_bootstrap: the turn-off race removed (review D5)
+- The race: CK's kick on px had to flip the gate latch while MQA joined px to q, which sat at bb
+  with MCQ's 17 fF until MQC lifted it; the kick's charge went partly into q.
+- Removed: MQB (q to bb) is gated by sample itself, so q is cut from bb three stages before sb
+  rises, and MCQ is gone, so q is a node of a few fF that nothing holds when the kick lands.
+  Shown on scratch copies of the cell: with MQC and MQP both taken out (no lift of q at all) the
+  switch still turned off at every corner (sw_hold's deck, nominal: gate at most 4 mV at tt, 12 mV
+  at ss_hot); the cell of d08bae0 with MCQ kept and MQC taken out stayed on in hold at ff_hot
+  (1.82 V). MQC and MQP stay, for MQA's Vds while px rides at vin + vdd (1.83 V at ss_cold without
+  MQC).
+- On the way: with MQB on sample at 1 um and no MCQ, sample's edge lifted q 38 mV over vdd at
+  ff_hot and px went 0.17 V under vss at ss_cold (MQB 0.42 um); without MCQ's charge bb went 40 mV
+  under vss at the start of tracking (MBB's Vgd 1.95 V at ff_hot; CBK gives that charge back); a
+  weak sb pull-down to soften the start-of-tracking kick left sb 49 mV under vss (not kept); MQB
+  in series with a device on sd1 started tracking too late (ss_hot: the switch never tracked,
+  sw_stress's settled error 488 LSB; not kept); MQB and MQP both on sample coupled sample's edge
+  into the small q (2.09 V at ff_hot; not kept).
+
+## naksar_bootstrap drawn: a short between gate and bb (LVS)
+- Seen: the first draw failed LVS, gate and bb one net: MS's lower gate stub and the p-well tap's
+  stub to the bb track ran in metal2 at x = 1.6 and 1.67 um.
+- Fix: the tap's stub went; MX's bb strip, already on its way down to the tap, rises to the track.
+
+## naksar_bootstrap drawn: the kick too weak for px's wiring
+- Seen: on the first extraction, sw_stress at tt (`signoff sim ... sw_stress --corner tt`, before
+  b39ff79) held 556 LSB in hold: after tracking 1.5 V the kick lifted px only 1.0 V above bb, the
+  latch did not flip and the switch stayed on.
+- Cause: 12 fF of wiring on px (CK then far off under the chain) against CK's 38 fF; the
+  schematic with a capacitor on px failed the same way from 10-15 fF at tt, ss_cold and ff_hot.
+- Fix: CK 6 x 6 um, placed over the bt well beside px's devices (px's wiring 13 fF, 4.8 of them to
+  sb, which helps the kick). The window, a scratch copy of sw_hold that also reads the gate while
+  tracking, with a capacitor added on px: on the schematic 4 x 4 um failed at 12 fF, 5 x 5 um
+  at 40 fF, 6 x 6 um held to 40 fF and failed to start tracking from 60 fF; the drawn switch
+  holds with 40 fF added on px at every corner and fails with 60 fF (turn-off at tt and ss_cold,
+  the start of tracking at ss_hot).
+
+## naksar_bootstrap drawn: sx under vss as sample fell
+- Seen: on the extraction sx went 70 mV under vss at ff_hot as sample fell (MI1P's Vds 1.97 V,
+  over the 1.95 V of the stress rows).
+- Cause: about 1.7 fF of wiring from sample to sx, beside the minimum inverter MI1 that drives sx.
+- Fix: tracks reordered and MI1's and MI2's gate stubs turned away from their outputs (49 mV
+  left); MCX 2 x 1 um and MCXP, a 2 x 1 um pfet on sx, which holds sx while low, where an nfet
+  load does not: 1.930 V at ff_hot (MCX doubled alone gave 1.945 V, MI1 doubled 1.953 V).
+
+## naksar_bootstrap drawn: vin coupled to vout in hold
+- Seen: the extraction put 2.45 fF between vin and vout, 0.12 LSB of held charge for a 1.1 V step
+  of the source in hold against sw_hold_off's 0.1 LSB.
+- Cause: 1.54 fF are MS's own strips (the kit's generator, metal1 and li along 5 um fingers, the
+  vout strip between the two vin strips); the rest was vout's stub beside vin's.
+- Fix: vout leaves its strip at the foot, away from vin's stubs: 1.65 fF, sw_hold_off 0.08 LSB and
+  sw_droop 0.081-0.086 LSB (the source moving 1.1 V in hold) at every corner on b39ff79; both
+  were at most 0.005 LSB on the schematic. Less metal on the strips (the generator's via
+  coverage at 20%) took it to 0.93 fF but leaves li's resistance along the fingers, which a
+  capacitance-only extraction does not simulate; not taken.
+
+## naksar_bootstrap drawn: the well's junctions in the extraction
+- The schematic's stand-ins (CPW, 50 fF from bb to vdd, and the diode DDN from vss to vdd) went:
+  LVS refuses the ideal capacitor, and Magic extracts no device for either junction of the deep
+  n-well, only area capacitance (0.12 fF/um2 between p-well and deep n-well, about 10 fF on bb
+  here, and the same from the deep n-well to the substrate). The kit's diode_pw2dn gives the
+  junction about 0.38 fF/um2 and 0.37 fF/um of edge. A scratch run of the extraction with 50 fF
+  more from bb to vdd: the well's forward bias 0.134 V at ff_hot and 0.109 V at ss_cold (0.145 and
+  0.124 V without), the stress unchanged, the turn-off and the start of tracking at every corner
+  as before: more capacitance on bb only slows its moves.
