@@ -42,8 +42,8 @@ xcore vinp vinn vref ibias clk en len sample
 
 .control
 save v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n) v(xcore.xswp.gate) v(xcore.xswn.gate)
-+ v(xcore.xcmp.xpre.iso) v(xcore.xcmp.xpre.isob) v(xcore.xcmp.xpre.sh) v(xcore.xcmp.xpre.shb)
-+ v(xcore.xcmp.xpre.gp) v(xcore.xcmp.xpre.gn) v(xcore.sample_i)
++ v(xcore.xcmp.xpre_iso) v(xcore.xcmp.xpre_isob) v(xcore.xcmp.xpre_sh) v(xcore.xcmp.xpre_shb)
++ v(xcore.xcmp.xpre_gp) v(xcore.xcmp.xpre_gn) v(xcore.sample_i)
 let vdlist = vector(3)
 let vdlist[0] = -1.1
 let vdlist[1] = 0
@@ -61,16 +61,16 @@ while k < 3
   let lo_n = (v(vinn) + v(xcore.top_n) - abs(v(vinn) - v(xcore.top_n)))/2
   let ov_swp = v(xcore.xswp.gate) - lo_p
   let ov_swn = v(xcore.xswn.gate) - lo_n
-  let gp = v(xcore.xcmp.xpre.gp)
-  let gn = v(xcore.xcmp.xpre.gn)
+  let gp = v(xcore.xcmp.xpre_gp)
+  let gn = v(xcore.xcmp.xpre_gn)
   let tp = v(xcore.top_p)
   let tn = v(xcore.top_n)
-  let ov_isonp = v(xcore.xcmp.xpre.iso) - (tp + gp - abs(tp - gp))/2
-  let ov_isopp = (tp + gp + abs(tp - gp))/2 - v(xcore.xcmp.xpre.isob)
-  let ov_isonn = v(xcore.xcmp.xpre.iso) - (tn + gn - abs(tn - gn))/2
-  let ov_isopn = (tn + gn + abs(tn - gn))/2 - v(xcore.xcmp.xpre.isob)
-  let ov_shn = v(xcore.xcmp.xpre.sh) - (gp + gn - abs(gp - gn))/2
-  let ov_shp = (gp + gn + abs(gp - gn))/2 - v(xcore.xcmp.xpre.shb)
+  let ov_isonp = v(xcore.xcmp.xpre_iso) - (tp + gp - abs(tp - gp))/2
+  let ov_isopp = (tp + gp + abs(tp - gp))/2 - v(xcore.xcmp.xpre_isob)
+  let ov_isonn = v(xcore.xcmp.xpre_iso) - (tn + gn - abs(tn - gn))/2
+  let ov_isopn = (tn + gn + abs(tn - gn))/2 - v(xcore.xcmp.xpre_isob)
+  let ov_shn = v(xcore.xcmp.xpre_sh) - (gp + gn - abs(gp - gn))/2
+  let ov_shp = (gp + gn + abs(gp - gn))/2 - v(xcore.xcmp.xpre_shb)
   meas tran ts when v(xcore.sample_i)=0.9 fall=1
   * a device already off (or already on) just before sample falls takes that instant, 349 ns: a
   * switch or short that was never on is off from the start, an isolation device already on
