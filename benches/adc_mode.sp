@@ -7,6 +7,9 @@ naksar adc_mode: en falls mid-conversion and rises in the clock's low phase (des
 * must give none), next_code_diff (|code after - reference code|), i_off_ua (supply and reference
 * current while en is low, 6.0 to 8.5 us) and i_off_bias_ua (the bench's 10 uA bias source, which
 * keeps sinking into the ibias pin while en is low).
+* Step: the largest time step is 1 ns (the step control shortens it at every edge); at the default
+* 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
+* (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
@@ -29,7 +32,7 @@ xadc vinp vinn vref ibias clk en start
 
 .control
 save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) i(vdd) i(vref) i(vbsup)
-tran 0.2n 11.2u
+tran 0.2n 11.2u 0 1n
 let code = 1024*(v(code10) gt 0.5) + 512*(v(code9) gt 0.5) + 256*(v(code8) gt 0.5) + 128*(v(code7) gt 0.5) + 64*(v(code6) gt 0.5) + 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 meas tran code_ref find code at=4.56u
 meas tran code_next find code at=11.06u

@@ -18,6 +18,9 @@ naksar adc_powerup: the whole converter started from a supply ramp, its first tw
 * Input: Vd = +1.0 V (0.9 V +- Vd/2 through 1 kohm a side), present from t = 0: the first sample
 * takes the top plates from where the ramp left them (the DAC's bottom plates rise with vdd) to
 * 1.4 V and 0.4 V.
+* Step: the largest time step is 1 ns (the step control shortens it at every edge); at the default
+* 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
+* (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
@@ -42,7 +45,7 @@ xadc vinp vinn vref ibias clk en start
 
 .control
 save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-tran 0.2n 7.2u uic
+tran 0.2n 7.2u 0 1n uic
 let code = 1024*(v(code10) gt 0.5) + 512*(v(code9) gt 0.5) + 256*(v(code8) gt 0.5) + 128*(v(code7) gt 0.5) + 64*(v(code6) gt 0.5) + 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 meas tran code_first find code at=5.06u
 meas tran code_second find code at=7.06u

@@ -5,6 +5,9 @@ naksar adc_range: full scale and over-range at every corner (design-review R5)
 * start held high; conversion k samples from 500 ns + k x 2 us and its done rises at 2.5 us + k x 2 us.
 * Conversion 0 takes 0 V, then +1.1, -1.1, +1.2 and -1.2 V; each input changes 25 ns after the
 * clock edge that starts decision 1 of the conversion before. Source: 0.9 V +- Vd/2, 1 kohm a side.
+* Step: the largest time step is 1 ns (the step control shortens it at every edge); at the default
+* 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
+* (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
@@ -27,7 +30,7 @@ xadc vinp vinn vref ibias clk en start
 
 .control
 save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-tran 0.2n 10.6u
+tran 0.2n 10.6u 0 1n
 let code = 1024*(v(code10) gt 0.5) + 512*(v(code9) gt 0.5) + 256*(v(code8) gt 0.5) + 128*(v(code7) gt 0.5) + 64*(v(code6) gt 0.5) + 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 meas tran code_p11 find code at=4.56u
 meas tran code_n11 find code at=6.56u

@@ -13,6 +13,9 @@ naksar model_match: the whole converter on transistors at the eight inputs of mo
 * Prints a line "conversion K: vd VD V, code C" for K = 1 to 9, VD read from the source 50 ns before
 * sample falls, the code 60 ns after done rises (while done is high).
 * Source: 0.9 V +- Vd/2 through 1 kohm a side; bias 10 uA; vref from the corner.
+* Step: the largest time step is 1 ns (the step control shortens it at every edge); at the default
+* 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
+* (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
@@ -38,7 +41,7 @@ xadc vinp vinn vref ibias clk en start
 
 .control
 save v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(vd)
-tran 0.2n 20.6u
+tran 0.2n 20.6u 0 1n
 let code = 1024*(v(code10) gt 0.5) + 512*(v(code9) gt 0.5) + 256*(v(code8) gt 0.5) + 128*(v(code7) gt 0.5) + 64*(v(code6) gt 0.5) + 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 * conversion k: its input 50 ns before sample falls (0.7 us + k x 2 us), its code 60 ns after done
 * rises (2.56 us + k x 2 us)
