@@ -151,7 +151,7 @@ test-logic: rtl-bench gate-bench weight-table
 # prints nothing until it ends, so the demo says what it runs and prints the time spent each minute.
 demo: all
 	@echo "demo: the whole converter on transistors at tt (1.8 V, 27 C) converts -1.0, -0.6, -0.2, 0.2,"
-	@echo "demo: 0.6 and 1.0 V and 0 V (benches/adc_dc.sp; one ngspice run of 16.6 us, about 11 minutes"
+	@echo "demo: 0.6 and 1.0 V and 0 V (benches/adc_dc.sp; one ngspice run of 16.6 us, about 3 minutes"
 	@echo "demo: of one core): signoff sim signoff/naksar.toml adc_dc --corner tt --samples 0"
 	@signoff sim signoff/naksar.toml adc_dc --corner tt --samples 0 -j 1 & pid=$$!; t=0; \
 	while kill -0 $$pid 2>/dev/null; do \
@@ -159,7 +159,7 @@ demo: all
 	    if [ $$((t % 60)) = 0 ] && kill -0 $$pid 2>/dev/null; then echo "demo: simulating, $$((t / 60)) min so far"; fi; \
 	done; wait $$pid
 
-# The CI test: the logic's benches, then the sign-off of the drawn comparator core
+# The CI test: the logic's benches, then the sign-off of the drawn cells
 # (signoff/drawn.toml) and of the whole converter (signoff/naksar.toml), both run whatever the
 # first gives; it fails when either fails. Only SIGNOFF PASS is signed off; the last line is
 # naksar.toml's verdict.

@@ -14,9 +14,9 @@ naksar sample_qv: top-plate charge against the differential input, Q(Vd) (design
 * +-qv_vmax, the transient's step qv_step). The row runs 13 points over +-1.2 V at 0.1 ns (about a
 * minute a point); the model's benches set fewer points or a coarser step in their copy. Whatever
 * the step, vtpts puts a time point every 50 ps from 349.9 to 355.9 ns, through the switches'
-* turn-off: it is a race inside the switch (CK's kick on px against MQA), and at a 1 ns step
-* ngspice resolved it wrongly in some ss_cold draws, leaving a switch on in hold (docs/failures.md,
-* model_sndr at ss_cold).
+* turn-off, whose charge into the top plate a 1 ns step integrates badly: without them the model's
+* copy (1 ns) read the N side's charge at 0 V 2.4 fC (0.09 LSB) off and model_sndr fell by up to
+* 0.3 dB at ss_cold (docs/failures.md, "time points through the turn-off").
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_core.spice
 

@@ -2,7 +2,7 @@
 
     python docs/plots.py [--runs DIR] WHAT...
 
-    layout      docs/layout.png: the drawn comparator core, from the GDS that `make layout` writes
+    layout      docs/layout.png: the drawn comparator and sampling switch, from the GDS that `make layout` writes
                 (build/gds/naksar_preamp.gds and build/gds/naksar_latch.gds), both cells side by
                 side at one scale, every layer of the kit's KLayout layer table
     logic       docs/logic_layout.png: the logic block as the OpenROAD flow placed and routed it, from
@@ -36,11 +36,12 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-DRAWN = ["naksar_preamp", "naksar_latch"]
+DRAWN = ["naksar_comparator", "naksar_bootstrap"]
 
 
 def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
-    """Both drawn cells in one view, the latch to the right of the preamp, 5 um apart."""
+    """The drawn cells in one view, 5 um apart: the comparator (preamp and latch as placed), then the
+    sampling switch."""
     import klayout.db as db
     core = db.Layout()
     top = core.create_cell("naksar_comparator_core")

@@ -652,3 +652,36 @@ design's figures are in the README's table of results.
   more from bb to vdd: the well's forward bias 0.134 V at ff_hot and 0.109 V at ss_cold (0.145 and
   0.124 V without), the stress unchanged, the turn-off and the start of tracking at every corner
   as before: more capacitance on bb only slows its moves.
+
+## CI time: the whole-converter benches at a 0.2 ns largest step
+- Seen: in the CI run of b2273cb (4267 s on 8 cores) adc_dc's 14 runs took 7456 s of ngspice (589 s
+  the longest), adc_mode 1506 s, adc_range 1413 s and adc_powerup 808 s (four runs each); with the
+  drawn switch in every bench adc_dc at tt took about 580 s of one core.
+- Cause: their transients ran at the default largest step, tstep (0.2 ns), so that every
+  nanosecond of the 16.6 us cost five solutions of the whole converter even while nothing switches.
+- Fix: a largest step of 1 ns (`tran 0.2n T 0 1n`; the step control still shortens it at every
+  edge) in adc_dc, adc_range, adc_mode, adc_powerup and model_match. Checked against the 0.2 ns
+  step on the drawn switch and comparator (scratch runs of the merged switch, one bench at one
+  corner): the same codes at all four corners for adc_dc (85 ... 1115 and 600 at tt; 87 ... 1113
+  at ss_cold and ss_hot; 81 ... 1119 at ff_hot), adc_range (33 / 1167, 36 / 1164, 36 / 1164,
+  30 / 1171, and 0 / 1200 at +-1.2 V), adc_mode (next_code_diff 0, codes 791 / 790 / 790 / 792)
+  and adc_powerup (first_code_diff 0); on adc_dc's mismatch draws the same codes at tt (draws 1 to
+  3) and ss_cold (draw 1; draws 2 and 3 at 0.2 ns were not finished). A run costs about a third:
+  adc_dc 210 s instead of 580 s, adc_range 120 s instead of 340 s, adc_mode 110 s instead of
+  375 s, adc_powerup 70 s instead of 230 s (tt). model_match at 1 ns (`signoff sim
+  signoff/naksar.toml model_match --corner tt`): the same nine transistor codes (33, 85, 291, 497,
+  703, 909, 1115, 1167 and 600) and gain (515.211 codes/V) as at 0.2 ns, its whole bench 286 s
+  instead of about 570 s.
+
+## Time points through the turn-off: still needed at a coarse step, for the charge (review D5)
+- Question: the time points that sample_qv (its model copies at 1 ns) and adc_power (2 ns) put
+  through each turn-off were added for the race inside the old switch; with the race removed, the
+  review asks that benches keep them only where a coarse step needs them.
+- Run: model_sndr at ss_cold, 20 draws (`signoff sim signoff/naksar.toml model_sndr --corner
+  ss_cold -j 3`), on this tree and on a scratch copy without vtpts in sample_qv.sp (drawn switch
+  and comparator). Every draw's switch turned off at the 1 ns step without them, but the SNDR fell
+  in 17 of 20 draws, by up to 0.30 dB (draw 6: 61.59 dB with, 61.29 dB without; worst of 20 61.41
+  against 61.29 dB); in draw 6 the N side's charge at Vd = 0 read 2.4 fC (0.09 LSB) apart, and
+  the fitted Q(Vd)'s departure 0.10 against 0.23 LSB. The turn-off's charge into the top plate
+  moves within a nanosecond, which a 1 ns step integrates badly.
+- Kept: sample_qv's time points, now argued by the charge (its header). adc_power: see the next note.

@@ -2,10 +2,12 @@
 
 The findings of the design review of the plan (R1 to R6), of the second review of the plan (issue
 4, case S1) and of the review of the first cut (C1 to C6, below), each with the test or run that
-answers it in the project and its result. Every result names its bench; the figures are those of
-the sign-off run that the README's table of results names (the CI run of 4612349: `signoff run
-signoff/naksar.toml`, the comparator's cells extracted from their drawing, the switch and the DAC
-as schematics).
+answers it in the project and its result, then the review of issues 6 and 7 (D1 to D6, last).
+Every result names its bench. The tables of R, S and C give the figures of the CI run of 4612349
+(`signoff run signoff/naksar.toml`, the comparator's cells extracted from their drawing, the switch
+and the DAC as schematics), the run in which they were answered; the circuit has changed since
+(the switch redrawn, the comparator assembled and its preamp resized), and the D table and
+docs/results.md give the figures of the current run.
 
 | finding | what it was | test or run | row (naksar.toml) | result |
 |---|---|---|---|---|
@@ -30,9 +32,9 @@ order on the transistors of the core.
 ## The review of the first cut (issue 6)
 
 One reviewer read the first cut (the whole converter on schematics) and found no serious fault;
-its six lesser items, each with the test or run that answers it. Figures are those of the sign-off
-run that the README's table of results names (`signoff run signoff/naksar.toml`, the comparator's
-cells extracted from their drawing, the switch and the DAC as schematics).
+its six lesser items, each with the test or run that answers it. Figures are those of the CI run
+of 4612349 (`signoff run signoff/naksar.toml`, the comparator's cells extracted from their drawing,
+the switch and the DAC as schematics).
 
 | item | what it was | test or run | row (naksar.toml) | result |
 |---|---|---|---|---|
