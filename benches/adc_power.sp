@@ -28,10 +28,9 @@ naksar adc_power: supply current at 500 kS/s with the logic's gates on transisto
 * every edge) and the solver KLU: on a copy of this deck to 1 us the logic's and vdd's average
 * currents moved 0.5% and 0.2% from 0.2 ns, and KLU gave the same timepoints and currents as the
 * default solver; the d_cosim form of this bench gives 36.820 uA at 2 ns against 36.817 uA at 0.2 ns.
-* Run time at tt: 48 minutes (2863 s; `signoff sim signoff/naksar.toml adc_power --corner tt -j 1`
-* on commit ddf7e36, one core of 8 with the machine shared by other runs); the logic of 281 cells
-* (3126 transistors) took 38 minutes on a lightly loaded machine, of which about 7 were ngspice's
-* set-up of the cells' models.
+* Run time at tt: 32 minutes (1900 s; `signoff sim signoff/naksar.toml adc_power --corner tt` on a
+* copy of commit 0009b18 without the time points, one core of 8 with the machine shared by other
+* runs); with them, 48 minutes on commit ddf7e36.
 * The kit's cell file below is for a hand run: signoff drops the deck's .include of it and writes the
 * cells that the deck uses into the run's cells.spice, each equal to the kit's.
 .include $ROOT/spice/naksar_comparator.spice
@@ -57,17 +56,9 @@ rsn sn vinn 1k
 xadc vinp vinn vref ibias clk en start
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd 0 naksar_top_gates
 
-* Time points every 50 ps through each of the eight turn-offs of the sampling switches (sample falls
-* at 750 ns + k x 2 us; sources held at 0 V whose edges are breakpoints): at the 2 ns largest step
-* the switch's turn-off race was resolved wrongly once (docs/failures.md, model_sndr at ss_cold)
-vtp0 tp0 0 pulse(0 0 749.9n 50p 50p 50p 200p 30)
-vtp1 tp1 0 pulse(0 0 2749.9n 50p 50p 50p 200p 30)
-vtp2 tp2 0 pulse(0 0 4749.9n 50p 50p 50p 200p 30)
-vtp3 tp3 0 pulse(0 0 6749.9n 50p 50p 50p 200p 30)
-vtp4 tp4 0 pulse(0 0 8749.9n 50p 50p 50p 200p 30)
-vtp5 tp5 0 pulse(0 0 10749.9n 50p 50p 50p 200p 30)
-vtp6 tp6 0 pulse(0 0 12749.9n 50p 50p 50p 200p 30)
-vtp7 tp7 0 pulse(0 0 14749.9n 50p 50p 50p 200p 30)
+* No time points through the switches' turn-offs: the race that needed them is gone from the switch,
+* and without them the codes are exact at the 2 ns step (docs/failures.md, time points through the
+* turn-off).
 * KLU: the same timepoints and currents as the default solver on this deck, 1.8 times as fast (header)
 .options klu
 

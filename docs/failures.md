@@ -685,3 +685,8 @@ design's figures are in the README's table of results.
   the fitted Q(Vd)'s departure 0.10 against 0.23 LSB. The turn-off's charge into the top plate
   moves within a nanosecond, which a 1 ns step integrates badly.
 - Kept: sample_qv's time points, now argued by the charge (its header). adc_power: see the next note.
+- adc_power (2 ns step): on a scratch copy of 0009b18 without its eight turn-offs' time points
+  (`signoff sim signoff/naksar.toml adc_power --corner tt`), all six measured conversions done and
+  their codes exact (85, 291, 497, 703, 909, 1115; code error 0), supply 53.36 uA, logic 11.28 uA,
+  1900 s. Its rows read codes within 2 LSB and currents, which a charge error of 0.1 LSB in one
+  turn-off does not move: taken out. The same deck with them, on 0009b18, is compared below.
