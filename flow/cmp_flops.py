@@ -19,6 +19,10 @@ import os
 import re
 import sys
 
+# the kit's pin directions, read as the gate netlist's SPICE writer reads them
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from gates_spice import kit_directions  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd")
 KIT_BLACKBOX = os.path.join(KIT, "verilog/sky130_fd_sc_hd__blackbox.v")
@@ -28,23 +32,6 @@ CMP = ("in_vec", 0)                        # naksar_logic's in_vec = {en, clk, s
 
 class Refused(Exception):
     pass
-
-
-def kit_directions():
-    dirs, cell = {}, None
-    with open(KIT_BLACKBOX) as f:
-        for line in f:
-            m = re.match(r"\s*module\s+(\w+)", line)
-            if m:
-                cell = m.group(1)
-                dirs[cell] = {}
-                continue
-            m = re.match(r"\s*(input|output|inout)\s+(\w+)\s*;", line)
-            if m and cell:
-                dirs[cell][m.group(2)] = m.group(1)
-            if re.match(r"\s*endmodule", line):
-                cell = None
-    return dirs
 
 
 def kit_sequential():
@@ -95,7 +82,7 @@ def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: cmp_flops.py NETLIST.v")
     path = sys.argv[1]
-    dirs, seq = kit_directions(), kit_sequential()
+    dirs, seq = kit_directions(KIT_BLACKBOX), kit_sequential()
     readers = {}                           # net -> [(cell type, instance, pin)]
     drives = {}                            # instance -> its output nets
     for ctype, inst, conns in cells_of(path):

@@ -116,3 +116,12 @@ proc pin {name layer x y {index {}}} {
     label $name c $layer
     if {$index ne {}} { port make $index }
 }
+
+# stub: a metal2 stub from (x, y) to the track of net (the global array track: each net's metal3
+# track's y), with the via onto the track; x joins span(net), the x's that the track must reach
+proc stub {net x y} {
+    global track span
+    wire m2 0.26 $x $y $x $track($net)
+    via $x $track($net) m2 m3 narrow
+    lappend span($net) $x
+}

@@ -26,7 +26,7 @@
 set out [file normalize [file join [pwd] .. gds]]
 file mkdir $out
 
-# The shared procedures (u, rect, wire, via, tap, device, mos, sx, bot, top, gy, pin):
+# The shared procedures (u, rect, wire, via, tap, device, mos, sx, bot, top, gy, pin, stub):
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # start from an empty cell, never from a .mag an older run left in build/layout
@@ -50,14 +50,6 @@ set rail(vss) -5.0
 set rail(bb) -6.0
 set rail(vdd) [expr {$yP + 5.4}]
 set rail(bt) [expr {$yP + 3.0}]
-
-# stub: a metal2 stub from (x, y) to the track of net, with the via onto the track
-proc stub {net x y} {
-    global track span
-    wire m2 0.26 $x $y $x $track($net)
-    via $x $track($net) m2 m3 narrow
-    lappend span($net) $x
-}
 
 # fet: a transistor of the rows at x; row N (diffusion top at y = 0) or P (bottom at yP); nets
 # are its strips' nets left to right; a strip on the row's rail net goes by metal2 to the rail,

@@ -11,7 +11,7 @@
 set out [file normalize [file join [pwd] .. gds]]
 file mkdir $out
 
-# The shared procedures (u, rect, wire, via, tap, device, mos, sx, bot, top, gy, pin):
+# The shared procedures (u, rect, wire, via, tap, device, mos, sx, bot, top, gy, pin, stub):
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # ---- naksar_preamp --------------------------------------------------------------------------
@@ -37,14 +37,6 @@ set tracks {{s1b x2 na no enb} {rc sdb sh} {sample} {sd} {shb} {iso} {isob} {en}
             {ibias} {inp inn}}
 set k 0
 foreach t $tracks { foreach n $t { set track($n) [expr {1.0 + 0.7 * $k}] }; incr k }
-
-# stub: a metal2 stub from (x, y) to the track of net, with the via onto the track
-proc stub {net x y} {
-    global track span
-    wire m2 0.26 $x $y $x $track($net)
-    via $x $track($net) m2 m3 narrow
-    lappend span($net) $x
-}
 
 # fet: one transistor of the logic rows at x; left and right are its strips' nets, gate its gate
 # net; side (-1 or 1) puts the gate stub left or right, gx away from the strip
