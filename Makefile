@@ -72,7 +72,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 RUNS        ?= build/signoff/naksar
 PLOTPY      := build/plotenv/bin/python
 PLOTS       ?= layout offset
-plots: $(DRAWN:%=build/gds/%.gds) $(PLOTPY)
+plots: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds $(PLOTPY)
 	$(PLOTPY) docs/plots.py --runs $(RUNS) $(PLOTS)
 $(PLOTPY):
 	$(PYTHON_EXE) -m venv --system-site-packages build/plotenv

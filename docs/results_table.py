@@ -13,8 +13,9 @@ row: its name, its figure, its limit, and its value at each corner (several valu
 for a sampled row or a statistic's two ends: their range and count). A row with no value prints
 "not run". With DRAWN_RUN, the rows of signoff/drawn.toml the same way, and the figures of its
 report.json (each drawn cell's area and extracted wiring). Then the margins: for each row with a
-non-zero limit, the least distance of any of its values from the limit, as a share of the limit,
-and the rows whose margin is under 10%, tightest first. It adds nothing to the values: every
+limit other than zero, the least distance of any of its values from the limit, as a share of the
+limit (of half the window for a row with two limits), the rows whose margin is under 10%, tightest
+first, and the rows whose values sit on the limit. It adds nothing to the values: every
 figure is as signoff wrote it.
 """
 import csv
@@ -45,17 +46,22 @@ def limit(r):
 
 
 def margin(r, vals):
-    """The least margin of vals to the row's non-zero limits, as a share of the limit (None if the
-    row has no non-zero limit or no value)."""
-    out = None
-    for key, sign in (("min", 1), ("max", -1)):
-        lim = r.get(key)
-        if lim is None or lim == 0 or not vals:
-            continue
-        worst = min(vals) if sign > 0 else max(vals)
-        m = sign * (worst - lim) / abs(lim)
-        out = m if out is None else min(out, m)
-    return out
+    """The least margin of vals to the row's limits (None if the row has no value, or only a zero
+    limit): for a row with both limits (a window), the least distance to either as a share of half
+    the window; for a row with one non-zero limit, the least distance to it as a share of it. A row
+    whose every value sits on a limit (a flag, a count, a code that cannot pass it) gives 0."""
+    if not vals:
+        return None
+    lo, hi = r.get("min"), r.get("max")
+    if lo is not None and hi is not None:
+        if hi == lo:
+            return 0.0
+        return min(min(vals) - lo, hi - max(vals)) / ((hi - lo) / 2)
+    if lo is not None and lo != 0:
+        return (min(vals) - lo) / abs(lo)
+    if hi is not None and hi != 0:
+        return (hi - max(vals)) / abs(hi)
+    return None
 
 
 def read_values(run):
@@ -144,15 +150,22 @@ def main():
     print()
     print("## Margins under 10%")
     print()
-    print("Each row with a non-zero limit: the least distance of any of its values (every corner, draw "
-          "and point) from its limit, as a share of the limit; tightest first. Stretch rows are left out.")
+    print("Each row with a limit other than zero, stretch rows left out: the least distance of any of "
+          "its values (every corner, draw and point) from its limit, as a share of the limit, or of "
+          "half the window for a row with two limits; tightest first. Then the rows whose every value "
+          "sits on the limit: flags, counts and codes that the figure cannot pass, and rows met exactly "
+          "at their limit.")
     print()
     print("| row | limit | unit | margin |")
     print("|---|---|---|---|")
+    on_limit = []
     for m, name, lim, unit in sorted(margins):
-        if m < 0.10:
+        if m == 0:
+            on_limit.append(f"{name} ({lim})")
+        elif m < 0.10:
             print(f"| {name} | {lim} | {unit} | {100 * m:.1f}% |")
-
+    print()
+    print("On the limit: " + (", ".join(on_limit) if on_limit else "none") + ".")
 
 if __name__ == "__main__":
     main()

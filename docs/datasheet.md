@@ -18,7 +18,7 @@ what is an estimate and what is not measured.
 
 | pin | direction | what |
 |---|---|---|
-| vinp, vinn | analog in | differential input, +-1.1 V full scale (vinp - vinn), common mode 0.9 V; each pin sampled on its own capacitor array (top-plate sampling); the benches drive each through 1 kohm |
+| vinp, vinn | analog in | differential input, +-1.1 V full scale (vinp - vinn), common mode 0.9 V; each pin sampled on its own capacitor array (top-plate sampling); a source of 0 to 2 kohm each (Operating conditions) |
 | vref | analog in | 1.2 V reference for the DAC's bottom plates; it carries the DAC's switching charge |
 | ibias | analog in | 10 uA bias current into the pin (the preamp's mirror diode holds it) |
 | clk | digital in | 8 MHz clock, 50 % duty; the latch decides while clk is low |
@@ -69,40 +69,57 @@ code     ======== old code ============ ... ====|= new code ======
 | clk (MHz) | | 8 | |
 | input, differential (V) | -1.1 | | +1.1 |
 | input common mode (V) | | 0.9 | |
-| source resistance, each input (kohm) | | 1 | |
+| source resistance, each input (kohm) | 0 | 1 | 2 |
 
 The four corners simulated: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and
 capacitors high), ss_hot (ss, 1.7 V, 125 C, high), ff_hot (ff, 1.9 V, 125 C, low).
 
+The source: anything from an ideal buffer to 2 kohm on each input. With an ideal source and
+through 1 kohm the sampling switch's isolated p-well stays within 0.10 V and 0.14 V of forward
+bias (rows sw_well_forward_stiff and sw_well_forward, limit 0.3 V: its parasitic bipolar into the
+deep n-well stays off), and no device of the switch sees more than 1.93 V (1.95 V rating; vdd
+itself is 1.9 V at ff_hot). Through 2 kohm the input settles within 0.068 LSB in the 250 ns of
+tracking (sw_settle_source_max, limit 0.1 LSB, a 1.1 V step); through 2.2 kohm it left 0.12 LSB at
+ff_hot (a scratch run on the schematic, docs/failures.md). The benches of the whole converter
+drive each input through 1 kohm.
+
 ## Results
 
-Every figure below is from the CI run of commit 4612349 (`.ci/run` on a clean clone, 8 cores, whose
-`make test` ran `signoff run signoff/naksar.toml` at the four corners), except adc_power's, which
-are from `signoff sim signoff/naksar.toml adc_power --corner tt` on commit 9f472a0 (the two commits
-simulate the same circuits and decks but for benches/adc_power.sp, to which 9f472a0 adds time points
-through the switches' turn-offs); each row names the bench that printed it (a deck or command in
-`benches/`, `flow/`). That CI run ended SIGNOFF FAIL on adc_power's code row alone (its 2 ns step
-resolved the switch's turn-off wrongly once; README, docs/failures.md), and no whole run of 9f472a0
-was completed in this session: nothing here is signed off by one run.
+Every figure below is from the CI run of commit 76b8d41 (`.ci/run` on a clean clone, 8 cores,
+whose `make test` ran `signoff run signoff/drawn.toml` and `signoff run signoff/naksar.toml` at the
+four corners; both SIGNOFF PASS); each row names the bench that printed it (a deck or command in
+`benches/`, `flow/`). The drawn cells (the comparator and the sampling switch) are simulated as
+extracted, with their wiring's capacitance; the DAC as a schematic. Every row of the project with
+its values is in `docs/results.md`.
 
 | row (specification) | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.8 | 0.8 |
-| comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -3.24 to +2.79 | | | |
-| decision time, 1 mV overdrive, extracted core (ns) | comp_decide | <= 20 | 0.92 | 2.54 | 2.95 | 0.65 |
-| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 47.8 | | | |
-| model SNDR, -1 dBFS at 249.88 kHz, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.36 | 61.47 | 61.27 | 61.05 |
-| model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.40 | | | |
+| code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.6 | 0.4 |
+| comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
+| decision time, 1 mV overdrive (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
+| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 53.4 | | | |
+| model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.42 to 61.63 | 61.41 to 61.67 | 61.26 to 61.53 | 61.31 to 61.54 |
+| model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.31 | | | |
 | model missing codes, 20 draws | model_dnl | 0 | 0 | | | |
-| model against transistors, 6 DC codes, raw (LSB) | model_match | <= 1 | 0 | | | |
+| model against transistors, 8 DC inputs, raw codes (LSB) | model_match | <= 1 | 0 | | | |
 
-Also from that run: SFDR of the model's sine at least 77.0 dB and ENOB at least 9.85 bits in every draw
-(model_sndr); INL at most 0.30 LSB (model_dnl); 0 V converts to 600 at every corner
-(adc_dc); the model and the transistor converter give the same codes, 85, 291, 497, 703, 909, 1115
-and 600 at 0 V (model_match); with decision 3 flipped whenever its overdrive is below 10 mV, the
-codes of the sine differ by at most 1 LSB (model_redundancy). The comparator's noise that the model
-takes is the preamp's `.noise` estimate, 0.15, 0.13, 0.18 and 0.21 mV rms (tt, ss_cold, ss_hot,
-ff_hot), an estimate. The README's table lists every row of the project.
+Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V), that run:
+
+| corner | codes | gain (codes/V) |
+|---|---|---|
+| tt | 85, 291, 497, 703, 909, 1115 | 515 |
+| ss_cold | 87, 292, 498, 703, 908, 1113 | 513 |
+| ss_hot | 87, 292, 498, 703, 908, 1113 | 513 |
+| ff_hot | 81, 289, 496, 704, 911, 1119 | 519 |
+
+Also from that run: SFDR of the model's sine at least 77.1 dB and ENOB at least 9.88 bits in
+every draw (model_sndr); INL at most 0.28 LSB (model_dnl); 0 V converts to 600 at every
+corner (adc_dc); the model, with the block settings of model_sndr and model_dnl, and the
+transistor converter give the same raw codes at -1.1, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 and 1.1 V
+(33, 85, 291, 497, 703, 909, 1115 and 1167; gain 515.211 codes/V both; model_match); with
+decision 3 flipped whenever its overdrive is below 10 mV, the codes of the sine differ by at most
+1 LSB (model_redundancy). The comparator's noise that the model takes is the preamp's
+`.noise` estimate, 0.14 / 0.12 / 0.16 / 0.18 mV rms (tt, ss_cold, ss_hot, ff_hot), an estimate.
 
 ![Model: transfer, DNL and INL](model_dnl.png)
 
@@ -171,37 +188,49 @@ whenever its overdrive is below 10 mV, far inside its range of 37 codes, and the
 
 ## Supply current
 
-At 500 kS/s, tt (adc_power on naksar_top_gates, in the run of 9f472a0 named above, and preamp_iq, in the CI run of 4612349):
+At 500 kS/s, tt (adc_power on naksar_top_gates and preamp_iq, in the CI run named above):
 
 | part | uA | how it is read |
 |---|---|---|
-| logic (281 cells and a clock buffer, on transistors) | 11.0 | adc_power's i_logic_ua: the gates' own 0 V source; a lower bound, without junction and wire capacitance |
-| preamp, its own branches on vdd | 19.1 | preamp_iq's i_own_on_ua (the preamp alone, en high) |
+| logic (303 cells and a clock buffer, on transistors) | 11.3 | adc_power's i_logic_ua: the gates' own 0 V source; a lower bound, without junction and wire capacitance |
+| preamp, its own branches on vdd | 24.0 | preamp_iq's i_own_on_ua (the preamp alone, en high) |
 | bias into ibias | 10.0 | the bench's bias source |
-| DAC reference (vref) | 5.6 | adc_power's i_vref_ua |
-| latch, sampling switches and DAC pre-drivers | 2.1 | the rest of the analog core's vdd (adc_power's i_core_ua, 21.2, less the preamp's 19.1) |
-| total | 47.8 | adc_power's i_supply_ua (limit 160) |
+| DAC reference (vref) | 5.7 | adc_power's i_vref_ua |
+| latch, sampling switches and DAC pre-drivers | 2.4 | the rest of the analog core's vdd (adc_power's i_core_ua, 26.4, less the preamp's 24.0) |
+| total | 53.4 | adc_power's i_supply_ua (limit 160) |
 
 ## The drawn core
 
-![The drawn comparator core](layout.png)
+![The drawn comparator and sampling switch](layout.png)
 
-Only the comparator core is drawn (layout/naksar_core.tcl, one Magic script with the kit's device
-generators): naksar_preamp (left) and naksar_latch (right). The preamp's input pair is a
-cross-coupled quad of two-finger units with a dummy at each end of its rows, its loads eight strip
-pairs interleaved between dummies; the latch's NMOS and PMOS rows are mirror-symmetric about one
-axis. Both pass the kit's DRC (KLayout and Magic) and LVS, and every bench that holds the
-comparator simulates their extracted netlists with wiring capacitance (signoff/comparator.toml).
-naksar_preamp is 3725 um2 and naksar_latch 319 um2, with 208 fF and 58 fF of extracted wiring
-(signoff/comparator.toml in that run).
+Drawn so far (by layout/naksar_core.tcl and layout/naksar_bootstrap.tcl, Magic scripts with the
+kit's device generators, `make layout`), each passing the kit's DRC (KLayout and Magic) and LVS, and each simulated in every bench that holds it
+as extracted, with its wiring's capacitance (signoff/drawn.toml and signoff/naksar.toml, that run):
+
+| cell | area (um2) | extracted wiring (fF) | script |
+|---|---|---|---|
+| naksar_comparator (left): naksar_preamp and naksar_latch placed as used, the route between them | 4982 | 274 | layout/naksar_core.tcl |
+| naksar_preamp | 3725 | 214 | layout/naksar_core.tcl |
+| naksar_latch | 319 | 58 | layout/naksar_core.tcl |
+| naksar_bootstrap (right), one cell for both sides | 3107 | 190 | layout/naksar_bootstrap.tcl |
+
+The preamp's input pair is a cross-coupled quad of two-finger units with a dummy at each end of
+its rows, its loads eight strip pairs interleaved between dummies; the latch's NMOS and PMOS rows
+are mirror-symmetric about one axis and sit over the preamp, its inputs facing the preamp's
+outputs. The switch: its main device, the tie MX and the gate latch's NMOS in an isolated p-well
+inside a deep n-well at vdd (left), the boot capacitor (16 x 16 um) under it, the kick capacitor
+CK over the n-well at bt, then the turn-off path, the input buffer and the delay chain; taps
+inside, ports and the probed inner nets labelled on metal. The DAC arrays and the top-plate routes
+between the cells are not drawn yet.
 
 ![The logic block, placed and routed](logic_layout.png)
 
 The logic (naksar_logic: sar_ctrl, weight_acc and the weight table) is synthesized by Yosys on
-sky130_fd_sc_hd (flow/synth.tcl: 281 cells, 2734 um2 at the typical Liberty) and placed and routed by the OpenROAD flow as a small
-block at the slow and fast corners with an 8 MHz clock (flow/, bench flow): 450 instances with taps, core 8636 um2; worst setup slack 7.26 ns (slow) and
-9.11 ns (fast), worst hold slack 0.59 ns (slow) and 0.10 ns (fast), 0 DRC violations from the
-router and from the platform's KLayout deck, 0 antenna violations (bench flow, that run).
+sky130_fd_sc_hd (flow/synth.tcl: 303 cells, 3402 um2 at the typical Liberty) and placed and
+routed by the OpenROAD flow as a small block at the slow and fast corners with an 8 MHz clock
+(flow/, bench flow): worst setup slack 7.08 ns, worst hold slack 0.107 ns (the
+worse of slow and fast), 0 DRC violations from the router and from the platform's KLayout deck,
+0 antenna violations, and the comparator's output read by one flip-flop (flow_cmp_flops), in that run.
 
 *The routed logic block (docs/plots.py logic, from that run's flow bench).*
 
@@ -212,20 +241,20 @@ Estimates, each named where its figure is used:
   (preamp_noise), integrated over the preamp's band; the latch's own noise is not in it. The
   model takes it as the comparator's noise, as the specification asks, and the model's SNDR is
   only as good as that estimate.
-- The top-plate wiring of the sampling switch and the DAC, which are not drawn, is an estimate,
-  331 fF a side (spice/naksar_core.spice, the parameter cwire_top); top_plate and every
-  whole-converter bench count it.
-- The short connection between the preamp's outputs and the latch's inputs is not drawn (the two
-  drawn cells are not assembled), so its capacitance is in no simulation.
-- The sampling switch's p-well junction is simulated as a 50 fF capacitor without its leakage (the
-  kit's diode model stalls the transient).
+- The top-plate wiring between the sampling switch, the DAC and the comparator, which are not yet
+  placed together, is an estimate, 331 fF a side (spice/naksar_core.spice, the parameter
+  cwire_top); top_plate and every whole-converter bench count it.
+- The sampling switch's p-well and deep n-well junctions are simulated as the extraction's area
+  capacitance, without the diodes (Magic extracts none, and the kit's diode model stalls the
+  transient): the rows keep the p-well far from forward bias instead (Operating conditions).
 
 Not measured:
 - SNDR, DNL and INL of the converter on transistors: they are the model's (model_sndr, model_dnl),
   with the figures of the circuit measured in each run; on transistors the converter is checked
-  at six DC inputs (adc_dc), over-range, mode changes and power-up. The model leaves out the
-  DAC's settling (dac_settle bounds it, a row), the change of the comparator's offset with common
-  mode (comp_offset_cm bounds it, a row) and Q(Vd) away from 0.9 V input common mode.
+  at eight DC inputs (adc_dc, model_match), over-range, mode changes and power-up. The model
+  leaves out the DAC's settling (dac_settle bounds it, a row), the change of the comparator's
+  offset with common mode (comp_offset_cm bounds it, a row) and Q(Vd) away from 0.9 V input
+  common mode.
 - Supply rejection, reference noise and the reference's own settling: the benches feed vref from
   an ideal source, and vdd from an ideal supply.
 - The timing of the logic from 100 to 125 C and at 1.7 V: the kit's Liberty stops at 100 C and
@@ -234,9 +263,7 @@ Not measured:
   reads the platform's cell CDL, whose sky130_fd_sc_hd__conb_1 holds two resistors valued `short`;
   the routed block is checked by the router's DRC, the platform's KLayout DRC deck and the antenna
   check (bench flow).
-- A late decision near the clock's rising edge: the comparator's output goes to several flip-flops
-  at once, and no check covers a change of cmp at that edge. Decision times are at most a few
-  nanoseconds against the 62.5 ns of the clock-low phase (model runs: no decision was unresolved).
-- Source impedance: through 1 kohm a side the switch's p-well stays within 0.19 V of forward
-  bias; a stiffer source drives it further (README, Known limits).
-
+- A decision that changes at the clock's rising edge: one flip-flop captures the comparator's
+  output and every use reads it (rows logic_cmp_flops and flow_cmp_flops), so the DAC and the code
+  cannot take it two ways; that flip-flop's own metastability is not simulated (decision times are
+  at most a few nanoseconds against the 62.5 ns clock-low phase).

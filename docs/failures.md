@@ -689,4 +689,7 @@ design's figures are in the README's table of results.
   (`signoff sim signoff/naksar.toml adc_power --corner tt`), all six measured conversions done and
   their codes exact (85, 291, 497, 703, 909, 1115; code error 0), supply 53.36 uA, logic 11.28 uA,
   1900 s. Its rows read codes within 2 LSB and currents, which a charge error of 0.1 LSB in one
-  turn-off does not move: taken out. The same deck with them, on 0009b18, is compared below.
+  turn-off does not move: taken out. The same deck with them, on 0009b18 (the same command, run
+  beside the CI run of 76b8d41): the same codes, supply 53.34 uA, logic 11.28 uA (2585 s on a
+  machine more loaded than the first run's, so the two times do not compare): the supply moved by
+  0.04%.
