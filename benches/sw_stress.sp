@@ -3,7 +3,7 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * (11.04 pF of array and 0.33 pF of wiring a side).
 * The source resistance is the parameter rsrc, 1 kohm (the benches' source) unless a row sets it:
 * sw_well_forward_stiff runs at 1 mohm (an ideal source, as a buffer in front of the IP) and
-* sw_settle_source at 2 kohm (the largest source resistance that the IP takes).
+* sw_settle_source_max at 2 kohm (the largest source resistance that the IP takes).
 * sample: tracking 250 ns every 500 ns from 10 ns (100 ps edges), hold in between. The source
 * moves only in hold, each time in a 1 ns ramp, so that each tracking phase starts
 * with the top plate at the previous input, as the bottom-plate reset leaves it:
@@ -33,6 +33,8 @@ naksar_bootstrap stress and settling: full-scale steps both ways
 * each device's vth comes from a replica beside the cell: a device of the same model and size whose
 * gate, drain, source and bulk copy the cell's labelled nets through ideal sources (as
 * benches/preamp_headroom.sp reads the preamp's tail); it carries the same bias at every instant.
+* A device drawn as parallel one-finger devices (MCB 6 x 4 um, MIP 4 x 4 um, MD2P 2 x 3 um) has a
+* replica of one finger, the width that the extraction simulates and the kit's model bins.
 * well_fwd_max_v: the largest forward bias of the p-well at bb against the n+ regions in it (vin,
 * vout, gate, px): rows sw_well_forward (1 kohm) and sw_well_forward_stiff (ideal source).
 * Timing: one transient of 2.9 us at a 10 ps largest step, about a minute and a half at tt.
@@ -67,7 +69,7 @@ Er_vss r_vss 0 vss 0 1
 xr_ms r_vout r_gate r_vin r_bb sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 xr_mx r_vin r_gate r_bb r_bb sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1
 xr_mbt r_bt r_gate r_vdd r_bt sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
-xr_mcb r_vss r_bb r_vss r_vss sky130_fd_pr__nfet_01v8 l=2 w=24 nf=1
+xr_mcb r_vss r_bb r_vss r_vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
 xr_mbb r_bb r_sbd r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 xr_mgp r_gate r_px r_bt r_bt sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1
 xr_mgn r_gate r_px r_bb r_bb sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
@@ -83,12 +85,12 @@ xr_mcx r_vss r_sx r_vss r_vss sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1
 xr_mcxp r_vdd r_sx r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1
 xr_mi2p r_sy r_sx r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 xr_mi2n r_sy r_sx r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-xr_mip r_sb r_sy r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=1
+xr_mip r_sb r_sy r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 xr_min r_sb r_sy r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
 xr_md1p r_sd1 r_sb r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
 xr_md1n r_sd1 r_sb r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 xr_mdc r_vss r_sd1 r_vss r_vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1
-xr_md2p r_sbd r_sd1 r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1
+xr_md2p r_sbd r_sd1 r_vdd r_vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1
 xr_md2n r_sbd r_sd1 r_vss r_vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1
 .save v(vdd) v(vss) v(vin) v(vout) v(src) v(sample) v(x1.bb) v(x1.bt) v(x1.gate) v(x1.px) v(x1.q) v(x1.sb) v(x1.sbd) v(x1.sd1) v(x1.sx) v(x1.sy)
 .save @m.xr_ms.msky130_fd_pr__nfet_01v8[vth] @m.xr_mx.msky130_fd_pr__nfet_01v8[vth] @m.xr_mbt.msky130_fd_pr__pfet_01v8[vth] @m.xr_mcb.msky130_fd_pr__nfet_01v8[vth] @m.xr_mbb.msky130_fd_pr__nfet_01v8[vth] @m.xr_mgp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mgn.msky130_fd_pr__nfet_01v8[vth] @m.xr_mpp.msky130_fd_pr__pfet_01v8[vth] @m.xr_mpn.msky130_fd_pr__nfet_01v8[vth]

@@ -54,8 +54,10 @@ ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V
 bench named is the deck or command that printed the figure. Both ended SIGNOFF PASS;
 `signoff/pending` is empty. Every row with its values: `docs/results.md` (generated from that run
 by `docs/results_table.py`). The commits after 76b8d41 change documents, move a layout procedure
-into layout/common.tcl (the same GDS, by KLayout's LayoutDiff) and share a script's reader of the
-kit's pin directions; no circuit or deck.
+into layout/common.tcl (the same GDS, by KLayout's LayoutDiff), share a script's reader of the
+kit's pin directions, and give three of sw_stress's threshold replicas one finger's width (its
+rows the same to the printed digit at every corner: `signoff sim signoff/naksar.toml sw_stress`);
+no circuit.
 
 The specification's rows:
 

@@ -693,3 +693,12 @@ design's figures are in the README's table of results.
   beside the CI run of 76b8d41): the same codes, supply 53.34 uA, logic 11.28 uA (2585 s on a
   machine more loaded than the first run's, so the two times do not compare): the supply moved by
   0.04%.
+
+## sw_stress: replicas of the whole width for devices drawn as fingers
+- Seen: reading the change at the end of issue 12: sw_stress's threshold replicas of MCB, MIP and
+  MD2P had the schematic's widths (24, 16 and 6 um), while the drawing, and so the extraction that
+  the bench simulates, has them as parallel devices of 4, 4 and 3 um, which the kit's model puts
+  in other width bins (another vth for the gate-to-bulk reading).
+- Fix: one finger's width for each of the three replicas. Re-run at every corner (`signoff sim
+  signoff/naksar.toml sw_stress -j 6`): every row the same to the printed digit (sw_vgb_nochan
+  1.7376 to 1.9301 V, as in the CI run of 76b8d41).
