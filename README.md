@@ -13,19 +13,20 @@ only, from a balanced start. The datasheet is `docs/datasheet.md`.
 ## Block diagram
 
 ```
-           clk 8 MHz   en   start                                   code[10:0]  done
-               |        |     |                                           ^       ^
-        +------v--------v-----v--------------------------------------------+-------+--+
-        |  naksar_logic: sar_ctrl (one flip-flop captures cmp) + weight_acc + table   |
-        +--+-----------------+---------------------------+----------------------^------+
-           | sample          | bp[13:0], bn[13:0]         | len, clk               |cmp
-  vinp ----v-----+      +----v----------+                 |                       |
- (0-2 kohm)|boot_p|---->| cdac (P side) |--top_p--+       |                       |
-         +--------+      +---------------+         |  +----v------------------------++
-  vinn ----------+      +---------------+         +->| naksar_comparator            |
- (0-2 kohm)|boot_n|---->| cdac (N side) |--top_n--+->| preamp (R load) -> latch + SR |
+            clk 8 MHz   en   start                                code[10:0]  done
+                |        |     |                                        ^       ^
+         +------v--------v-----v----------------------------------------+-------+--+
+         | naksar_logic: sar_ctrl (one flip-flop captures cmp), weight_acc, table  |
+         +--+-----------------+---------------------------+--------------------^---+
+            | sample          | bp[13:0], bn[13:0]         | len, clk          | cmp
+         +--v-----+      +----v----------+                 |                   |
+ vinp -->| boot_p |----->| cdac (P side) |--top_p--+       |                   |
+         +--------+      +---------------+         |  +----v-------------------+-----+
+         +--------+      +---------------+         +->| naksar_comparator            |
+ vinn -->| boot_n |----->| cdac (N side) |--top_n---->| preamp (R load) -> latch, SR |
          +--------+      +---------------+            +----^-------------------------+
-          drawn          schematic                         ibias          drawn
+           drawn           schematic                       ibias         drawn
+ (source 0 to 2 kohm on each input)
 ```
 
 | block | drawn | file | what it is |
