@@ -9,7 +9,8 @@
 #                   build/synth/naksar_logic.spice, which naksar_top_gates (adc_power) runs
 #   make gate-bench the RTL bench on the gate netlist with the kit's cell models
 #   make layout     draw the comparator (naksar_preamp, naksar_latch, and naksar_comparator, the two
-#                   placed and wired) and the sampling switch (naksar_bootstrap) into build/gds/
+#                   placed and wired), the sampling switch (naksar_bootstrap) and the pair of
+#                   switches (naksar_sampler) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
 #   make demo       convert the six DC inputs once at tt (no mismatch draws) and print codes and errors
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
@@ -45,7 +46,7 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 # drops the poly resistors' RPM layer (the script's end).
 DRAWN       := naksar_preamp naksar_latch naksar_comparator
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds build/gds/naksar_sampler.gds
 $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
 	@for c in $(DRAWN); do \
@@ -63,6 +64,12 @@ build/gds/naksar_bootstrap.gds: layout/naksar_bootstrap.tcl layout/common.tcl
 	    || { tail -n 30 magic_bootstrap.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
 
+# The pair of switches: the drawn switch read back and placed twice (its own script and run).
+build/gds/naksar_sampler.gds: layout/naksar_sampler.tcl layout/common.tcl build/gds/naksar_bootstrap.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_sampler.tcl > magic_sampler.log 2>&1 \
+	    || { tail -n 30 magic_sampler.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
+
 # The docs' pictures, made by one script (docs/plots.py; its header says what each is made from)
 # from the build's own output: the layout from build/gds/, the others from a signoff run's folder,
 # RUNS (build/signoff/naksar, that of `signoff run signoff/naksar.toml`, by default). The script
@@ -72,7 +79,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 RUNS        ?= build/signoff/naksar
 PLOTPY      := build/plotenv/bin/python
 PLOTS       ?= layout offset
-plots: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds $(PLOTPY)
+plots: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_sampler.gds $(PLOTPY)
 	$(PLOTPY) docs/plots.py --runs $(RUNS) $(PLOTS)
 $(PLOTPY):
 	$(PYTHON_EXE) -m venv --system-site-packages build/plotenv

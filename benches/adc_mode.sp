@@ -11,6 +11,7 @@ naksar adc_mode: en falls mid-conversion and rises in the clock's low phase (des
 * 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
 * (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
+.include $ROOT/spice/naksar_sampler.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
 

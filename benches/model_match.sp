@@ -17,6 +17,7 @@ naksar model_match: the whole converter on transistors at the eight inputs of mo
 * 0.2 ns the codes were the same at every corner, and on four of adc_dc's mismatch draws
 * (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
+.include $ROOT/spice/naksar_sampler.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
 

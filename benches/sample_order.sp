@@ -15,6 +15,7 @@ naksar sample_order: at sample's fall, the switches off before the preamp reconn
 * that is off (or on) already 1 ns before sample falls counts from that instant (the preamp's gates
 * float while isolated, so the short's PMOS can be off all along).
 .include $ROOT/spice/naksar_comparator.spice
+.include $ROOT/spice/naksar_sampler.spice
 .include $ROOT/spice/naksar_core.spice
 
 vdd vdd 0 {vdd}
@@ -41,7 +42,7 @@ xcore vinp vinn vref ibias clk en len sample
 + cmp vdd 0 naksar_core
 
 .control
-save v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n) v(xcore.xswp.gate) v(xcore.xswn.gate)
+save v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n) v(xcore.xsw.xswp_gate) v(xcore.xsw.xswn_gate)
 + v(xcore.xcmp.xpre_iso) v(xcore.xcmp.xpre_isob) v(xcore.xcmp.xpre_sh) v(xcore.xcmp.xpre_shb)
 + v(xcore.xcmp.xpre_gp) v(xcore.xcmp.xpre_gn) v(xcore.sample_i)
 let vdlist = vector(3)
@@ -59,8 +60,8 @@ while k < 3
   * elementwise min and max of two vectors
   let lo_p = (v(vinp) + v(xcore.top_p) - abs(v(vinp) - v(xcore.top_p)))/2
   let lo_n = (v(vinn) + v(xcore.top_n) - abs(v(vinn) - v(xcore.top_n)))/2
-  let ov_swp = v(xcore.xswp.gate) - lo_p
-  let ov_swn = v(xcore.xswn.gate) - lo_n
+  let ov_swp = v(xcore.xsw.xswp_gate) - lo_p
+  let ov_swn = v(xcore.xsw.xswn_gate) - lo_n
   let gp = v(xcore.xcmp.xpre_gp)
   let gn = v(xcore.xcmp.xpre_gn)
   let tp = v(xcore.top_p)

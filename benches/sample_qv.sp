@@ -18,6 +18,7 @@ naksar sample_qv: top-plate charge against the differential input, Q(Vd) (design
 * copy (1 ns) read the N side's charge at 0 V 2.4 fC (0.09 LSB) off and model_sndr fell by up to
 * 0.3 dB at ss_cold (docs/failures.md, "time points through the turn-off").
 .include $ROOT/spice/naksar_comparator.spice
+.include $ROOT/spice/naksar_sampler.spice
 .include $ROOT/spice/naksar_core.spice
 
 vdd vdd 0 {vdd}

@@ -14,6 +14,7 @@
 * Prints cp_p_ff, cp_n_ff, cp_max_ff (the row, against the plan's 0.65 pF a side), carray_ff and
 * cp_share_pct = cp_max / (1200 x 9.2 fF) x 100, the plan's measure (at most 5.9% of the nominal array).
 .include $ROOT/spice/naksar_comparator.spice
+.include $ROOT/spice/naksar_sampler.spice
 .include $ROOT/spice/naksar_core.spice
 vdd vdd 0 {vdd}
 vsam sample 0 0
@@ -30,12 +31,11 @@ vtp ntp 0 dc 0.9 ac 0.5
 vtn ntn 0 dc 0.9 ac 0.5 180
 vmp ntp top_p 0
 vmn ntn top_n 0
-xswp vinp top_p sample vdd 0 naksar_bootstrap
-xswn vinn top_n sample vdd 0 naksar_bootstrap
+xsw vinp vinn top_p top_n sample vdd 0 naksar_sampler
 xcmp top_p top_n clk en len sample ibias cmp cmp_n vdd 0 naksar_comparator
 cwp top_p 0 {cwire_top}
 cwn top_n 0 {cwire_top}
-.nodeset v(xswp.gate)=0 v(xswp.px)={vdd} v(xswn.gate)=0 v(xswn.px)={vdd}
+.nodeset v(xsw.xswp_gate)=0 v(xsw.xswp_px)={vdd} v(xsw.xswn_gate)=0 v(xsw.xswn_px)={vdd}
 * one DAC side alone: its top plate held as above, its bottom plates at the start pattern
 vref vref 0 {vref}
 vta nta 0 dc 0.9 ac 0.5
@@ -54,9 +54,9 @@ foreach cm 0.9 0.99 1.125
   alter vtp dc = $cm
   alter vtn dc = $cm
   op
-  let g = v(xswp.gate)
-  if v(xswn.gate) > g
-    let g = v(xswn.gate)
+  let g = v(xsw.xswp_gate)
+  if v(xsw.xswn_gate) > g
+    let g = v(xsw.xswn_gate)
   end
   if g > gate_max_v
     let gate_max_v = g

@@ -2,9 +2,10 @@
 
     python docs/plots.py [--runs DIR] WHAT...
 
-    layout      docs/layout.png: the drawn comparator and sampling switch, from the GDS that `make layout` writes
-                (build/gds/naksar_preamp.gds and build/gds/naksar_latch.gds), both cells side by
-                side at one scale, every layer of the kit's KLayout layer table
+    layout      docs/layout.png: the drawn comparator and the pair of sampling switches, from the GDS
+                that `make layout` writes (build/gds/naksar_comparator.gds and
+                build/gds/naksar_sampler.gds), side by side at one scale, every layer of the kit's
+                KLayout layer table
     logic       docs/logic_layout.png: the logic block as the OpenROAD flow placed and routed it, from
                 the flow bench's final GDS under DIR/spec/flow/tt/ (6_final.gds)
     offset      docs/offset_hist.png: the comparator's input offset of the 40 mismatch seeds at tt,
@@ -36,12 +37,12 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-DRAWN = ["naksar_comparator", "naksar_bootstrap"]
+DRAWN = ["naksar_comparator", "naksar_sampler"]
 
 
 def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
     """The drawn cells in one view, 5 um apart: the comparator (preamp and latch as placed), then the
-    sampling switch."""
+    pair of sampling switches (the switch placed twice, the N side mirrored)."""
     import klayout.db as db
     core = db.Layout()
     top = core.create_cell("naksar_comparator_core")

@@ -4,9 +4,10 @@
 #         ../../layout/naksar_bootstrap.tcl
 # Devices come from the kit's generators (magic::gencell sky130::...); every wire, via, tap, well and
 # label is drawn here. Ports are labelled on metal in the cell's top, in the schematic's names, and
-# so is every inner net that a bench probes (bb bt gate px q sb sbd sd1 sx sy). naksar_core's netlist
-# uses this one cell for both sides (xswp, xswn); the core's drawing, not made yet, is to place it
-# twice, the N side mirrored.
+# so is every inner net that a bench probes (bb bt gate px q sb sbd sd1 sx sy). The converter's two
+# switches are this one cell placed twice, the N side mirrored (naksar_sampler,
+# layout/naksar_sampler.tcl, which reads this GDS back unchanged and relies on the rails, sample's
+# track and the ports where this script puts them).
 #
 # Floorplan: an NMOS row (diffusions top-aligned at y = 0) under a PMOS row (bottom-aligned at yP),
 # with a routing channel between them: each terminal goes by a metal2 stub to its net's metal3

@@ -6,8 +6,8 @@
 * each bottom-plate control through its DAC pre-driver, so that their edges draw from vdd.
 *
 * Estimated wire loads of blocks not yet drawn (architecture: top plate 3% of the array). The
-* comparator's cells are drawn and extracted (their 5 fF estimates are gone); the switches and the
-* DAC are not, so the top plate keeps its estimate.
+* comparator and the pair of switches are drawn and extracted (the comparator's 5 fF estimates are
+* gone); the DAC and the routes that join the blocks are not, so the top plate keeps its estimate.
 *
 * Ports: vinp vinn vref ibias clk en len sample bp[13:0] bn[13:0] cmp vdd vss; bit k of bp/bn is
 * weight k in decision order (k = 0 is the 450, k = 13 the 1): 1 = bottom plate at vref.
@@ -38,9 +38,8 @@ xben     en     en_i     vdd vss naksar_linebuf
 xblen    len    len_i    vdd vss naksar_linebuf
 xbsample sample sample_i vdd vss naksar_linebuf
 
-* sampling switches: input to top plate
-xswp vinp top_p sample_i vdd vss naksar_bootstrap
-xswn vinn top_n sample_i vdd vss naksar_bootstrap
+* sampling switches, input to top plate: the drawn pair (spice/naksar_sampler.spice), one switch a side
+xsw vinp vinn top_p top_n sample_i vdd vss naksar_sampler
 
 * DAC sides
 xdacp top_p bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd vss naksar_cdac

@@ -31,7 +31,8 @@ only, from a balanced start. The datasheet is `docs/datasheet.md`.
 
 | block | drawn | file | what it is |
 |---|---|---|---|
-| naksar_bootstrap | yes, 3107 um2 | xschem/, layout/naksar_bootstrap.tcl | bootstrapped NMOS sampling switch (top-plate sampling), its gate driven by a latch floating on the boot capacitor; its main devices in an isolated p-well that follows the boot capacitor's bottom plate; one cell for both sides (xswp, xswn in naksar_core) |
+| naksar_bootstrap | yes, 3107 um2 | xschem/, layout/naksar_bootstrap.tcl | bootstrapped NMOS sampling switch (top-plate sampling), its gate driven by a latch floating on the boot capacitor; its main devices in an isolated p-well that follows the boot capacitor's bottom plate |
+| naksar_sampler | yes, 6281 um2 | spice/, layout/naksar_sampler.tcl | the converter's two switches as one pair: naksar_bootstrap placed twice, the N side mirrored, sample, vdd and vss joined across the axis (xsw in naksar_core) |
 | naksar_cdac | no | xschem/ | one DAC side: 14 cap_mim_m3_1 weights, each bottom plate driven by a vdd pre-driver and a vref/vss inverter |
 | naksar_preamp | yes, 3725 um2 | xschem/, layout/naksar_core.tcl | isolation switches and gate short (reconnect after a delay, once the sampling switch is off), resistor-loaded NMOS pair with cross-coupled neutralization capacitors |
 | naksar_latch | yes, 319 um2 | xschem/, layout/naksar_core.tcl | StrongARM latch evaluating while clk is low and len high, buffered into a NAND SR latch |
@@ -186,12 +187,13 @@ makes the datasheet's pictures from the build and a signoff run's folder (`RUNS=
 
 ## Tree
 
-`xschem/` leaf cells and symbols; `spice/` the levels above (naksar_comparator, naksar_core,
+`xschem/` leaf cells and symbols; `spice/` the levels above (naksar_comparator, naksar_sampler, naksar_core,
 naksar_top with its logic in d_cosim, naksar_top_gates with its logic as the kit's cells on
 transistors, and the generator of the gate netlist's SPICE); `benches/` one deck a bench (and the
 post scripts, the model's bench script); `rtl/` the logic and its bench; `model/` the real-number
 model and its harness; `layout/` one script a drawn cell (naksar_core.tcl for the comparator's
-cells, naksar_bootstrap.tcl) and their common procedures (common.tcl); `flow/` the logic's
+cells, naksar_bootstrap.tcl, naksar_sampler.tcl for the pair of switches) and their common
+procedures (common.tcl); `flow/` the logic's
 synthesis (Yosys) and its OpenROAD set-up; `tests/` the weight-table test, `tests/faults/` the
 planted-bug patches; `signoff/` the two configurations (naksar.toml, drawn.toml), the locked
 limits and `pending`; `docs/` the datasheet, its plots and their script, every row's values
