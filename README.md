@@ -25,7 +25,7 @@ only, from a balanced start. The datasheet is `docs/datasheet.md`.
          +--------+      +---------------+         +->| naksar_comparator            |
  vinn -->| boot_n |----->| cdac (N side) |--top_n---->| preamp (R load) -> latch, SR |
          +--------+      +---------------+            +----^-------------------------+
-           drawn           schematic                       ibias         drawn
+   naksar_sampler, drawn   schematic                       ibias         drawn
  (source 0 to 2 kohm on each input)
 ```
 
@@ -48,18 +48,15 @@ gives SNDR, DNL and INL over mismatch draws.
 
 ## Results
 
-Every figure in this section is from the CI run of commit 76b8d41 (`.ci/run` on a clean clone,
-empty HOME, 8 cores, 3943 s), which ran `signoff run signoff/drawn.toml` (the drawn cells:
+Every figure in this section is from the CI run of commit e89f390 (`.ci/run` on a clean clone,
+empty HOME, 8 cores, 1377 s), which ran `signoff run signoff/drawn.toml` (the drawn cells:
 DRC, LVS, extraction, one row on each block alone) and `signoff run signoff/naksar.toml` (every row
 of the specification and of the project) at the specification's corners: tt (1.8 V, 27 C),
 ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The
 bench named is the deck or command that printed the figure. Both ended SIGNOFF PASS;
 `signoff/pending` is empty. Every row with its values: `docs/results.md` (generated from that run
-by `docs/results_table.py`). The commits after 76b8d41 change documents, move a layout procedure
-into layout/common.tcl (the same GDS, by KLayout's LayoutDiff), share a script's reader of the
-kit's pin directions, and give three of sw_stress's threshold replicas one finger's width (its
-rows the same to the printed digit at every corner: `signoff sim signoff/naksar.toml sw_stress`);
-no circuit.
+by `docs/results_table.py`). The commit after e89f390 changes documents only: these figures, the
+plots and docs/results.md from that run.
 
 The specification's rows:
 
@@ -68,8 +65,8 @@ The specification's rows:
 | dc_code_error, six DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.6 | 0.4 |
 | comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
 | decision_time, 1 mV beyond the trip point (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
-| supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | 53.4 | | | |
-| model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.42 to 61.63 | 61.41 to 61.67 | 61.26 to 61.53 | 61.31 to 61.54 |
+| supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | 53.3 | | | |
+| model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.45 to 61.63 | 61.44 to 61.68 | 61.27 to 61.51 | 61.31 to 61.54 |
 | model_dnl, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.31 | | | |
 | model_missing_codes, 20 draws | model_dnl | 0 | 0 | | | |
 | model_vs_transistors, raw codes at 8 inputs (LSB) | model_match | <= 1 | 0 | | | |
@@ -81,16 +78,16 @@ The main rows of the project (design reviews R, S, C and D: `docs/review.md`):
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | 0 V converts to (R1) | adc_dc | 598 to 602 | 600 | 600 | 600 | 600 |
-| code error / 0 V with mismatch, 5 draws (C2) | adc_dc | <= 2 / 596 to 604 | 0.0 to 0.6 / 599 to 601 | 0.0 to 1.0 / 599 to 601 | | |
+| code error / 0 V with mismatch, 5 draws (C2) | adc_dc | <= 2 / 596 to 604 | 0.0 to 0.6 / 599 to 601 | 0.0 to 0.4 / 599 to 601 | | |
 | -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 33 / 1167 | 36 / 1164 | 36 / 1164 | 30 / 1171 |
 | -1.2 V / +1.2 V convert to (over-range) | adc_range | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 |
 | done in a conversion cut by en / next code after en rises, against before (LSB) (R6) | adc_mode | 0 / <= 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | first code after a supply ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |
 | comparator offset, mean +- 3 sigma of 40 seeds (mV) (C2) | comp_offset | within +-6 | -2.27 to +2.07 | -2.21 to +2.06 | -2.30 to +2.10 | -2.47 to +2.19 |
-| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.02 | 0.01 | 0.13 | 0.03 |
+| top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.02 | 0.01 | 0.15 | 0.02 |
 | top-plate capacitance outside the weights, largest over CM (fF) (C6, D2) | top_plate | <= 650 | 489 | 416 | 480 | 538 |
 | preamp bandwidth at CM 0.89 V (MHz) (D2) | preamp_ac | >= 30 | 42.7 | 41.6 | 34.0 | 48.5 |
-| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 15.8 | 17.2 | 19.4 | 15.0 |
+| switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 15.7 | 17.2 | 19.3 | 15.0 |
 | switch: p-well forward bias, ideal source / 1 kohm (V) (D3) | sw_stress | <= 0.3 | 0.097 / 0.136 | 0.101 / 0.124 | 0.056 / 0.093 | 0.101 / 0.145 |
 | switch: settled error at 250 ns through 2 kohm, the largest source (LSB) (D3) | sw_stress | <= 0.1 | 0.029 | 0.029 | 0.047 | 0.068 |
 | switch: largest Vgs, Vgd, Vds of any device, 1 kohm (V) (R4) | sw_stress | <= 1.95 | 1.840 | 1.749 | 1.741 | 1.930 |
@@ -108,11 +105,12 @@ rating, not by the design.)
 On the drawn cells alone (`signoff run signoff/drawn.toml`, the same run): decision time of a 1 mV
 overdrive 0.82 / 1.54 / 1.71 / 0.62 ns and the switch's gate in hold
 0.004 / 0.005 / 0.012 / 0.003 V (tt, ss_cold, ss_hot, ff_hot); DRC (KLayout and Magic), LVS
-and extraction pass for naksar_preamp, naksar_latch, naksar_comparator and naksar_bootstrap.
+and extraction pass for naksar_preamp, naksar_latch, naksar_comparator, naksar_bootstrap and
+naksar_sampler.
 
-The supply current at tt, 53.4 uA (adc_power): logic 11.3 uA (a lower
+The supply current at tt, 53.3 uA (adc_power): logic 11.3 uA (a lower
 bound: Known limits), the rest the analog core, the reference and the bench's 10 uA bias (the
-datasheet's table). The model: SFDR at least 77.1 dB and ENOB at least 9.88 bits in every draw.
+datasheet's table). The model: SFDR at least 75.9 dB and ENOB at least 9.88 bits in every draw.
 
 Tightest margins (docs/results.md lists every row under 10%), each the least distance of any
 value from the limit as a share of it:
@@ -121,7 +119,7 @@ value from the limit as a share of it:
 |---|---|---|---|---|
 | sw_vgs_max, sw_vgd_max, sw_vds_max, sw_vgb_nochan (and at an ideal source) | <= 1.95 V | 1.930 V (ff_hot) | 1.0% | the supply and the rating: vdd is 1.9 V at ff_hot, so a device across the supply sees 1.9 V; the switch's peaks sit 30 mV over it |
 | full_scale_high, +1.1 V converts to | <= 1190 | 1171 (ff_hot) | 1.6% | the gain at ff_hot, 519 codes/V (the capacitors low): 19 codes, 37 mV of input, before the row's limit |
-| model_sndr, worst of 20 draws | >= 58 dB | 61.26 dB (ss_hot) | 5.6% | the comparator's noise estimate and the capacitor mismatch |
+| model_sndr, worst of 20 draws | >= 58 dB | 61.27 dB (ss_hot) | 5.6% | the comparator's noise estimate and the capacitor mismatch |
 | dac_reference_current | <= 6 uA | 5.37 uA (tt) | 10.5% | the DAC's switching charge at 500 kS/s |
 | preamp_current | <= 40 uA | 34.87 uA (ff_hot) | 12.8% | the tail of 25 uA that keeps the preamp's bandwidth with the comparator's route |
 | preamp_bw_089 | >= 30 MHz | 34.01 MHz (ss_hot) | 13.4% | the loads and the route to the latch |
@@ -187,15 +185,14 @@ makes the datasheet's pictures from the build and a signoff run's folder (`RUNS=
 
 ## Tree
 
-`xschem/` leaf cells and symbols; `spice/` the levels above (naksar_comparator, naksar_sampler, naksar_core,
-naksar_top with its logic in d_cosim, naksar_top_gates with its logic as the kit's cells on
-transistors, and the generator of the gate netlist's SPICE); `benches/` one deck a bench (and the
-post scripts, the model's bench script); `rtl/` the logic and its bench; `model/` the real-number
-model and its harness; `layout/` one script a drawn cell (naksar_core.tcl for the comparator's
-cells, naksar_bootstrap.tcl, naksar_sampler.tcl for the pair of switches) and their common
-procedures (common.tcl); `flow/` the logic's
-synthesis (Yosys) and its OpenROAD set-up; `tests/` the weight-table test, `tests/faults/` the
-planted-bug patches; `signoff/` the two configurations (naksar.toml, drawn.toml), the locked
-limits and `pending`; `docs/` the datasheet, its plots and their script, every row's values
-(`results.md`) and their script, the review table (`review.md`), the design failures
-(`failures.md`); `.ci/run`.
+`xschem/` leaf cells and symbols; `spice/` the levels above (naksar_comparator, naksar_sampler,
+naksar_core, naksar_top with its logic in d_cosim, naksar_top_gates with its logic as the kit's
+cells on transistors, and the generator of the gate netlist's SPICE); `benches/` one deck a bench
+(and the post scripts, the model's bench script); `rtl/` the logic and its bench; `model/` the
+real-number model and its harness; `layout/` one script a drawn cell (naksar_core.tcl for the
+comparator's cells, naksar_bootstrap.tcl, naksar_sampler.tcl for the pair of switches) and their
+common procedures (common.tcl); `flow/` the logic's synthesis (Yosys) and its OpenROAD set-up;
+`tests/` the weight-table test, `tests/faults/` the planted-bug patches; `signoff/` the two
+configurations (naksar.toml, drawn.toml), the locked limits and `pending`; `docs/` the datasheet,
+its plots and their script, every row's values (`results.md`) and their script, the review table
+(`review.md`), the design failures (`failures.md`); `.ci/run`.

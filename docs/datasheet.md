@@ -85,20 +85,20 @@ drive each input through 1 kohm.
 
 ## Results
 
-Every figure below is from the CI run of commit 76b8d41 (`.ci/run` on a clean clone, 8 cores,
-whose `make test` ran `signoff run signoff/drawn.toml` and `signoff run signoff/naksar.toml` at the
-four corners; both SIGNOFF PASS); each row names the bench that printed it (a deck or command in
-`benches/`, `flow/`). The drawn cells (the comparator and the sampling switch) are simulated as
-extracted, with their wiring's capacitance; the DAC as a schematic. Every row of the project with
-its values is in `docs/results.md`.
+Every figure below is from the CI run of commit e89f390 (`.ci/run` on a clean clone, 8 cores, whose
+`make test` ran `signoff run signoff/drawn.toml` and `signoff run signoff/naksar.toml` at the four
+corners; both SIGNOFF PASS); each row names the bench that printed it (a deck or command in
+`benches/`, `flow/`). The drawn cells (the comparator and the pair of sampling switches) are
+simulated as extracted, with their wiring's capacitance; the DAC as a schematic. Every row of the
+project with its values is in `docs/results.md`.
 
 | row (specification) | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.6 | 0.4 |
 | comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
 | decision time, 1 mV overdrive (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
-| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 53.4 | | | |
-| model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.42 to 61.63 | 61.41 to 61.67 | 61.26 to 61.53 | 61.31 to 61.54 |
+| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 53.3 | | | |
+| model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.45 to 61.63 | 61.44 to 61.68 | 61.27 to 61.51 | 61.31 to 61.54 |
 | model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.31 | | | |
 | model missing codes, 20 draws | model_dnl | 0 | 0 | | | |
 | model against transistors, 8 DC inputs, raw codes (LSB) | model_match | <= 1 | 0 | | | |
@@ -112,8 +112,8 @@ Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V), that run
 | ss_hot | 87, 292, 498, 703, 908, 1113 | 513 |
 | ff_hot | 81, 289, 496, 704, 911, 1119 | 519 |
 
-Also from that run: SFDR of the model's sine at least 77.1 dB and ENOB at least 9.88 bits in
-every draw (model_sndr); INL at most 0.28 LSB (model_dnl); 0 V converts to 600 at every
+Also from that run: SFDR of the model's sine at least 75.9 dB and ENOB at least 9.88 bits in
+every draw (model_sndr); INL at most 0.22 LSB (model_dnl); 0 V converts to 600 at every
 corner (adc_dc); the model, with the block settings of model_sndr and model_dnl, and the
 transistor converter give the same raw codes at -1.1, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 and 1.1 V
 (33, 85, 291, 497, 703, 909, 1115 and 1167; gain 515.211 codes/V both; model_match); with
@@ -197,31 +197,40 @@ At 500 kS/s, tt (adc_power on naksar_top_gates and preamp_iq, in the CI run name
 | bias into ibias | 10.0 | the bench's bias source |
 | DAC reference (vref) | 5.7 | adc_power's i_vref_ua |
 | latch, sampling switches and DAC pre-drivers | 2.4 | the rest of the analog core's vdd (adc_power's i_core_ua, 26.4, less the preamp's 24.0) |
-| total | 53.4 | adc_power's i_supply_ua (limit 160) |
+| total | 53.3 | adc_power's i_supply_ua (limit 160) |
 
 ## The drawn core
 
-![The drawn comparator and sampling switch](layout.png)
+![The drawn comparator and the pair of sampling switches](layout.png)
 
-Drawn so far (by layout/naksar_core.tcl and layout/naksar_bootstrap.tcl, Magic scripts with the
-kit's device generators, `make layout`), each passing the kit's DRC (KLayout and Magic) and LVS, and each simulated in every bench that holds it
-as extracted, with its wiring's capacitance (signoff/drawn.toml and signoff/naksar.toml, that run):
+Drawn so far (by layout/naksar_core.tcl, layout/naksar_bootstrap.tcl and layout/naksar_sampler.tcl,
+Magic scripts with the kit's device generators, `make layout`), each passing the kit's DRC (KLayout
+and Magic) and LVS, and each simulated in every bench that holds it as extracted, with its wiring's
+capacitance (signoff/drawn.toml and signoff/naksar.toml, that run):
 
 | cell | area (um2) | extracted wiring (fF) | script |
 |---|---|---|---|
 | naksar_comparator (left): naksar_preamp and naksar_latch placed as used, the route between them | 4982 | 274 | layout/naksar_core.tcl |
 | naksar_preamp | 3725 | 214 | layout/naksar_core.tcl |
 | naksar_latch | 319 | 58 | layout/naksar_core.tcl |
-| naksar_bootstrap (right), one cell for both sides | 3107 | 190 | layout/naksar_bootstrap.tcl |
+| naksar_sampler (right): naksar_bootstrap placed twice, the N side mirrored | 6281 | 393 | layout/naksar_sampler.tcl |
+| naksar_bootstrap, one switch | 3107 | 190 | layout/naksar_bootstrap.tcl |
 
-The preamp's input pair is a cross-coupled quad of two-finger units with a dummy at each end of
-its rows, its loads eight strip pairs interleaved between dummies; the latch's NMOS and PMOS rows
-are mirror-symmetric about one axis and sit over the preamp, its inputs facing the preamp's
-outputs. The switch: its main device, the tie MX and the gate latch's NMOS in an isolated p-well
-inside a deep n-well at vdd (left), the boot capacitor (16 x 16 um) under it, the kick capacitor
-CK over the n-well at bt, then the turn-off path, the input buffer and the delay chain; taps
-inside, ports and the probed inner nets labelled on metal. The DAC arrays and the top-plate routes
-between the cells are not drawn yet.
+The preamp's input pair is a cross-coupled quad of two-finger units with a dummy at each end of its
+rows, its loads eight strip pairs interleaved between dummies; the latch's NMOS and PMOS rows are
+mirror-symmetric about one axis and sit over the preamp, its inputs facing the preamp's outputs. The
+switch: its main device, the tie MX and the gate latch's NMOS in an isolated p-well inside a deep
+n-well at vdd (left), the boot capacitor (16 x 16 um) under it, the kick capacitor CK over the
+n-well at bt, then the turn-off path, the input buffer and the delay chain; taps inside, ports and
+the probed inner nets labelled on metal. The pair places that one cell twice, the N side mirrored
+about a vertical axis, so that the two sides are alike device by device: the switches face each
+other with their delay chains, their boot domains (vin, vout) at the pair's outer ends; only vss,
+vdd and sample cross the axis. In the pair's extraction (signoff/drawn.toml's netlist of
+naksar_sampler, the capacitance on each net summed) every net of the P side has its N twin's
+capacitance to 1 aF, and the one capacitor between the two sides' own nets is 0.06 fF between their
+bb nodes (the MCB loads face each other across the axis); the pair's 393 fF of wiring is the two
+switches' 379 fF and 14 fF of the shared rails and sample's track. The DAC arrays and the top-plate
+routes between the cells are not drawn yet.
 
 ![The logic block, placed and routed](logic_layout.png)
 

@@ -60,7 +60,7 @@ lifts q from sx, two stages before the kick, and met the row at every corner in 
 ## The review of issues 6 and 7 (D1 to D6)
 
 Six items, each with the test or run that answers it. Figures are from the CI run of commit
-76b8d41 (`.ci/run` on a clean clone: `signoff run signoff/drawn.toml` and `signoff run
+e89f390 (`.ci/run` on a clean clone: `signoff run signoff/drawn.toml` and `signoff run
 signoff/naksar.toml`), the comparator and the sampling switch simulated as extracted from their
 drawing, the DAC as a schematic; every row's values are in docs/results.md.
 
@@ -71,4 +71,4 @@ drawing, the DAC as a schematic; every row's values are in docs/results.md.
 | D3 | the switch's p-well forward-biased from a stiff source (0.57 V with an ideal source at ff_hot) | naksar_bootstrap: MX, which ties the well to vin, weak (0.42/1) so that the well climbs slower than the top plate; a larger load on bb (MCB 24 x 2 um); CBK, 3 x 3 um from sy, takes bb down before the turn-off kick lifts it. sw_stress takes the source resistance as a parameter: rows at 1 mohm (an ideal source) and 1 kohm, and the settled error at 2 kohm, the largest source stated | sw_well_forward_stiff, sw_well_forward, sw_vgs_max_stiff (and Vgd, Vds, Vgb), sw_settle_source_max | met at every corner: forward bias 0.097 / 0.101 / 0.056 / 0.101 V (ideal source) and 0.136 / 0.124 / 0.093 / 0.145 V (1 kohm), limit 0.3; stress at most 1.93 V with an ideal source; through 2 kohm settled within 0.068 LSB (<= 0.1); the datasheet's operating conditions: 0 to 2 kohm |
 | D4 | the comparator's output went straight to about ten flip-flops | sar_ctrl captures cmp in one flip-flop, dec, and every use reads it (rtl/sar_ctrl.sv); flow/cmp_flops.py counts the flip-flops that cmp reaches in the synthesized and the routed netlists; RTL case cmp_at_edge (cmp turns 1 to 3 ps before, on and after the edge, both ways); gate-level bench, flow and adc_power re-run | logic_cmp_flops, flow_cmp_flops (1), logic_failures, logic_gates_failures, power_gate_code_error | met: 1 flip-flop in both netlists; RTL and gate benches 0 and 0 failures; routed setup slack 7.08 ns, hold 0.107 ns; adc_power 0 LSB code error |
 | D5 | the switch's turn-off was a race (CK's kick on px against MQA, which joined px to q) | removed by design: MQB, which joins q to bb, is gated by sample itself, so q is cut from bb three stages before the kick, and MCQ is gone, so the kick meets only q's few fF (scratch: with MQC and MQP both removed the switch still turned off at every corner); the switch alone held off in hold on the extraction, and with 20 mismatch draws a corner | sw_hold_off_mismatch (naksar.toml), switch_hold_off (drawn.toml) | met at every corner: gate at most 0.014 V in hold over 80 draws, vin 0.3-1.5 V (<= 0.1); 0.012 V on the drawn switch alone; turn-off 1.26 / 1.77 / 1.63 / 0.95 ns. sample_qv keeps its time points through the turn-off, now for the turn-off's charge at the model's 1 ns step (without them model_sndr fell by up to 0.3 dB at ss_cold); adc_power dropped its (the same codes, supply within 0.04%; docs/failures.md) |
-| D6 | README and datasheet told how the work went and cited runs other than the head's | README: what the IP is, the block diagram, the specification's rows, the main project rows, the tightest margins, known limits, use; every row's values in docs/results.md, written by docs/results_table.py from the CI run; `make demo` runs adc_dc once at tt with `--samples 0` and says what it runs while it runs | none (documents) | README, datasheet and this table name the CI run of 76b8d41; `make demo` took 3 minutes at tt on one core |
+| D6 | README and datasheet told how the work went and cited runs other than the head's | README: what the IP is, the block diagram, the specification's rows, the main project rows, the tightest margins, known limits, use; every row's values in docs/results.md, written by docs/results_table.py from the CI run; `make demo` runs adc_dc once at tt with `--samples 0` and says what it runs while it runs | none (documents) | README, datasheet and this table name the CI run of e89f390; `make demo` took 3 minutes at tt on one core |
