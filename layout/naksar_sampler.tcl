@@ -50,7 +50,13 @@ rect m1 68.5 -5.25 [expr {$X0 - 68.5}] -4.75
 # vdd: the rails run on from the n-wells' ends, over the NMOS-only part of each switch (no metal1
 # there at that height), and joined
 rect m1 44.5 14.15 [expr {$X0 - 44.5}] 14.65
-# sample: each track run out along its own row to the other's
+# sample: each track run out along its own row to the other's. On its way the track crosses the
+# channel's metal2 stubs of the chain and the bb load, so that the pair's extraction gives sample
+# more coupling than the one switch's: to bb 1.81 fF (0.34 alone), sd1 0.91, sbd 0.53, sb 0.64 (0.13),
+# sx 1.33 (1.14), sy 0.35 (0.16) a side. sx, sy, sb, sd1 and sbd are stages of sample's own buffer
+# and delay chain, each driven by an inverter; bb carries about 1 pF (CB, MCB, CBK). Every row on the
+# pair's extraction is met with it (docs/results.md). A route round the cells in metal4 would have
+# to cross the MIM capacitors' metal4 risers.
 wire m3 0.3 20.9 1.7 [expr {$X0 - 20.9}] 1.7
 
 # ---- ports --------------------------------------------------------------------------------------

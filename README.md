@@ -48,15 +48,15 @@ gives SNDR, DNL and INL over mismatch draws.
 
 ## Results
 
-Every figure in this section is from the CI run of commit e89f390 (`.ci/run` on a clean clone,
-empty HOME, 8 cores, 1377 s), which ran `signoff run signoff/drawn.toml` (the drawn cells:
-DRC, LVS, extraction, one row on each block alone) and `signoff run signoff/naksar.toml` (every row
-of the specification and of the project) at the specification's corners: tt (1.8 V, 27 C),
-ss_cold (1.7 V, -40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The
-bench named is the deck or command that printed the figure. Both ended SIGNOFF PASS;
-`signoff/pending` is empty. Every row with its values: `docs/results.md` (generated from that run
-by `docs/results_table.py`). The commit after e89f390 changes documents only: these figures, the
-plots and docs/results.md from that run.
+Every figure in this section is from the CI run of commit e89f390 (`.ci/run` on a clean clone, empty
+HOME, 8 cores, 1377 s), which ran `signoff run signoff/drawn.toml` (the drawn cells: DRC, LVS,
+extraction, one row on each block alone) and `signoff run signoff/naksar.toml` (every row of the
+specification and of the project) at the specification's corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
+-40 C, R and C high), ss_hot (1.7 V, 125 C, high), ff_hot (1.9 V, 125 C, low). The bench named is
+the deck or command that printed the figure. Both ended SIGNOFF PASS; `signoff/pending` is empty.
+Every row with its values: `docs/results.md` (generated from that run by `docs/results_table.py`).
+The commits after e89f390 change documents (these figures, the plots and docs/results.md from that
+run) and a comment in layout/naksar_sampler.tcl (the same GDS, by KLayout's LayoutDiff).
 
 The specification's rows:
 

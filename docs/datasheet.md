@@ -229,8 +229,11 @@ vdd and sample cross the axis. In the pair's extraction (signoff/drawn.toml's ne
 naksar_sampler, the capacitance on each net summed) every net of the P side has its N twin's
 capacitance to 1 aF, and the one capacitor between the two sides' own nets is 0.06 fF between their
 bb nodes (the MCB loads face each other across the axis); the pair's 393 fF of wiring is the two
-switches' 379 fF and 14 fF of the shared rails and sample's track. The DAC arrays and the top-plate
-routes between the cells are not drawn yet.
+switches' 379 fF and 14 fF of the shared rails and sample's track. That track, run along its row
+through each switch to the axis, crosses the channel's stubs: in the pair sample couples to each
+side's bb by 1.8 fF (0.3 fF in the one switch) and to the delay chain's nodes by at most 1.3 fF
+(layout/naksar_sampler.tcl). The DAC arrays and the top-plate routes between the cells are not drawn
+yet.
 
 ![The logic block, placed and routed](logic_layout.png)
 
