@@ -9,7 +9,7 @@
 # whatever one side's drawing adds to its top plate the other's adds too.
 # The switches face each other with their right-hand ends (the delay chain and MCB, over the
 # substrate): the boot domains, with vin and vout, are at the pair's outer ends, where each side's
-# DAC array is to lie, and the deep n-wells are 112 um apart. Across the axis run only the nets the
+# DAC array is to lie, and the deep n-wells are 113 um apart. Across the axis run only the nets the
 # two share: vss and vdd on their metal1 rails, sample on its metal3 track (each switch's track runs
 # out to the axis on its own row, which no other net of the cell uses). Ports are labelled in this
 # cell on metal drawn in it; signoff flattens the cell and keeps these labels, so the subcells' own
@@ -26,6 +26,9 @@ gds read [file join $out naksar_bootstrap.gds]
 load naksar_sampler
 
 # ---- the switch's outline and the nets that cross (naksar_bootstrap.tcl's geometry) -------------
+# Written here as numbers, read off build/gds/naksar_bootstrap.gds: should that script move a rail,
+# sample's track or a port, the joins and labels below miss their metal and the pair's LVS
+# (signoff/drawn.toml) fails.
 # its bounding box ends at x = 68.925 on the right; the vss rail (metal1, y = -5, 0.5 um) runs to
 # 68.76 and the vdd rail (metal1, y = 14.4, 0.5 um) to 44.76 (the n-well's end); sample's metal3
 # track is at y = 1.7, from 17.7 to 21.1

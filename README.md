@@ -56,7 +56,7 @@ specification and of the project) at the specification's corners: tt (1.8 V, 27 
 the deck or command that printed the figure. Both ended SIGNOFF PASS; `signoff/pending` is empty.
 Every row with its values: `docs/results.md` (generated from that run by `docs/results_table.py`).
 The commits after e89f390 change documents (these figures, the plots and docs/results.md from that
-run) and a comment in layout/naksar_sampler.tcl (the same GDS, by KLayout's LayoutDiff).
+run) and comments in layout/naksar_sampler.tcl (the same GDS, by KLayout's LayoutDiff).
 
 The specification's rows:
 
