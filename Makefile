@@ -9,8 +9,9 @@
 #                   build/synth/naksar_logic.spice, which naksar_top_gates (adc_power) runs
 #   make gate-bench the RTL bench on the gate netlist with the kit's cell models
 #   make layout     draw the comparator (naksar_preamp, naksar_latch, and naksar_comparator, the two
-#                   placed and wired), the sampling switch (naksar_bootstrap) and the pair of
-#                   switches (naksar_sampler) into build/gds/
+#                   placed and wired), the sampling switch (naksar_bootstrap), the pair of
+#                   switches (naksar_sampler), a DAC side (naksar_cdac, with its driver row
+#                   naksar_cdac_drv) and the assembled analog core (naksar_analog) into build/gds/
 #   make plots      the docs' pictures (docs/plots.py) from the build and a signoff run's folder
 #   make demo       convert the six DC inputs once at tt (no mismatch draws) and print codes and errors
 #   make test-logic the RTL bench, the same bench on the gate netlist and the product test of the
@@ -46,7 +47,8 @@ build/spice/%.spice: xschem/%.sch xschem/*.sym
 # drops the poly resistors' RPM layer (the script's end).
 DRAWN       := naksar_preamp naksar_latch naksar_comparator
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds build/gds/naksar_sampler.gds
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/naksar_bootstrap.gds build/gds/naksar_sampler.gds \
+        build/gds/naksar_cdac.gds build/gds/naksar_analog.gds
 $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
 	@for c in $(DRAWN); do \
@@ -68,6 +70,26 @@ build/gds/naksar_bootstrap.gds: layout/naksar_bootstrap.tcl layout/common.tcl
 build/gds/naksar_sampler.gds: layout/naksar_sampler.tcl layout/common.tcl build/gds/naksar_bootstrap.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_sampler.tcl > magic_sampler.log 2>&1 \
 	    || { tail -n 30 magic_sampler.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
+
+# A DAC side: its driver row, then the array with the row read back (each its own script and run;
+# the array's script also writes the weight map it drew, build/gds/naksar_cdac.map).
+build/gds/naksar_cdac_drv.gds: layout/naksar_cdac_drv.tcl layout/common.tcl
+	@mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_cdac_drv.tcl > magic_cdac_drv.log 2>&1 \
+	    || { tail -n 30 magic_cdac_drv.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
+build/gds/naksar_cdac.gds: layout/naksar_cdac.tcl layout/common.tcl build/gds/naksar_cdac_drv.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_cdac.tcl > magic_cdac.log 2>&1 \
+	    || { tail -n 30 magic_cdac.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
+
+# The analog core assembled: the pair of switches, the two DAC sides and the comparator, read back
+# and placed, with the routes between them (its own script and run).
+build/gds/naksar_analog.gds: layout/naksar_analog.tcl layout/common.tcl build/gds/naksar_sampler.gds \
+        build/gds/naksar_cdac.gds build/gds/naksar_comparator.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_analog.tcl > magic_analog.log 2>&1 \
+	    || { tail -n 30 magic_analog.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
 
 # The docs' pictures, made by one script (docs/plots.py; its header says what each is made from)

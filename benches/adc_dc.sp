@@ -15,6 +15,7 @@ naksar adc_dc: the whole converter on transistors, 6 DC inputs across the range,
 * (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_sampler.spice
+.include $ROOT/spice/naksar_analog.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
 

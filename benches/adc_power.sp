@@ -35,6 +35,7 @@ naksar adc_power: supply current at 500 kS/s with the logic's gates on transisto
 * cells that the deck uses into the run's cells.spice, each equal to the kit's.
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_sampler.spice
+.include $ROOT/spice/naksar_analog.spice
 .include $ROOT/spice/naksar_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/synth/naksar_logic.spice

@@ -10,6 +10,7 @@ naksar adc_range: full scale and over-range at every corner (design-review R5)
 * (docs/failures.md, CI time).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_sampler.spice
+.include $ROOT/spice/naksar_analog.spice
 .include $ROOT/spice/naksar_core.spice
 .include $ROOT/spice/naksar_top.spice
 

@@ -16,6 +16,7 @@ naksar sample_order: at sample's fall, the switches off before the preamp reconn
 * float while isolated, so the short's PMOS can be off all along).
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_sampler.spice
+.include $ROOT/spice/naksar_analog.spice
 .include $ROOT/spice/naksar_core.spice
 
 vdd vdd 0 {vdd}
@@ -42,9 +43,9 @@ xcore vinp vinn vref ibias clk en len sample
 + cmp vdd 0 naksar_core
 
 .control
-save v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n) v(xcore.xsw.xswp_gate) v(xcore.xsw.xswn_gate)
-+ v(xcore.xcmp.xpre_iso) v(xcore.xcmp.xpre_isob) v(xcore.xcmp.xpre_sh) v(xcore.xcmp.xpre_shb)
-+ v(xcore.xcmp.xpre_gp) v(xcore.xcmp.xpre_gn) v(xcore.sample_i)
+save v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n) v(xcore.xana.xsw_xswp_gate) v(xcore.xana.xsw_xswn_gate)
++ v(xcore.xana.xcmp_xpre_iso) v(xcore.xana.xcmp_xpre_isob) v(xcore.xana.xcmp_xpre_sh) v(xcore.xana.xcmp_xpre_shb)
++ v(xcore.xana.xcmp_xpre_gp) v(xcore.xana.xcmp_xpre_gn) v(xcore.sample_i)
 let vdlist = vector(3)
 let vdlist[0] = -1.1
 let vdlist[1] = 0
@@ -60,18 +61,18 @@ while k < 3
   * elementwise min and max of two vectors
   let lo_p = (v(vinp) + v(xcore.top_p) - abs(v(vinp) - v(xcore.top_p)))/2
   let lo_n = (v(vinn) + v(xcore.top_n) - abs(v(vinn) - v(xcore.top_n)))/2
-  let ov_swp = v(xcore.xsw.xswp_gate) - lo_p
-  let ov_swn = v(xcore.xsw.xswn_gate) - lo_n
-  let gp = v(xcore.xcmp.xpre_gp)
-  let gn = v(xcore.xcmp.xpre_gn)
+  let ov_swp = v(xcore.xana.xsw_xswp_gate) - lo_p
+  let ov_swn = v(xcore.xana.xsw_xswn_gate) - lo_n
+  let gp = v(xcore.xana.xcmp_xpre_gp)
+  let gn = v(xcore.xana.xcmp_xpre_gn)
   let tp = v(xcore.top_p)
   let tn = v(xcore.top_n)
-  let ov_isonp = v(xcore.xcmp.xpre_iso) - (tp + gp - abs(tp - gp))/2
-  let ov_isopp = (tp + gp + abs(tp - gp))/2 - v(xcore.xcmp.xpre_isob)
-  let ov_isonn = v(xcore.xcmp.xpre_iso) - (tn + gn - abs(tn - gn))/2
-  let ov_isopn = (tn + gn + abs(tn - gn))/2 - v(xcore.xcmp.xpre_isob)
-  let ov_shn = v(xcore.xcmp.xpre_sh) - (gp + gn - abs(gp - gn))/2
-  let ov_shp = (gp + gn + abs(gp - gn))/2 - v(xcore.xcmp.xpre_shb)
+  let ov_isonp = v(xcore.xana.xcmp_xpre_iso) - (tp + gp - abs(tp - gp))/2
+  let ov_isopp = (tp + gp + abs(tp - gp))/2 - v(xcore.xana.xcmp_xpre_isob)
+  let ov_isonn = v(xcore.xana.xcmp_xpre_iso) - (tn + gn - abs(tn - gn))/2
+  let ov_isopn = (tn + gn + abs(tn - gn))/2 - v(xcore.xana.xcmp_xpre_isob)
+  let ov_shn = v(xcore.xana.xcmp_xpre_sh) - (gp + gn - abs(gp - gn))/2
+  let ov_shp = (gp + gn + abs(gp - gn))/2 - v(xcore.xana.xcmp_xpre_shb)
   meas tran ts when v(xcore.sample_i)=0.9 fall=1
   * a device already off (or already on) just before sample falls takes that instant, 349 ns: a
   * switch or short that was never on is off from the start, an isolation device already on

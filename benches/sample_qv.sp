@@ -19,6 +19,7 @@ naksar sample_qv: top-plate charge against the differential input, Q(Vd) (design
 * 0.3 dB at ss_cold (docs/failures.md, "time points through the turn-off").
 .include $ROOT/spice/naksar_comparator.spice
 .include $ROOT/spice/naksar_sampler.spice
+.include $ROOT/spice/naksar_analog.spice
 .include $ROOT/spice/naksar_core.spice
 
 vdd vdd 0 {vdd}

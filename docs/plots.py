@@ -6,6 +6,10 @@
                 that `make layout` writes (build/gds/naksar_comparator.gds and
                 build/gds/naksar_sampler.gds), side by side at one scale, every layer of the kit's
                 KLayout layer table
+    weightmap   docs/cdac_map.png: the weight map of one DAC side as layout/naksar_cdac.tcl drew it, one
+                square a unit, coloured by weight, the dummy ring grey, from the map that script
+                writes beside its GDS (build/gds/naksar_cdac.map), with each weight's centroid
+                offset from the array's centre in unit pitches
     logic       docs/logic_layout.png: the logic block as the OpenROAD flow placed and routed it, from
                 the flow bench's final GDS under DIR/spec/flow/tt/ (6_final.gds)
     offset      docs/offset_hist.png: the comparator's input offset of the 40 mismatch seeds at tt,
@@ -81,6 +85,51 @@ def save_view(layout, top, out, width, stretch, margin):
     view.zoom_fit()
     box = top.bbox()
     view.save_image(out, width, int(width * box.height() / box.width() * stretch) + margin)
+
+
+def weightmap_png(out=os.path.join(ROOT, "docs", "cdac_map.png")):
+    """The DAC side's weight map: a square a unit (30 x 40 and the dummy ring), coloured by weight
+    index k, with a legend of each weight's units and its centroid's offset from the centre."""
+    import numpy as np
+    path = os.path.join(ROOT, "build", "gds", "naksar_cdac.map")
+    if not os.path.exists(path):
+        sys.exit(f"plots: {path} is missing (make layout)")
+    rows = table(path, 3)
+    cols = [int(c) for c, _, _ in rows]
+    rws = [int(r) for _, r, _ in rows]
+    c0, r0 = min(cols), min(rws)
+    grid = np.full((max(rws) - r0 + 1, max(cols) - c0 + 1), np.nan)
+    for c, r, k in rows:
+        grid[int(r) - r0, int(c) - c0] = int(k)
+    weights = [450, 281, 176, 110, 69, 43, 27, 17, 10, 7, 4, 3, 2, 1]
+    active = grid[1:-1, 1:-1]
+    ny, nx = active.shape
+    cy, cx = (ny - 1) / 2, (nx - 1) / 2
+    pyplot = plt()
+    cmap = pyplot.get_cmap("tab20", 14)
+    img = np.ma.masked_where(grid < 0, grid)
+    fig, ax = pyplot.subplots(figsize=(7.6, 5.4))
+    ax.imshow(np.where(grid < 0, 1, np.nan), cmap="Greys", vmin=0, vmax=4, origin="lower",
+              extent=(c0 - 0.5, c0 + grid.shape[1] - 0.5, r0 - 0.5, r0 + grid.shape[0] - 0.5))
+    ax.imshow(img, cmap=cmap, vmin=-0.5, vmax=13.5, origin="lower",
+              extent=(c0 - 0.5, c0 + grid.shape[1] - 0.5, r0 - 0.5, r0 + grid.shape[0] - 0.5))
+    handles = []
+    for k, w in enumerate(weights):
+        ys, xs = np.nonzero(active == k)
+        if len(xs) != w:
+            sys.exit(f"plots: {path}: weight {k} has {len(xs)} units, not {w}")
+        dx, dy = xs.mean() - cx, ys.mean() - cy
+        handles.append(pyplot.Rectangle((0, 0), 1, 1, color=cmap(k),
+                                        label=f"{w:3d} (k={k}): centroid {dx:+.3f}, {dy:+.3f}"))
+    ax.set_aspect(3.6 / 5.5)   # the units' pitch: 5.5 um across a row, 3.6 um up a column
+    ax.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7,
+              title="units: centroid off the centre\n(columns, rows)", title_fontsize=7)
+    ax.set_xlabel("column (dummy ring at -1 and 30)")
+    ax.set_ylabel("row (dummy ring at -1 and 40)")
+    ax.set_title("naksar_cdac: weight map of one side (layout/naksar_cdac.tcl)")
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plots: wrote {out}")
 
 
 def logic_png(runs, out=os.path.join(ROOT, "docs", "logic_layout.png"), width=700):
@@ -313,6 +362,8 @@ if __name__ == "__main__":
             layout_png()
         elif w == "logic":
             logic_png(a.runs)
+        elif w == "weightmap":
+            weightmap_png()
         elif w == "dnl":
             dnl_png(a.runs)
         elif w == "fft":

@@ -5,17 +5,10 @@
 * through transistors powered from vdd: clk, en, len and sample through the line buffers below,
 * each bottom-plate control through its DAC pre-driver, so that their edges draw from vdd.
 *
-* Estimated wire loads of blocks not yet drawn (architecture: top plate 3% of the array). The
-* comparator and the pair of switches are drawn and extracted (the comparator's 5 fF estimates are
-* gone); the DAC and the routes that join the blocks are not, so the top plate keeps its estimate.
-*
-* Ports: vinp vinn vref ibias clk en len sample bp[13:0] bn[13:0] cmp vdd vss; bit k of bp/bn is
-* weight k in decision order (k = 0 is the 450, k = 13 the 1): 1 = bottom plate at vref.
-
-* The estimated top-plate wiring of a side, 3% of the nominal array (0.03 x 1200 x 9.2 fF); it does
-* not scale with the MIM corner (design-review R5). A parameter, so that benches/top_plate.sp counts
-* the same estimate.
-.param cwire_top = 0.331p
+* The analog blocks are one drawn level, naksar_analog (spice/naksar_analog.spice, layout/naksar_analog.tcl):
+* the pair of switches, the two DAC sides and the comparator, placed and routed. Every bench that
+* holds naksar_core simulates that level's one flat extraction (signoff/naksar.toml): every cell with
+* its wiring and the top-plate routes between them, so no wire load is estimated here.
 
 * naksar_linebuf: one logic line into the core, two inverters from vdd (non-inverting).
 * First stage minimum-size so the line sees under 2 fF; second stage sized for about 0.3 pF of
@@ -38,17 +31,9 @@ xben     en     en_i     vdd vss naksar_linebuf
 xblen    len    len_i    vdd vss naksar_linebuf
 xbsample sample sample_i vdd vss naksar_linebuf
 
-* sampling switches, input to top plate: the drawn pair (spice/naksar_sampler.spice), one switch a side
-xsw vinp vinn top_p top_n sample_i vdd vss naksar_sampler
-
-* DAC sides
-xdacp top_p bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd vss naksar_cdac
-xdacn top_n bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd vss naksar_cdac
-
-* comparator: cmp = 1 when top_p > top_n ("above")
-xcmp top_p top_n clk_i en_i len_i sample_i ibias cmp cmp_n vdd vss naksar_comparator
-
-* estimated top-plate wiring (cwire_top above)
-cwire_p top_p vss {cwire_top}
-cwire_n top_n vss {cwire_top}
+* the analog core as drawn: switches, DAC sides, comparator (cmp = 1 when top_p > top_n)
+xana vinp vinn vref ibias clk_i en_i len_i sample_i
++ bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++ bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ cmp cmp_n top_p top_n vdd vss naksar_analog
 .ends naksar_core

@@ -702,3 +702,44 @@ design's figures are in the README's table of results.
 - Fix: one finger's width for each of the three replicas. Re-run at every corner (`signoff sim
   signoff/naksar.toml sw_stress -j 6`): every row the same to the printed digit (sw_vgb_nochan
   1.7376 to 1.9301 V, as in the CI run of 76b8d41).
+
+## naksar_cdac drawn: the MIM's spacing rules set the unit's pitch
+- Seen: a first array of the kit's 2 x 2 um units at 5.1 x 2.7 um with five metal2 tracks in each
+  column's gap: Magic's full rules flagged capm.2a (MIM to MIM 0.84 um; 0.7 between rows),
+  capm.11 (a MIM 1.34 um from any metal3 of another plate: every neighbouring unit's plate, and
+  the metal3 tab that carries each unit's via2), and metal2 spacing at the via pads (0.4 um pads on
+  tracks 0.42 apart).
+- Fix: the pitch from the rules, 5.5 um across (the tab ends 1.375 from the next MIM) and 3.6 um up
+  (1.4 from the next row's plate); narrow via2 pads (0.28 um, as the tracks). The kit's KLayout
+  deck writes its MIM rules on metal2 and via2 (capm.2b, capm.3, capm.11 there): no metal2 touches
+  a MIM's footprint, so both decks pass. The array is 30,636 um2 a side, the MIM 4 um2 of each
+  19.8 um2 place.
+
+## naksar_cdac drawn: the top plate's via4 over the unit's via3, and metal3's least area
+- Seen: Magic refused a via4 drawn on a unit's top-plate pad ("can't overlap those layers"): the
+  generator's via3 array fills the pad; and the driver outputs' via stacks had 0.11 um2 of metal3
+  (0.24 the least).
+- Fix: each column's strap runs 2.5 um on into the gap above the top row, where its via4 takes it
+  up to the metal5 bar; a 0.5 x 0.5 um metal3 pad on each stack.
+
+## naksar_cdac_drv drawn: three on the way (the driver row's script)
+- MRP0 drawn twice as wide: the generator's w is one finger's width, the schematic's W the total;
+  w = W / nf.
+- metal1 spacing: the NMOS drains' metal1 0.10 um from the vss rail (0.14); the NMOS row and every
+  band above it raised by 0.05 um.
+- b[k] open in LVS: the via joining b to the pre-driver's gates was centred half a grid step off
+  the 5 nm grid, its via1 rounded to 0.255 um and Magic wrote no cut; its centre snapped to 10 nm.
+
+## dac_cap: ngspice has no sum()
+- Seen: the weights' errors against their nominal took the side's unit as sum(wp)/1200: ngspice 45
+  stopped on "no such function as sum".
+- Fix: mean(wp) x 14 (14 weights).
+
+## dac_charge on the drawn array: its bit patterns were computed for the schematic's unit
+- Seen: `signoff sim signoff/naksar.toml dac_charge --corner tt` on the drawn DAC: i_ref_ua 7.75
+  (row at most 6) and resid_max_mv 5.43 (at most 1.9). Its bit lines were precomputed decisions for
+  a unit of 9.245 fF and 0.33 pF beside the array; the drawn unit is 10.08 fF (the MIM's 8.8 fF and
+  0.83 fF of each unit's own fringe, dac_cap at tt) and the array's top plate has 110 fF of its own,
+  so the fixed decisions were no longer a search, and the residues grew with the charge they moved.
+- Fix: benches/dac_charge_patterns.py, the plan's search on the charge model, which gives the deck's
+  old lines exactly for 9.245 fF and 330 fF; its lines for the drawn array in the deck.
