@@ -1,6 +1,9 @@
 naksar_bootstrap turn-off time
-* The DAC array is modelled as an ideal capacitor of 11.37 pF from vout to vss
-* (11.04 pF of array and 0.33 pF of wiring a side).
+* The DAC array is modelled by the kit's MIM of its 1200 units (one instance, m = mult = 1200, so
+* that it follows the corner's MIM and draws the array's mismatch) and a fixed 1.30 pF beside it,
+* from vout to vss: the drawn top plate at tt is 12.39 pF, 11.09 pF of MIM, 1.00 pF of the units'
+* own fringe that the extraction adds to the weights and 0.30 pF besides (benches/top_plate.sp:
+* carray_ff, cp_max_ff; benches/dac_cap.sp: cu_ff).
 * The source (1 kohm series) sits at vx; the cell starts in its hold state (gate low, px high),
 * tracks from 20 ns to 270 ns and sample falls at 270 ns (100 ps edges).
 * Definition: the main switch counts as off once its gate (node gate of the cell, v(x1.gate)) is
@@ -17,7 +20,8 @@ Vsrc src 0 {vx}
 Rsrc src vin 1k
 Vsam sample 0 PWL(0 0 20n 0 20.1n {vdd} 270n {vdd} 270.1n 0)
 X1 vin vout sample vdd vss naksar_bootstrap
-Cdac vout vss 11.37p
+xcdac vout vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1200 mult=1200
+cfix vout vss 1.30p
 .ic v(vout)={vx} v(x1.gate)=0 v(x1.px)={vdd}
 
 .save v(vdd) v(vin) v(vout) v(sample) v(x1.gate)

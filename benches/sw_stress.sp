@@ -1,6 +1,9 @@
 naksar_bootstrap stress and settling: full-scale steps both ways
-* The DAC array is modelled as an ideal capacitor of 11.37 pF from vout to vss
-* (11.04 pF of array and 0.33 pF of wiring a side).
+* The DAC array is modelled by the kit's MIM of its 1200 units (one instance, m = mult = 1200, so
+* that it follows the corner's MIM and draws the array's mismatch) and a fixed 1.30 pF beside it,
+* from vout to vss: the drawn top plate at tt is 12.39 pF, 11.09 pF of MIM, 1.00 pF of the units'
+* own fringe that the extraction adds to the weights and 0.30 pF besides (benches/top_plate.sp:
+* carray_ff, cp_max_ff; benches/dac_cap.sp: cu_ff).
 * The source resistance is the parameter rsrc, 1 kohm (the benches' source) unless a row sets it:
 * sw_well_forward_stiff runs at 1 mohm (an ideal source, as a buffer in front of the IP) and
 * sw_settle_source_max at 2 kohm (the largest source resistance that the IP takes).
@@ -46,7 +49,8 @@ Vsrc src 0 PWL(0 0.3 400n 0.3 401n 1.5 900n 1.5 901n 0.3 1400n 0.3 1401n 0.35 19
 Rsrc src vin {rsrc}
 Vsam sample 0 PULSE(0 {vdd} 10n 100p 100p 249.9n 500n)
 X1 vin vout sample vdd vss naksar_bootstrap
-Cdac vout vss 11.37p
+xcdac vout vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1200 mult=1200
+cfix vout vss 1.30p
 .ic v(vout)=0.3 v(x1.gate)=0 v(x1.px)={vdd}
 
 * Replicas for BSIM4's threshold of every device (the gate-to-bulk reading): the cell's nets

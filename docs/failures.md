@@ -743,3 +743,38 @@ design's figures are in the README's table of results.
   so the fixed decisions were no longer a search, and the residues grew with the charge they moved.
 - Fix: benches/dac_charge_patterns.py, the plan's search on the charge model, which gives the deck's
   old lines exactly for 9.245 fF and 330 fF; its lines for the drawn array in the deck.
+
+## dac_reference_current on the drawn DAC: three attempts, still over the plan's 6 uA
+- Seen: dac_charge at tt (`signoff sim signoff/naksar.toml dac_charge --corner tt`, patterns
+  recomputed for the drawn unit): 7.75 uA from vref against the plan's budget of 6 uA; the
+  schematic's DAC with the same patterns (`--schematic`) 5.36 uA.
+- Where it goes (the same run's deck by hand on edited copies of the extraction): without every
+  wiring capacitance of the DAC but those to the top plate (the units' own fringe, part of the
+  weights) 5.86 uA; without the capacitance between bottom plates of different weights 6.25 uA;
+  without the bottom plates' capacitance to the substrate 7.37 uA. A coupling between two bottom
+  plates is charged from vref when either moves while the other sits at vref or at 0, on rising and
+  falling steps, so it costs more than the same capacitance to the substrate.
+- Attempt 1: the tracks of a column as far apart as its five places allow (0.56 um instead of
+  0.14): 7.58 uA. The lateral coupling was not the main part.
+- Attempt 2: the last place (under no plate, only under the tabs of its own units) for the weight
+  whose track passes the most units of other weights, the metal3 tab only where a via needs it:
+  7.46 uA.
+- Attempt 3: the tracks on metal1 instead of metal2, further from the plates they pass under:
+  7.35 uA (the best, kept).
+- Analysis: the weights with their fringe alone, 5.86 uA, leave 0.14 uA for every bottom-plate
+  wire and plate of a 1200-unit array; the plates alone over the substrate (0.76 fF a unit in a
+  lone generated unit) exceed that. The row stays unmet and pending with 7.35 uA; the converter's
+  supply_current (160 uA, locked) is far from it.
+
+## sw_settle_source_max: the switch's benches loaded with the drawn array at its corner
+- Seen: the switch's benches held an ideal 11.37 pF (the schematic's array and the wiring estimate)
+  at every corner. The drawn top plate is 12.39 pF at tt (12.09 pF of weights, 0.30 pF besides,
+  top_plate), and its MIM part follows the kit's MIM corner (2.0 fF/um2 typical, -11% low,
+  +11.5% high).
+- Changed: a MIM of the 1200 units (m = mult = 1200) and 1.30 pF fixed from vout to vss, so the
+  load is the drawn array's at each corner. sw_stress with 2 kohm (`signoff sim
+  signoff/naksar.toml sw_stress --corner ss_hot`, then ff_hot): 0.32 LSB at ss_hot (13.7 pF),
+  0.048 at ff_hot (11.2 pF); with a fixed 12.39 pF, 0.1045 at ff_hot and 0.0615 at ss_cold.
+- Analysis: the error after 250 ns of tracking is about exp(-t / ((Rsrc + Ron) C)); at ss_hot it
+  reads as 7.5 time constants, and 0.1 LSB of a 1.1 V step needs 8.6: about 1.7 kohm at 13.7 pF.
+  Pending; the datasheet gives the source resistance that settles at every corner.
