@@ -2,10 +2,10 @@
 
     python docs/plots.py [--runs DIR] WHAT...
 
-    layout      docs/layout.png: the drawn comparator and the pair of sampling switches, from the GDS
-                that `make layout` writes (build/gds/naksar_comparator.gds and
-                build/gds/naksar_sampler.gds), side by side at one scale, every layer of the kit's
-                KLayout layer table
+    layout      docs/layout.png: the analog core as assembled (the pair of sampling switches, the two
+                DAC sides and the comparator, with the routes between them), from the GDS that
+                `make layout` writes (build/gds/naksar_analog.gds), every layer of the kit's KLayout
+                layer table
     weightmap   docs/cdac_map.png: the weight map of one DAC side as layout/naksar_cdac.tcl drew it, one
                 square a unit, coloured by weight, the dummy ring grey, from the map that script
                 writes beside its GDS (build/gds/naksar_cdac.map), with each weight's centroid
@@ -41,15 +41,15 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-DRAWN = ["naksar_comparator", "naksar_sampler"]
+DRAWN = ["naksar_analog"]
 
 
-def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=900):
-    """The drawn cells in one view, 5 um apart: the comparator (preamp and latch as placed), then the
-    pair of sampling switches (the switch placed twice, the N side mirrored)."""
+def layout_png(out=os.path.join(ROOT, "docs", "layout.png"), width=1100):
+    """The drawn cells in one view, 5 um apart: now the one assembled analog core, which holds every
+    other drawn cell as placed."""
     import klayout.db as db
     core = db.Layout()
-    top = core.create_cell("naksar_comparator_core")
+    top = core.create_cell("naksar_drawn")
     x = 0
     for name in DRAWN:
         gds = os.path.join(ROOT, "build", "gds", name + ".gds")

@@ -3,8 +3,8 @@
 # project's root through `make layout`, which runs it in build/layout/ after naksar_cdac_drv.tcl:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         ../../layout/naksar_cdac.tcl
-# The converter's two sides are this one cell placed twice, the N side mirrored (naksar_core's
-# layout script). The unit is the kit's generator's cap_mim_m3_1 of 2 x 2 um, as the schematic
+# The converter's two sides are this one cell placed twice, the N side mirrored
+# (layout/naksar_analog.tcl). The unit is the kit's generator's cap_mim_m3_1 of 2 x 2 um, as the schematic
 # simulates it (xschem/naksar_cdac.sch), generated once and placed 1344 times; the drivers are the
 # row that layout/naksar_cdac_drv.tcl draws, read back unchanged from build/gds/naksar_cdac_drv.gds.
 # The script also writes the weight map it drew, build/gds/naksar_cdac.map (one line a unit:
@@ -20,20 +20,24 @@
 #     metal4 pad;
 #   - the top plate: one metal4 strap down each column over the units' pads, joined by a metal5 bar
 #     over the top row. It crosses no bottom-plate route: the routes run under the metal3 plates.
-#   - each unit's bottom plate drops by one via2 to its weight's metal2 track in the column's gap
-#     (right of the unit's MIM, under a metal3 tab of the unit's own plate); the tracks run down the
-#     column to the channel. Under the plates they see only bottom plates; between two rows a track
-#     looks up at the gap between the plates, where the nearest top-plate metal is the column's
-#     strap 0.5 um aside and 1.4 um above: the coupling that remains from a route to the top plate
-#     adds to that route's weight (a route moves with its bottom plate), by fF against a unit's
-#     8.8 fF; the extraction carries it and dac_cap's weights include it.
+#   - each unit's bottom plate drops by a via stack to its weight's metal1 track in the column's
+#     gap (right of the unit's MIM; the two places right of the generator's plate under a metal3
+#     tab of the unit's own plate); the tracks run down the column to the channel. A track runs
+#     under the plates of the units below its weight's highest unit: under another weight's it
+#     couples two bottom plates, which costs charge from vref but moves no weight (both are driven).
+#     Between two rows a track looks up at the gap between the plates, where the nearest top-plate
+#     metal is the column's strap 0.5 um aside and 2 um above: what couples a route to the top plate
+#     adds to that route's weight (a route moves with its bottom plate); the extraction carries it,
+#     and dac_cap's weights include it. Each unit's own fringe (its bottom-plate metal4 strip beside
+#     its top-plate pad, the strap over its plate's edge) adds about 0.83 fF to every unit alike
+#     (dac_cap: 10.08 fF a unit against the MIM's 9.24 at tt), so it scales the weights together.
 #   - the channel lies below the array and its ring, away from any top-plate metal: its buses load
 #     the drivers only.
 #
 # The sizes that set the pitch (Magic's full rules and the kit's deck; see docs/failures.md): a MIM
 # 1.34 um from any metal3 of another plate (capm.11 in Magic), 0.84 from another MIM (capm.2a),
-# metal2 0.14 from a MIM; so the units sit 5.5 um apart across a row (room for five tracks at
-# 0.42 um) and 3.6 um apart up a column.
+# no metal1 edge under a MIM (the kit's deck, capm.10); so the units sit 5.5 um apart across a row
+# (room for five tracks at 0.42 um) and 3.6 um apart up a column.
 
 set out [file normalize [file join [pwd] .. gds]]
 file mkdir $out
@@ -62,7 +66,7 @@ set NC 30; set NR 40
 #   - the 176 and the 110 each take whole column thirds spread across the half (176 in columns 1,
 #     3, 5, 7, 9, 12; 110 in 0, 4, 8, 14), the 69 and 43 two columns each, the smaller weights the
 #     columns 10 and 11, near the centre;
-#   - at most five weights in a column, counting the centre block: five metal2 tracks fit in a gap;
+#   - at most five weights in a column, counting the centre block: five tracks fit in a gap;
 #   - the segments' order turns from column to column (rot below), so that no weight keeps to the
 #     bottom or the top of the array.
 set half {
@@ -132,9 +136,9 @@ set Px 5.5; set Py 3.6
 # the generator's unit about its origin: metal3 plate -1.93 .. 1.93 x -1.2 .. 1.2, MIM -1.73 .. 0.27
 # x -1 .. 1, top-plate pad (metal4) -1.535 .. 0.075 x -0.805 .. 0.805, bottom-plate strip (metal4)
 # 1.43 .. 1.91 x -1.14 .. 1.14
-# the tracks of a column: five metal2 tracks 0.28 um wide, 0.42 apart, from 0.55 right of the
-# unit's origin (0.14 from its MIM at 0.27 + 0.14 the track's half width); the unit's metal3 tab
-# reaches 2.395, over the last track's via (2.23 + 0.165), and stays 1.375 from the next MIM
+# the tracks of a column: five places 0.42 apart from 0.55 right of the unit's origin (clear of its
+# MIM at 0.27), each a metal1 track 0.26 um wide; a unit's metal3 tab, where its via needs one,
+# reaches 2.395, over the last place's via (2.23 + 0.165), and stays 1.375 from the next MIM
 set trk0 0.55; set trkP 0.42; set tab 2.395
 
 # ---- the floorplan's heights --------------------------------------------------------------------
