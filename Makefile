@@ -62,12 +62,14 @@ $(DRAWN:%=build/gds/%.gds) &: layout/naksar_core.tcl layout/common.tcl
 # The drawn sampling switch: its own script, its own Magic run (in build/layout/ too).
 build/gds/naksar_bootstrap.gds: layout/naksar_bootstrap.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_bootstrap.tcl > magic_bootstrap.log 2>&1 \
 	    || { tail -n 30 magic_bootstrap.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
 
 # The pair of switches: the drawn switch read back and placed twice (its own script and run).
 build/gds/naksar_sampler.gds: layout/naksar_sampler.tcl layout/common.tcl build/gds/naksar_bootstrap.gds
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_sampler.tcl > magic_sampler.log 2>&1 \
 	    || { tail -n 30 magic_sampler.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
@@ -76,10 +78,12 @@ build/gds/naksar_sampler.gds: layout/naksar_sampler.tcl layout/common.tcl build/
 # the array's script also writes the weight map it drew, build/gds/naksar_cdac.map).
 build/gds/naksar_cdac_drv.gds: layout/naksar_cdac_drv.tcl layout/common.tcl
 	@mkdir -p build/layout build/gds
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_cdac_drv.tcl > magic_cdac_drv.log 2>&1 \
 	    || { tail -n 30 magic_cdac_drv.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
 build/gds/naksar_cdac.gds: layout/naksar_cdac.tcl layout/common.tcl build/gds/naksar_cdac_drv.gds
+	@rm -f $@ build/gds/naksar_cdac.map
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_cdac.tcl > magic_cdac.log 2>&1 \
 	    || { tail -n 30 magic_cdac.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }
@@ -88,6 +92,7 @@ build/gds/naksar_cdac.gds: layout/naksar_cdac.tcl layout/common.tcl build/gds/na
 # and placed, with the routes between them (its own script and run).
 build/gds/naksar_analog.gds: layout/naksar_analog.tcl layout/common.tcl build/gds/naksar_sampler.gds \
         build/gds/naksar_cdac.gds build/gds/naksar_comparator.gds
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/naksar_analog.tcl > magic_analog.log 2>&1 \
 	    || { tail -n 30 magic_analog.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ not written"; exit 1; }

@@ -63,28 +63,42 @@ set NC 30; set NR 40
 # image. Rules that set the table:
 #   - the 450 has 15 units in every column and the 281 9 or 10 in most: the two weights that set the
 #     converter's linearity are spread over the whole width, as evenly as the counts allow;
-#   - the 176 and the 110 each take whole column thirds spread across the half (176 in columns 1,
-#     3, 5, 7, 9, 12; 110 in 0, 4, 8, 14), the 69 and 43 two columns each, the smaller weights the
-#     columns 10 and 11, near the centre;
+#   - the 176 and the 110 take columns spread across the half (176 in 0, 1, 3, 5, 7, 9, 12; 110 in
+#     0, 1, 4, 8, 14), the 69 and 43 two columns each, the smaller weights the columns 10 and 11,
+#     near the centre;
 #   - at most five weights in a column, counting the centre block: five tracks fit in a gap;
-#   - the segments' order turns from column to column (rot below), so that no weight keeps to the
-#     bottom or the top of the array.
+#   - the array's edges: a unit by the ring is not a unit inside. Moving the weight-1 unit about
+#     (scratch runs of dac_cap at tt, docs/failures.md) gave 10.13 fF inside, 10.69 in the top row
+#     (its bottom plate under the top plate's metal5 bar and the straps' via4 in the gap above),
+#     9.93 in the bottom row (no strap in the gap below it), 10.01 in the right-hand column
+#     (column 29: no top-plate strap beyond it) and 10.13 in the left-hand one. A point pair in
+#     rows 0 and 39 so carries about +0.35 fF, a pair in columns 0 and 29 about -0.12 fF. So each
+#     weight's share of those places follows its size: the segments of a column are listed in the
+#     order drawn, from the bottom, so that the bottom and top segments of the fifteen columns (the
+#     thirty places of row 39 with their images in row 0) give the 450 ten, the 281 seven, the 176
+#     six, the 110 four, and the 69, 43 and 27 one each. Size alone would give the 450 eleven, the
+#     176 four or five and the 110 three: the 176 and the 110 take more because column 0 holds
+#     six and nine of theirs (size alone: about six and four), beside the 450's and the 281's even
+#     shares there, and the 450 gave one up. With the order of the first drawing (each column's
+#     segments turned by one place from the last) the 110 was 0.15 unit and the 450 0.10 unit low
+#     at tt, which cost the model's sine about 0.3 dB at ff_hot; with this one no weight is off by
+#     more than 0.04 unit.
 set half {
-    0  {450 15 281 10 110 15}
-    1  {450 15 281 9  176 16}
-    2  {450 15 281 10 69 15}
+    0  {176 6  450 15 281 10 110 9}
+    1  {176 10 450 15 281 9  110 6}
+    2  {450 15 69 15  281 10}
     3  {450 15 281 9  176 16}
     4  {450 15 281 10 110 15}
     5  {450 15 281 9  176 16}
     6  {450 15 281 10 43 15}
-    7  {450 15 281 9  176 16}
-    8  {450 15 281 10 110 15}
-    9  {450 15 281 9  176 16}
-    10 {450 15 69 19  10 5  4 1}
-    11 {450 15 27 13  17 8  7 3  4 1}
-    12 {450 15 281 15 176 8}
-    13 {450 15 281 17 43 6}
-    14 {450 15 281 13 110 10}
+    7  {450 15 176 16 281 9}
+    8  {450 15 110 15 281 10}
+    9  {281 9  450 15 176 16}
+    10 {450 15 10 5   4 1   69 19}
+    11 {450 15 17 8   7 3   4 1   27 13}
+    12 {176 8  450 15 281 15}
+    13 {450 15 43 6   281 17}
+    14 {281 13 450 15 110 10}
 }
 # The centre block, columns 12..17 of rows 19 and 20 (point pairs (c, 19) and (29 - c, 20)): the
 # 2 and the 3 as two point pairs in the middle four places, the 3's third unit and the 1 beside
@@ -100,13 +114,9 @@ foreach {c segs} $half {
     # rows of the column not in the centre block, from the bottom
     set rows {}
     for {set r 0} {$r < $NR} {incr r} { if {![info exists map($c,$r)]} { lappend rows $r } }
-    # the segments' order turns with the column: the first segment at the bottom, then in the
-    # middle, then at the top (rot 0, 1, 2)
-    # the segments' order turns with the column (rot 0, 1, 2): the first segment at the bottom, in
-    # the middle, at the top
+    # the segments from the bottom up, as the table lists them
     set pairs {}
     foreach {w n} $segs { lappend pairs [list $w $n] }
-    for {set j 0} {$j < $c % 3} {incr j} { set pairs [linsert [lrange $pairs 0 end-1] 0 [lindex $pairs end]] }
     set i 0
     foreach p $pairs {
         lassign $p w n
