@@ -127,8 +127,7 @@ def weightmap_png(out=os.path.join(ROOT, "docs", "cdac_map.png")):
     ax.set_xlabel("column (dummy ring at -1 and 30)")
     ax.set_ylabel("row (dummy ring at -1 and 40)")
     ax.set_title("naksar_cdac: weight map of one side (layout/naksar_cdac.tcl)")
-    fig.tight_layout()
-    fig.savefig(out)
+    fig.savefig(out, bbox_inches="tight")    # the legend stands outside the axes
     print(f"plots: wrote {out}")
 
 
@@ -348,8 +347,8 @@ def redundancy_table():
         r = (later - wk + 1) / 2
         bad = [abs(res) for x in xs for c0 in [convert(x)[0]] for c1, res in [convert(x, k)] if abs(c1 - c0) > 1]
         worst = f"{min(bad):.2f}" if bad else "never"
-        print(f"| {k} | {wk} | {'up' if k in up else 'down'} | {later} | {r:g} | {r / 0.515:.1f} | {worst} |")
-    print("(mV at tt: one code unit is 1/515 V, adc_dc's fitted gain at tt)")
+        print(f"| {k} | {wk} | {'up' if k in up else 'down'} | {later} | {r:g} | {r / 0.506:.1f} | {worst} |")
+    print("(mV at tt: one code unit is 1/506 V, adc_dc's gain at tt in the CI run of 40eb589)")
 
 
 if __name__ == "__main__":

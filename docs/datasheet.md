@@ -74,52 +74,64 @@ code     ======== old code ============ ... ====|= new code ======
 The four corners simulated: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and
 capacitors high), ss_hot (ss, 1.7 V, 125 C, high), ff_hot (ff, 1.9 V, 125 C, low).
 
-The source: anything from an ideal buffer to 2 kohm on each input. With an ideal source and
-through 1 kohm the sampling switch's isolated p-well stays within 0.10 V and 0.14 V of forward
-bias (rows sw_well_forward_stiff and sw_well_forward, limit 0.3 V: its parasitic bipolar into the
-deep n-well stays off), and no device of the switch sees more than 1.93 V (1.95 V rating; vdd
-itself is 1.9 V at ff_hot). Through 2 kohm the input settles within 0.068 LSB in the 250 ns of
-tracking (sw_settle_source_max, limit 0.1 LSB, a 1.1 V step); through 2.2 kohm it left 0.12 LSB at
-ff_hot (a scratch run on the schematic, docs/failures.md). The benches of the whole converter
-drive each input through 1 kohm.
+The source: anything from an ideal buffer to 2 kohm on each input, settled within 0.1 LSB at every
+corner up to 1.6 kohm. With an ideal source and through 1 kohm the sampling switch's isolated
+p-well stays within 0.10 V and 0.15 V of forward bias (rows sw_well_forward_stiff and
+sw_well_forward, limit 0.3 V: its parasitic bipolar into the deep n-well stays off), and no device
+of the switch sees more than 1.93 V (1.95 V rating; vdd itself is 1.9 V at ff_hot). The input
+tracks onto the drawn array's top plate, 12.4 pF at tt and 13.7 pF at the MIM's high corner, for
+the 250 ns of sampling: a 1.1 V step through 1 kohm settles within 0.017 LSB at every corner
+(sw_settle); through 2 kohm within 0.062 LSB at tt and 0.048 at ff_hot, but not at ss_cold and
+ss_hot, 0.25 and 0.32 LSB (sw_settle_source_max, limit 0.1 LSB, pending); through 1.6 kohm
+within 0.064 LSB at ss_hot and 0.041 at ss_cold (a scratch scan of sw_stress, docs/failures.md).
+The benches of the whole converter drive each input through 1 kohm.
 
 ## Results
 
-Every figure below is from the CI run of commit e89f390 (`.ci/run` on a clean clone, 8 cores, whose
+Every figure below is from the CI run of commit 40eb589 (`.ci/run` on a clean clone, 8 cores, whose
 `make test` ran `signoff run signoff/drawn.toml` and `signoff run signoff/naksar.toml` at the four
-corners; both SIGNOFF PASS); each row names the bench that printed it (a deck or command in
-`benches/`, `flow/`). The drawn cells (the comparator and the pair of sampling switches) are
-simulated as extracted, with their wiring's capacitance; the DAC as a schematic. Every row of the
-project with its values is in `docs/results.md`.
+corners; the first SIGNOFF PASS, the second SIGNOFF OPEN with every row met but the two on the
+pending list: the DAC's reference current and the 2 kohm source's settling at ss_cold and ss_hot,
+both under Operating conditions and The drawn core); each row names the bench that printed it (a
+deck or command in `benches/`, `flow/`). The whole analog core is drawn and simulated as
+extracted, with its wiring's capacitance. Every row of the project with its values is in
+`docs/results.md`.
 
 | row (specification) | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.0 | 0.6 | 0.6 | 0.4 |
+| code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.4 | 0.0 | 0.0 | 0.6 |
 | comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
 | decision time, 1 mV overdrive (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
-| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 53.3 | | | |
-| model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.45 to 61.63 | 61.44 to 61.68 | 61.27 to 61.51 | 61.31 to 61.54 |
-| model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.31 | | | |
+| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 55.9 | | | |
+| model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.29 to 61.49 | 61.17 to 61.57 | 61.17 to 61.42 | 61.15 to 61.32 |
+| model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.35 | | | |
 | model missing codes, 20 draws | model_dnl | 0 | 0 | | | |
 | model against transistors, 8 DC inputs, raw codes (LSB) | model_match | <= 1 | 0 | | | |
 
 Codes of the six DC inputs (adc_dc; -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 V), that run:
 
-| corner | codes | gain (codes/V) |
+| corner | codes | gain (codes/V, as adc_dc prints it) |
 |---|---|---|
-| tt | 85, 291, 497, 703, 909, 1115 | 515 |
-| ss_cold | 87, 292, 498, 703, 908, 1113 | 513 |
-| ss_hot | 87, 292, 498, 703, 908, 1113 | 513 |
-| ff_hot | 81, 289, 496, 704, 911, 1119 | 519 |
+| tt | 94, 296, 499, 701, 904, 1106 | 506 |
+| ss_cold | 95, 297, 499, 701, 903, 1105 | 505 |
+| ss_hot | 95, 297, 499, 701, 903, 1105 | 505 |
+| ff_hot | 93, 296, 499, 702, 904, 1107 | 507 |
 
-Also from that run: SFDR of the model's sine at least 75.9 dB and ENOB at least 9.88 bits in
-every draw (model_sndr); INL at most 0.22 LSB (model_dnl); 0 V converts to 600 at every
+The gain follows the top plate's capacitance outside the weights (the sampled charge spreads over
+it too): 296 fF at tt on the drawn core (top_plate) against 489 fF when the core held a wiring
+estimate (the CI run of e89f390), so the gain fell from 515 to 506 codes/V, still inside the window that full_scale_high
+(at most 536) and over_range_high (at least 500) leave.
+
+Also from that run: SFDR of the model's sine at least 74.8 dB and ENOB at least 9.87 bits in
+every draw (model_sndr); INL at most 0.26 LSB (model_dnl); 0 V converts to 600 at every
 corner (adc_dc); the model, with the block settings of model_sndr and model_dnl, and the
 transistor converter give the same raw codes at -1.1, -1.0, -0.6, -0.2, 0.2, 0.6, 1.0 and 1.1 V
-(33, 85, 291, 497, 703, 909, 1115 and 1167; gain 515.211 codes/V both; model_match); with
+(43, 94, 296, 499, 701, 904, 1106 and 1157; gain 506.245 codes/V both; model_match); with
 decision 3 flipped whenever its overdrive is below 10 mV, the codes of the sine differ by at most
 1 LSB (model_redundancy). The comparator's noise that the model takes is the preamp's
 `.noise` estimate, 0.14 / 0.12 / 0.16 / 0.18 mV rms (tt, ss_cold, ss_hot, ff_hot), an estimate.
+The model takes each weight and the top plate's parasitic from the drawn array's extraction in
+the same run (dac_cap and top_plate on naksar_cdac and naksar_analog).
 
 ![Model: transfer, DNL and INL](model_dnl.png)
 
@@ -162,21 +174,21 @@ within 1 unit up to r_k + 1):
 
 | k | weight | set | later sum S_k | r_k = (S_k - w_k + 1)/2 (codes) | r_k at tt (mV) | forced wrong: code off by > 1 from a residue of (codes) |
 |---|---|---|---|---|---|---|
-| 0 | 450 | up | 750 | 150.5 | 292.2 | 151.50 |
-| 1 | 281 | down | 469 | 94.5 | 183.5 | 95.50 |
-| 2 | 176 | down | 293 | 59 | 114.6 | 60.00 |
-| 3 | 110 | up | 183 | 37 | 71.8 | 38.00 |
-| 4 | 69 | down | 114 | 23 | 44.7 | 24.00 |
-| 5 | 43 | down | 71 | 14.5 | 28.2 | 15.50 |
-| 6 | 27 | up | 44 | 9 | 17.5 | 10.00 |
-| 7 | 17 | down | 27 | 5.5 | 10.7 | 6.50 |
-| 8 | 10 | up | 17 | 4 | 7.8 | 5.00 |
-| 9 | 7 | down | 10 | 2 | 3.9 | 3.00 |
-| 10 | 4 | down | 6 | 1.5 | 2.9 | 2.50 |
+| 0 | 450 | up | 750 | 150.5 | 297.4 | 151.50 |
+| 1 | 281 | down | 469 | 94.5 | 186.8 | 95.50 |
+| 2 | 176 | down | 293 | 59 | 116.6 | 60.00 |
+| 3 | 110 | up | 183 | 37 | 73.1 | 38.00 |
+| 4 | 69 | down | 114 | 23 | 45.5 | 24.00 |
+| 5 | 43 | down | 71 | 14.5 | 28.7 | 15.50 |
+| 6 | 27 | up | 44 | 9 | 17.8 | 10.00 |
+| 7 | 17 | down | 27 | 5.5 | 10.9 | 6.50 |
+| 8 | 10 | up | 17 | 4 | 7.9 | 5.00 |
+| 9 | 7 | down | 10 | 2 | 4.0 | 3.00 |
+| 10 | 4 | down | 6 | 1.5 | 3.0 | 2.50 |
 | 11 | 3 | up | 3 | 0.5 | 1.0 | 1.50 |
 | 12 | 2 | down | 1 | 0 | 0.0 | 1.00 |
 | 13 | 1 | down | 0 | 0 | 0.0 | never |
-(mV at tt: one code unit is 1/515 V, adc_dc's fitted gain at tt)
+(mV at tt: one code unit is 1/506 V, adc_dc's gain at tt in the CI run of 40eb589)
 
 So the first decisions, made when the residue is largest, may err by tens to hundreds of
 millivolts, and only the last few must be right to the unit: an early decision taken wrongly,
@@ -192,48 +204,93 @@ At 500 kS/s, tt (adc_power on naksar_top_gates and preamp_iq, in the CI run name
 
 | part | uA | how it is read |
 |---|---|---|
-| logic (303 cells and a clock buffer, on transistors) | 11.3 | adc_power's i_logic_ua: the gates' own 0 V source; a lower bound, without junction and wire capacitance |
+| logic (303 cells and a clock buffer, on transistors) | 11.5 | adc_power's i_logic_ua: the gates' own 0 V source; a lower bound, without junction and wire capacitance |
 | preamp, its own branches on vdd | 24.0 | preamp_iq's i_own_on_ua (the preamp alone, en high) |
 | bias into ibias | 10.0 | the bench's bias source |
-| DAC reference (vref) | 5.7 | adc_power's i_vref_ua |
-| latch, sampling switches and DAC pre-drivers | 2.4 | the rest of the analog core's vdd (adc_power's i_core_ua, 26.4, less the preamp's 24.0) |
-| total | 53.3 | adc_power's i_supply_ua (limit 160) |
+| DAC reference (vref) | 7.7 | adc_power's i_vref_ua (the drawn array's bottom-plate wiring: The drawn core) |
+| latch, sampling switches and DAC pre-drivers | 2.7 | the rest of the analog core's vdd (adc_power's i_core_ua, 26.7, less the preamp's 24.0) |
+| total | 55.9 | adc_power's i_supply_ua (limit 160) |
 
 ## The drawn core
 
-![The drawn comparator and the pair of sampling switches](layout.png)
+![The analog core as assembled](layout.png)
 
-Drawn so far (by layout/naksar_core.tcl, layout/naksar_bootstrap.tcl and layout/naksar_sampler.tcl,
-Magic scripts with the kit's device generators, `make layout`), each passing the kit's DRC (KLayout
-and Magic) and LVS, and each simulated in every bench that holds it as extracted, with its wiring's
-capacitance (signoff/drawn.toml and signoff/naksar.toml, that run):
+*The analog core, naksar_analog, from build/gds/naksar_analog.gds (docs/plots.py layout): the P side's
+DAC at the left, the N side's mirrored at the right, the pair of sampling switches between them at
+the top, the comparator under it.*
+
+The whole analog core is drawn (Magic scripts with the kit's device generators, `make layout`), each
+cell passing the kit's DRC (KLayout and Magic) and LVS, and simulated in every bench that holds it as
+extracted, with its wiring's capacitance (signoff/drawn.toml and signoff/naksar.toml, the run named
+in Results): every bench of the whole converter simulates naksar_analog's one flat extraction.
 
 | cell | area (um2) | extracted wiring (fF) | script |
 |---|---|---|---|
-| naksar_comparator (left): naksar_preamp and naksar_latch placed as used, the route between them | 4982 | 274 | layout/naksar_core.tcl |
+| naksar_analog: the two DAC sides, the pair of switches, the comparator and the routes between them | 86544 | 6743 | layout/naksar_analog.tcl |
+| naksar_cdac, one DAC side: 1200 MIM units and 144 dummies, the channel, the driver row | 30636 | 2947 | layout/naksar_cdac.tcl |
+| naksar_cdac_drv, its 14 drivers (in naksar_cdac) | 1778 | | layout/naksar_cdac_drv.tcl |
+| naksar_comparator: naksar_preamp and naksar_latch placed as used, the route between them | 4982 | 274 | layout/naksar_core.tcl |
 | naksar_preamp | 3725 | 214 | layout/naksar_core.tcl |
 | naksar_latch | 319 | 58 | layout/naksar_core.tcl |
-| naksar_sampler (right): naksar_bootstrap placed twice, the N side mirrored | 6281 | 393 | layout/naksar_sampler.tcl |
+| naksar_sampler: naksar_bootstrap placed twice, the N side mirrored | 6281 | 393 | layout/naksar_sampler.tcl |
 | naksar_bootstrap, one switch | 3107 | 190 | layout/naksar_bootstrap.tcl |
 
-The preamp's input pair is a cross-coupled quad of two-finger units with a dummy at each end of its
-rows, its loads eight strip pairs interleaved between dummies; the latch's NMOS and PMOS rows are
-mirror-symmetric about one axis and sit over the preamp, its inputs facing the preamp's outputs. The
-switch: its main device, the tie MX and the gate latch's NMOS in an isolated p-well inside a deep
-n-well at vdd (left), the boot capacitor (16 x 16 um) under it, the kick capacitor CK over the
-n-well at bt, then the turn-off path, the input buffer and the delay chain; taps inside, ports and
-the probed inner nets labelled on metal. The pair places that one cell twice, the N side mirrored
-about a vertical axis, so that the two sides are alike device by device: the switches face each
-other with their delay chains, their boot domains (vin, vout) at the pair's outer ends; only vss,
-vdd and sample cross the axis. In the pair's extraction (signoff/drawn.toml's netlist of
-naksar_sampler, the capacitance on each net summed) every net of the P side has its N twin's
-capacitance to 1 aF, and the one capacitor between the two sides' own nets is 0.06 fF between their
-bb nodes (the MCB loads face each other across the axis); the pair's 393 fF of wiring is the two
-switches' 379 fF and 14 fF of the shared rails and sample's track. That track, run along its row
-through each switch to the axis, crosses the channel's stubs: in the pair sample couples to each
-side's bb by 1.8 fF (0.3 fF in the one switch) and to the delay chain's nodes by at most 1.3 fF
-(layout/naksar_sampler.tcl). The DAC arrays and the top-plate routes between the cells are not drawn
-yet.
+**The DAC side.** The unit is the kit's generated cap_mim_m3_1 of 2 x 2 um, placed 1344 times on a
+pitch of 5.5 um across and 3.6 um up (set by the MIM's rules: 1.34 um from any metal3 of another
+plate, 0.84 um between MIMs): 30 columns by 40 rows of active units in a ring of dummy units whose
+plates are both tied to vss. The weights are common centroid by point symmetry: the unit at
+(c, r) and the one at (29 - c, 39 - r) belong to the same weight, so every weight's centroid is the
+array's centre under any linear gradient; the 450 has 15 units in every column and the 281 9 or 10
+in most, the 176 and the 110 columns spread across the half, the smaller weights near the centre,
+and the 1, 2 and 3 units in a block of twelve at the centre with the odd unit of each odd weight.
+Every weight of 4 units or more has its centroid within 0.22 column and 0.08 row of the centre
+(the 7's; the 450, 176, 110, 10 and 4 exactly there); the 2 is at the centre, the 3 0.5 column and
+0.17 row off it, the 1, one unit, 1.5 columns and 0.5 row (the legend of the map). A unit by the
+dummy ring is not quite a unit inside (10.69 fF in the top row, under the top plate's metal5 bar,
+9.93 in the bottom row, 10.01 in the column at the axis side, against 10.13 inside: scratch runs
+of dac_cap at tt, docs/failures.md), so each weight holds a share of the edge places near its
+size: the order of the segments in each column is chosen for it.
+
+![The weight map of one DAC side](cdac_map.png)
+
+*The weight map of naksar_cdac as its script drew it (build/gds/naksar_cdac.map; docs/plots.py
+weightmap).*
+
+The top plate is the MIMs' upper plates, one metal4 strap down each column joined by a metal5 bar
+over the top row, which leaves at the side facing the axis. Each unit's bottom plate drops by a via
+stack to its weight's metal1 track in the gap right of its MIM; the tracks run down their column to
+fourteen metal3 buses in a channel under the array, away from any top-plate metal, and the buses
+to the drivers. What couples a route to the top plate moves with that route's bottom plate, so it
+is part of that weight (in dac_cap's weights); each unit's own fringe, about 0.83 fF (its bottom
+plate's metal4 strip beside its top-plate pad, the strap over its plate's edge), is the same in
+every unit, so the unit is 10.08 fF at tt against the MIM's 9.24 fF and the weights keep their
+ratios: every weight of both sides within 0.026 unit (the nine under 69 units) or 0.024% (the five
+largest) of its nominal at tt, 0.032 unit and 0.029% at worst over the corners (dac_cap; rows
+dac_weights_small and dac_weights_large at every corner, and dac_weights in signoff/drawn.toml).
+The extraction writes the 1200 units as 1200 instances of the kit's MIM, each its own mismatch
+draw: the 450's sigma/mean over 20 draws is 1.00e-4 at tt, the area law's 1.03e-4
+(dac_c450_mismatch). The array's top plate has 111 fF of its
+own (its metal over the substrate and the dummy ring; dac_cap's ctop_par_ff at tt).
+
+**The assembly.** The two sides' top plates leave towards the axis; each runs on metal5 down over
+its side's outer dummy column to a horizontal run under the sampler, to the axis and down onto the
+comparator's input, with a branch to its switch's output; the two routes are mirror images. In the
+assembled core's extraction they add 23.9 fF (top_p) and 24.0 fF (top_n) to what the cells
+themselves put on the top plates, 17 fF of it to vss, 2.4 fF between the two plates, 1 fF to
+sample. The supplies join on metal1 along the DACs' rails; the logic's lines leave at the bottom
+edge, the analog inputs at the top.
+
+**The comparator and the switch.** The preamp's input pair is a cross-coupled quad of two-finger
+units with a dummy at each end of its rows, its loads eight strip pairs interleaved between dummies;
+the latch's NMOS and PMOS rows are mirror-symmetric about one axis and sit over the preamp, its
+inputs facing the preamp's outputs. The switch: its main device, the tie MX and the gate latch's
+NMOS in an isolated p-well inside a deep n-well at vdd, the boot capacitor (16 x 16 um) under it,
+the kick capacitor CK over the n-well at bt, then the turn-off path, the input buffer and the delay
+chain; taps inside, ports and the probed inner nets labelled on metal. The pair places that one
+cell twice, the N side mirrored, so that the two sides are alike device by device; in the pair's
+extraction every net of the P side has its N twin's capacitance to 1 aF. sample's track, run
+along its row through each switch to the axis, couples to each side's bb by 1.8 fF and to the delay
+chain's nodes by at most 1.3 fF (layout/naksar_sampler.tcl).
 
 ![The logic block, placed and routed](logic_layout.png)
 
@@ -253,9 +310,13 @@ Estimates, each named where its figure is used:
   (preamp_noise), integrated over the preamp's band; the latch's own noise is not in it. The
   model takes it as the comparator's noise, as the specification asks, and the model's SNDR is
   only as good as that estimate.
-- The top-plate wiring between the sampling switch, the DAC and the comparator, which are not yet
-  placed together, is an estimate, 331 fF a side (spice/naksar_core.spice, the parameter
-  cwire_top); top_plate and every whole-converter bench count it.
+- The switch's own benches (sw_*) load its output with a stand-in for the drawn top plate: the
+  kit's MIM of the 1200 units (it follows the corner) and 1.30 pF beside it, the drawn array's
+  fringe and the rest of the top plate at tt (12.39 pF at tt in all; top_plate and dac_cap). The
+  benches of the whole converter simulate the drawn top plate itself.
+- The DAC's own benches (dac_settle, dac_levels, dac_charge) put 0.33 pF beside one drawn side for
+  the rest of its top plate (the switch, the comparator's input and the routes: 186 fF at tt by
+  top_plate less the array's own 110 fF).
 - The sampling switch's p-well and deep n-well junctions are simulated as the extraction's area
   capacitance, without the diodes (Magic extracts none, and the kit's diode model stalls the
   transient): the rows keep the p-well far from forward bias instead (Operating conditions).

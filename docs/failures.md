@@ -775,6 +775,54 @@ design's figures are in the README's table of results.
   load is the drawn array's at each corner. sw_stress with 2 kohm (`signoff sim
   signoff/naksar.toml sw_stress --corner ss_hot`, then ff_hot): 0.32 LSB at ss_hot (13.7 pF),
   0.048 at ff_hot (11.2 pF); with a fixed 12.39 pF, 0.1045 at ff_hot and 0.0615 at ss_cold.
-- Analysis: the error after 250 ns of tracking is about exp(-t / ((Rsrc + Ron) C)); at ss_hot it
-  reads as 7.5 time constants, and 0.1 LSB of a 1.1 V step needs 8.6: about 1.7 kohm at 13.7 pF.
-  Pending; the datasheet gives the source resistance that settles at every corner.
+- Analysis: the error after 250 ns of tracking is about exp(-t / ((Rsrc + Ron) C)); at ss_hot
+  (Ron 133 ohm, sw_ron) 0.32 LSB of a 1.1 V step reads as 7.5 time constants of 29 ns, so the
+  input tracks for about 220 ns of the 250; 0.1 LSB needs 8.6. With Ron = 0 the same estimate gives
+  8.0 time constants, about 0.19 LSB: no switch makes 2 kohm settle at the MIM's high corner in
+  that time, so no design attempt was made on the switch.
+- Scan (a scratch configuration including naksar.toml, sw_stress at rsrc 1.4, 1.6 and 1.8 kohm,
+  ss_hot and ss_cold): 0.0225 / 0.0635 / 0.1535 LSB at ss_hot, 0.0115 / 0.041 / 0.1105 at
+  ss_cold. Up to 1.6 kohm the drawn core settles at every corner (tt and ff_hot settle at 2 kohm).
+  sw_settle_source_max stays at 2 kohm and pending; the datasheet and README give both figures.
+
+## naksar_cdac drawn: the units by the dummy ring are not the units inside
+- Seen: the CI run of 0a8fefe: model_sndr 60.51 dB at its worst (ff_hot), a margin of 4.3% on
+  58 dB, against 61.27 dB on the schematic's DAC; model_dnl 0.49 LSB. dac_cap at tt had every
+  weight within its row (0.5 unit, 0.5%) but the 110 0.148 unit low, the 450 0.095 low, the 69 0.070
+  low and the 281 0.061 high. The model on that run's ff_hot figures (model_params.txt of sample 1,
+  by hand): 60.69 dB as run, 61.32 dB with the same figures and nominal weights; with each weight
+  alone set to nominal, the 450 and the 110 gave back 0.31 dB each.
+- Cause: a unit's capacitance depends on where it sits. Scratch runs of dac_cap at tt with the
+  weight-1 unit swapped into other places: 10.13 fF inside, 10.69 in the top row (its bottom plate
+  near the metal5 bar and the straps' via4 in the gap above), 9.93 in the bottom row (no strap in
+  the gap below it), 10.01 in column 29 (no top-plate strap beyond it), 10.13 in column 0. A point
+  pair in rows 0 and 39 carries about +0.35 fF, one in columns 0 and 29 about -0.12 fF; the first
+  table gave the 110 fifteen units in column 0 and two column ends, the 450 nine ends for its 450
+  units. The routes add little: a track run on five rows further in eight columns added 0.2 fF to
+  its weight, a metal3 tab under every unit of the 110 0.56 fF.
+- Tried: the straps run on 1.0 and 1.5 um into the gap below the bottom row, to make it like the
+  rows inside: worse (the 110 -0.161, the 450 -0.121), as the top row's excess then stood alone.
+- Fix: the table's segments in the order drawn, each weight's share of the column ends and of
+  column 0 near its size (layout/naksar_cdac.tcl, the table's rules). dac_cap at tt: every weight
+  within 0.039 unit (the 450), the 110 -0.018; rows dac_weights_small 0.032 units and
+  dac_weights_large 0.029% at worst over the corners (`signoff sim signoff/naksar.toml dac_cap`).
+  model_sndr at ff_hot (`signoff sim signoff/naksar.toml model_sndr --corner ff_hot`): 61.15 to
+  61.32 dB over the 20 draws; model_dnl at tt 0.35 LSB at worst; dac_reference_current 7.38 uA
+  (7.35 before; pending).
+
+## make layout kept a drawn cell's old GDS when its script failed
+- Seen: an edit of layout/naksar_cdac.tcl with a stray brace: Magic stopped at the parse error
+  but exits 0 in batch, and the rule's check (`test -s` on the GDS) found the GDS of the run
+  before, so `make layout` passed and the benches ran on the old array.
+- Fix: every drawn cell's rule deletes its GDS (the array's also its map) before Magic runs, as the
+  comparator's cells' rule already did; a script that stops now leaves no GDS and make fails.
+
+## The extracted array in the whole-converter benches: what it costs
+- Measured: adc_range at tt (`signoff sim signoff/naksar.toml adc_range --corner tt`) on the
+  assembled core's flat extraction, 52 s, against 35 s on the schematics (the same command with
+  `--schematic`); one run each, on an otherwise idle machine. The extraction holds the 2400 units as
+  2400 instances of the kit's MIM (each its own mismatch draw, as dac_c450_mismatch needs) and 1118
+  wiring capacitors.
+- Done: nothing was merged or left out; the units stay separate instances, so the MIM's mismatch
+  acts per unit. The CI run of 40eb589 took 1734 s on 8 cores (1377 s in that of e89f390, before the
+  DAC was drawn); its longest bench is adc_power, 1071 s, the logic's gates on transistors.
