@@ -43,7 +43,7 @@ the switch and the DAC as schematics).
 | C3 | the preamp's tail near triode at ss_cold | the tail widened from W/L 5 to 20 (naksar_preamp); `preamp_headroom`: Vds - Vdsat of the tail over input CM 0.85-1.0 V (a replica with the tail's bias gives BSIM4's Vdsat); the preamp rows and comp_offset re-run | preamp_tail_headroom (>= 50 mV) | met at every corner: 103, 73, 108, 138 mV (tt, ss_cold, ss_hot, ff_hot; W/L 5 left 15 mV at ss_cold, CM 0.85 V, scratch run); the preamp rows and comp_offset met after the change |
 | C4 | R4's gate-to-bulk reading left open | one reading: the magnitude of Vgb of every device of naksar_bootstrap, each against its own bulk, while neither end of its channel is inverted by BSIM4's own vth of that device (stricter than the review's wording: accumulation counts too); it failed on the first cut (2.34-2.48 V at turn-off from 1.5 V), so MS, MX, MGN and MPN now sit in a p-well at bb in a deep n-well | sw_vgb_nochan (<= 1.95 V), sw_well_forward (<= 0.3 V) | met at every corner after the change: 1.84, 1.77, 1.74, 1.93 V (tt, ss_cold, ss_hot, ff_hot); the well's forward bias at most 0.19 V through the bench's 1 kohm (at turn-off, ff_hot) (a stiffer source forward-biases it: README, Known limits); Vgs, Vgd and Vds rows unchanged |
 | C5 | benches whose figures no row reads | `sw_off`: the switch's turn-off time against the preamp's reconnection; `dac_charge`: the reference and pre-driver current of typical conversions against the plan's budget, and its bit patterns checked as a true search; `comp_decide`: the SR output low before the decision that must raise it | sw_turn_off (<= 4 ns), dac_reference_current (<= 6 uA), dac_predriver_current (<= 5 uA), dac_charge_search, comp_sr_low_before_rise | met: turn-off 0.48 to 0.79 ns at the four corners (the preamp reconnects no sooner than 15 ns after); 5.37 uA from vref and 0.045 uA from vdd at tt; the bench's bit patterns end within 1.22 mV (under one LSB) of a true search; the SR output low before the rise at every corner |
-| C6 | the top-plate parasitic not a figure | `top_plate`: each side's top-plate capacitance outside the weights (the switch in hold, the extracted comparator's input with its isolation switches on, the 331 fF wiring estimate), differential, at CM 0.9, 0.99 and 1.125 V | top_plate_parasitic (<= 650 fF) | missed at first on the drawn preamp (656 to 800 fF, the preamp's input 318 to 463 fF, about half of it the Miller multiple of the pair's gate-drain capacitance): neutralization capacitors (CN1, CN2, 11 fF MIMs, cross-coupled from each gate to the opposite output) bring it to 518, 471, 633, 549.5 fF (tt, ss_cold, ss_hot, ff_hot; the largest at ss_hot, CM 1.125 V, where the pair nears triode); gain beside it 515, 512, 512, 518.5 codes/V (adc_dc) |
+| C6 | the top-plate parasitic not a figure | `top_plate`: each side's top-plate capacitance outside the weights (on the assembled core's extraction: the switch in hold, the comparator's input with its isolation switches on, the array's own and the routes between the cells; a 331 fF wiring estimate until the DAC was drawn), differential, at CM 0.9, 0.99 and 1.125 V | top_plate_parasitic (<= 650 fF) | missed at first on the drawn preamp (656 to 800 fF, the preamp's input 318 to 463 fF, about half of it the Miller multiple of the pair's gate-drain capacitance): neutralization capacitors (CN1, CN2, 11 fF MIMs, cross-coupled from each gate to the opposite output) bring it to 518, 471, 633, 549.5 fF (tt, ss_cold, ss_hot, ff_hot; the largest at ss_hot, CM 1.125 V, where the pair nears triode); gain beside it 515, 512, 512, 518.5 codes/V (adc_dc). On the drawn core (CI run of 40eb589): 296, 223, 287, 344 fF, gain 506, 505, 505, 507 codes/V |
 
 ## Found while building the model (issue 7)
 
