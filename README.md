@@ -27,7 +27,8 @@ only, from a balanced start. The datasheet is `docs/datasheet.md`.
          +--------+      +---------------+            +----^-------------------------+
    naksar_sampler, drawn   naksar_cdac x 2, drawn          ibias         drawn
    all four assembled and routed as naksar_analog (drawn)
- (source 0 to 2 kohm on each input; 1.6 kohm at every corner: Known limits)
+ (source 0 to 2 kohm on each input; the code settles within 0.1 LSB at every
+  corner through 1 kohm: Known limits)
 ```
 
 | block | drawn | file | what it is |
@@ -61,7 +62,7 @@ whole one SIGNOFF OPEN, which is not a sign-off: every row is met but the two of
 dac_reference_current and sw_settle_source_max (Known limits). Every row with its values:
 `docs/results.md` (generated from that run by `docs/results_table.py`). The commits after 40eb589
 change documents (these figures, the plots and docs/results.md from that run, the texts of
-signoff/pending).
+signoff/pending, and what the settling, supply and en figures hold for).
 
 The specification's rows:
 
@@ -70,7 +71,7 @@ The specification's rows:
 | dc_code_error, six DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.4 | 0.0 | 0.0 | 0.6 |
 | comparator_offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
 | decision_time, 1 mV beyond the trip point (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
-| supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | 55.9 | | | |
+| supply_current at 500 kS/s, the logic's gates on transistors (uA) | adc_power | <= 160 | at least 55.9 (the logic's share a lower bound) | | | |
 | model_sndr, worst of 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.29 to 61.49 | 61.17 to 61.57 | 61.17 to 61.42 | 61.15 to 61.32 |
 | model_dnl, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.35 | | | |
 | model_missing_codes, 20 draws | model_dnl | 0 | 0 | | | |
@@ -87,7 +88,7 @@ The main rows of the project (design reviews R, S, C and D: `docs/review.md`):
 | -1.1 V / +1.1 V convert to (R5) | adc_range | >= 10 / <= 1190 | 44 / 1156 | 45 / 1155 | 45 / 1155 | 42 / 1158 |
 | -1.2 V / +1.2 V convert to (over-range) | adc_range | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 | 0 / 1200 |
 | done in a conversion cut by en / next code after en rises, against before (LSB) (R6) | adc_mode | 0 / <= 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| first code after a supply ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |
+| first code after a supply ramp, en low through the ramp, against the second (LSB) (C1) | adc_powerup | <= 1 | 0 | 0 | 0 | 0 |
 | comparator offset, mean +- 3 sigma of 40 seeds (mV) (C2) | comp_offset | within +-6 | -2.27 to +2.07 | -2.21 to +2.06 | -2.30 to +2.10 | -2.47 to +2.19 |
 | top-plate charge Q(Vd), departure from a line (LSB) (R2) | sample_qv | <= 0.3 | 0.07 | 0.06 | 0.18 | 0.07 |
 | top-plate capacitance outside the weights, largest over CM (fF) (C6, D2) | top_plate | <= 650 | 296 | 223 | 287 | 344 |
@@ -96,10 +97,10 @@ The main rows of the project (design reviews R, S, C and D: `docs/review.md`):
 | preamp bandwidth at CM 0.89 V (MHz) (D2) | preamp_ac | >= 30 | 42.7 | 41.6 | 34.0 | 48.5 |
 | switch off before the preamp reconnects (ns) (S1) | sample_order | >= 1 | 15.8 | 17.2 | 19.4 | 15.1 |
 | switch: p-well forward bias, ideal source / 1 kohm (V) (D3) | sw_stress | <= 0.3 | 0.097 / 0.136 | 0.100 / 0.124 | 0.056 / 0.096 | 0.101 / 0.145 |
-| switch: settled error at 250 ns through 1 kohm / 2 kohm, the largest source (LSB) (D3) | sw_stress | <= 0.1 | 0.001 / 0.062 | 0.001 / 0.25 | 0.003 / 0.32 | 0.017 / 0.048 |
+| switch: one input's settled error at 250 ns after its 1.1 V step, through 1 kohm / 2 kohm, the largest source (LSB) (D3) | sw_stress | <= 0.1 | 0.001 / 0.062 | 0.001 / 0.25 | 0.003 / 0.32 | 0.017 / 0.048 |
 | switch: largest Vgs, Vgd, Vds of any device, 1 kohm (V) (R4) | sw_stress | <= 1.95 | 1.840 | 1.749 | 1.741 | 1.930 |
 | switch: gate in hold, 20 mismatch draws, vin 0.3-1.5 V (V) (D5) | sw_hold | <= 0.1 | 0.003 to 0.004 | 0.004 to 0.005 | 0.011 to 0.014 | 0.003 |
-| switch: held charge for a 1.1 V move of the source in hold (LSB) | sw_stress | <= 0.1 | 0.074 | 0.062 | 0.062 | 0.089 |
+| switch: one input's held charge for a 1.1 V move of its source in hold (LSB) | sw_stress | <= 0.1 | 0.074 | 0.062 | 0.062 | 0.089 |
 | switch: on-resistance (ohm) | sw_ron | <= 300 | 89 | 87 | 133 | 130 |
 | switch: turn-off time (ns) (C5) | sw_off | <= 4 | 1.26 | 1.77 | 1.63 | 0.95 |
 | logic: RTL bench / gate netlist failures; flip-flops reading cmp (D4) | logic, logic_gates | 0 / 0; 1 | 0 / 0; 1 | | | |
@@ -107,7 +108,9 @@ The main rows of the project (design reviews R, S, C and D: `docs/review.md`):
 
 (sw_vgs_max: Vgs; the Vgd and Vds rows are in docs/results.md. At ff_hot vdd is 1.9 V, so a device
 across the supply sees 1.9 V against the 1.95 V rating: that margin is set by the supply and the
-rating, not by the design. The 2 kohm settling is pending at ss_cold and ss_hot: Known limits.)
+rating, not by the design. The switch's settling and hold rows are one input's; a full-scale
+differential step or move errs by twice as much, which the code sees (Known limits). The 2 kohm
+settling is pending at ss_cold and ss_hot: Known limits.)
 
 On the drawn cells alone (`signoff run signoff/drawn.toml`, the same run): decision time of a 1 mV
 overdrive 0.82 / 1.54 / 1.71 / 0.62 ns, the switch's gate in hold 0.004 / 0.005 / 0.012 / 0.003 V
@@ -115,9 +118,10 @@ and the DAC side's worst weight 0.052 / 0.044 / 0.044 / 0.063 of its tolerance (
 ss_cold, ss_hot, ff_hot); DRC (KLayout and Magic), LVS and extraction pass for naksar_preamp,
 naksar_latch, naksar_comparator, naksar_bootstrap, naksar_sampler, naksar_cdac and naksar_analog.
 
-The supply current at tt, 55.9 uA (adc_power): logic 11.5 uA (a lower bound: Known limits), the
-DAC's reference 7.7 uA, the rest the analog core and the bench's 10 uA bias (the datasheet's
-table). The model: SFDR at least 74.8 dB and ENOB at least 9.87 bits in every draw.
+The supply current at tt is at least 55.9 uA (adc_power): a lower bound, because the logic's share
+in it, 11.5 uA, is one (Known limits); the DAC's reference 7.7 uA, the rest the analog core and the
+bench's 10 uA bias (the datasheet's table). The model: SFDR at least 74.8 dB and ENOB at least
+9.87 bits in every draw.
 
 Tightest margins (docs/results.md lists every row under 10%), each the least distance of any
 value from the limit as a share of it (the two pending rows apart):
@@ -127,7 +131,7 @@ value from the limit as a share of it (the two pending rows apart):
 | sw_vgs_max, sw_vgd_max, sw_vds_max, sw_vgb_nochan (and at an ideal source) | <= 1.95 V | 1.930 V (ff_hot) | 1.0% | the supply and the rating: vdd is 1.9 V at ff_hot, so a device across the supply sees 1.9 V; the switch's peaks sit 30 mV over it |
 | full_scale_high, +1.1 V converts to | <= 1190 | 1158 (ff_hot) | 2.7% | the gain, 505 to 507 codes/V: over_range_high (+1.2 V converts to 1200) needs at least 500 codes/V, and this row's limit allows at most 536, so no gain gives both rows 5%; 32 codes, 63 mV of input, before the limit |
 | model_sndr, worst of 20 draws | >= 58 dB | 61.15 dB (ff_hot) | 5.4% | the quantization of a sine of 497 codes peak (61.7 dB alone), the comparator's noise estimate (0.18 mV at ff_hot) and the drawn weights (docs/failures.md: the array's edges) |
-| sw_droop | <= 0.1 LSB | 0.092 LSB (ff_hot) | 8.5% | the drawn switch's 1.65 fF from vin to vout |
+| sw_droop | <= 0.1 LSB | 0.092 LSB (ff_hot) | 8.5% | the drawn switch's 1.65 fF from vin to vout (one input's figure; a full-scale differential move, twice: Known limits) |
 | preamp_current | <= 40 uA | 34.87 uA (ff_hot) | 12.8% | the tail of 25 uA that keeps the preamp's bandwidth with the comparator's route |
 | preamp_bw_089 | >= 30 MHz | 34.01 MHz (ss_hot) | 13.4% | the loads and the route to the latch |
 
@@ -136,12 +140,17 @@ value from the limit as a share of it (the two pending rows apart):
 - Source resistance: 0 to 2 kohm on each input. The sampling switch's p-well stays within 0.3 V
   of forward bias with an ideal source and through 1 kohm (sw_well_forward_stiff,
   sw_well_forward). Settling is the drawn array's: its top plate is 12.4 pF at tt and 13.7 pF at
-  the MIM's high corner, so a 1.1 V step settles within 0.1 LSB in the 250 ns of tracking through
-  up to 1.6 kohm at every corner (0.064 LSB at ss_hot, a scratch scan of sw_stress at 1.4, 1.6
-  and 1.8 kohm, docs/failures.md), through 2 kohm at tt and ff_hot but not at ss_cold and ss_hot,
-  0.25 and 0.32 LSB (sw_settle_source_max, pending; by the time-constant estimate in
-  docs/failures.md, not a run, a switch of no resistance would still leave about 0.19 LSB at
-  ss_hot). The
+  the MIM's high corner. The switch's settling rows are one input's error, |vout - source| at the
+  end of the 250 ns of tracking after a 1.1 V step of that input (sw_stress); the code follows the
+  difference of the two inputs, and a full-scale step moves both the other way each, so the code
+  errs by the sum of both, twice the one-input figure. Through 1 kohm one input settles within
+  0.017 LSB at every corner (sw_settle), the code within 0.034 LSB: 1 kohm is the source that
+  settles the code within 0.1 LSB at every corner. Through 2 kohm one input settles within 0.062
+  LSB at tt and 0.048 at ff_hot but not at ss_cold and ss_hot, 0.25 and 0.32 LSB
+  (sw_settle_source_max, pending); the code's error is twice these, 0.12 (tt), 0.096 (ff_hot),
+  0.50 (ss_cold) and 0.64 LSB (ss_hot), over 0.1 LSB at tt too. By the time-constant estimate in
+  docs/failures.md, not a run, a switch of no resistance would still leave one input about
+  0.19 LSB at ss_hot through 2 kohm. The
   p-well's junctions are simulated as the extraction's area capacitance, without their diodes
   (Magic extracts none; the kit's diode model stalls the transient), so the parasitic bipolar into
   the deep n-well is not simulated: the rows keep the well far from forward bias instead.
@@ -150,7 +159,10 @@ value from the limit as a share of it (the two pending rows apart):
   alone with their fringe draw 5.86 uA; docs/failures.md, three attempts). The converter's supply
   current stays far under the specification's 160 uA.
 - The drawn switch couples vin to vout by 1.65 fF: a source that moves by 1.1 V while the switch
-  holds moves the held sample by 0.06 to 0.09 LSB (sw_hold_off, sw_droop; limit 0.1 LSB).
+  holds moves that input's held sample by 0.06 to 0.09 LSB (sw_hold_off, sw_droop; limit 0.1 LSB,
+  one input's). A full-scale move of the differential source in hold moves both inputs, so the
+  held differential sample moves by the sum of both, up to 0.18 LSB (twice ff_hot's 0.089 and
+  0.092).
 - The logic's share of the supply current (adc_power's i_logic_ua) is a lower bound: the kit's
   cell netlists give their transistors no drain and source areas, and the synthesized netlist
   has no wiring, so junction and wire capacitance are not charged.
@@ -165,6 +177,11 @@ value from the limit as a share of it (the two pending rows apart):
   INL are the model's; on transistors the converter is checked at DC inputs, over-range, mode
   changes and power-up.
 - The converter draws the same current between conversions as while converting (no sleep mode).
+  en low turns every analog block off, but the logic's clock buffer and flip-flops still switch
+  while clk runs and draw current; stop clk to remove it.
+- The logic has no power-on reset: en low is its only reset. Hold en low until vdd is up and clk
+  runs (adc_powerup does so); with en high while the supply ramps, the first done's code is not
+  valid (the logic starts in whatever state the ramp leaves), the later ones are.
 
 ## Use
 

@@ -22,11 +22,24 @@ what is an estimate and what is not measured.
 | vref | analog in | 1.2 V reference for the DAC's bottom plates; it carries the DAC's switching charge |
 | ibias | analog in | 10 uA bias current into the pin (the preamp's mirror diode holds it) |
 | clk | digital in | 8 MHz clock, 50 % duty; the latch decides while clk is low |
-| en | digital in | high: converter on; low: an asynchronous return to idle, every block off, the code kept |
+| en | digital in | high: converter on; low: an asynchronous return to idle, every analog block off, the code kept; the logic still draws current while clk runs (stop clk to remove it); hold low until vdd is up and clk runs (Power-up) |
 | start | digital in | high at a rising clk edge starts a conversion; held high, conversions follow back to back (500 kS/s); ignored while a conversion runs |
 | code[10:0] | digital out | the code, 0 to 1200, code10 the MSB; new in the cycle of done, held until the next conversion ends |
 | done | digital out | high for one clock cycle when a new code is out |
 | vdd, vss | supply | 1.7 to 1.9 V; the logic runs on the same vdd |
+
+**Power-up.** The logic has no power-on reset: en low is its only reset, and until en has been low
+its sequence starts wherever the supply ramp left it (the code register, which has no reset, is
+written at the end of each conversion). Hold en low while vdd comes up, until vdd is up and clk
+runs, then raise it; the first conversion after that gives a valid code (adc_powerup ramps vdd over
+2 us with en low and raises en after the ramp: row powerup_first_code). With en high while the
+supply ramps (en tied to vdd, or raised with it), the first done's code is not valid; the codes
+after it are (that done returns the sequence and the bottom plates to their start).
+
+**en low.** Every analog block is off: the preamp's own branches draw under 1 uA (preamp_iq, row
+preamp_off_current), the sampling switches are open and the latch is in precharge. The logic is not:
+its clock buffer and flip-flops keep switching while clk runs, and draw current; stop clk to remove
+it. The bias current into ibias keeps flowing through the preamp's mirror diode.
 
 ## One conversion
 
@@ -74,16 +87,24 @@ code     ======== old code ============ ... ====|= new code ======
 The four corners simulated: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and
 capacitors high), ss_hot (ss, 1.7 V, 125 C, high), ff_hot (ff, 1.9 V, 125 C, low).
 
-The source: anything from an ideal buffer to 2 kohm on each input, settled within 0.1 LSB at every
-corner up to 1.6 kohm. With an ideal source and through 1 kohm the sampling switch's isolated
-p-well stays within 0.10 V and 0.15 V of forward bias (rows sw_well_forward_stiff and
+The source: anything from an ideal buffer to 2 kohm on each input; the code settles within 0.1 LSB
+at every corner through 1 kohm. With an ideal source and through 1 kohm the sampling switch's
+isolated p-well stays within 0.10 V and 0.15 V of forward bias (rows sw_well_forward_stiff and
 sw_well_forward, limit 0.3 V: its parasitic bipolar into the deep n-well stays off), and no device
-of the switch sees more than 1.93 V (1.95 V rating; vdd itself is 1.9 V at ff_hot). The input
-tracks onto the drawn array's top plate, 12.4 pF at tt and 13.7 pF at the MIM's high corner, for
-the 250 ns of sampling: a 1.1 V step through 1 kohm settles within 0.017 LSB at every corner
-(sw_settle); through 2 kohm within 0.062 LSB at tt and 0.048 at ff_hot, but not at ss_cold and
-ss_hot, 0.25 and 0.32 LSB (sw_settle_source_max, limit 0.1 LSB, pending); through 1.6 kohm
-within 0.064 LSB at ss_hot and 0.041 at ss_cold (a scratch scan of sw_stress, docs/failures.md).
+of the switch sees more than 1.93 V (1.95 V rating; vdd itself is 1.9 V at ff_hot). The input tracks
+onto the drawn array's top plate, 12.4 pF at tt and 13.7 pF at the MIM's high corner, for the 250 ns
+of sampling. The switch's settling and hold figures are one input's: |vout - source| at the end of tracking after a
+1.1 V step of that input (sw_stress). The code follows the difference of the two inputs, and a
+full-scale step (-1.1 V to +1.1 V) moves each input 1.1 V, the other way each, so the code errs by
+the sum of both errors, twice the one-input figure. Through 1 kohm one input settles within 0.017
+LSB at every corner (sw_settle), the code within 0.034 LSB. Through 2 kohm one input settles within
+0.062 LSB at tt and 0.048 at ff_hot, but not at ss_cold and ss_hot, 0.25 and 0.32 LSB
+(sw_settle_source_max, limit 0.1 LSB, pending); the code's error is twice these, 0.12 (tt), 0.096
+(ff_hot), 0.50 (ss_cold) and 0.64 LSB (ss_hot), over 0.1 LSB at tt too. In hold, the drawn switch
+couples vin to vout by 1.65 fF: a 1.1 V move of one input's source moves that input's held sample by
+at most 0.089 LSB (sw_hold_off) and 0.092 LSB over 1.75 us of hold (sw_droop, both at ff_hot); a
+full-scale move of the differential source moves the held differential sample by twice as much, up
+to 0.18 LSB.
 The benches of the whole converter drive each input through 1 kohm.
 
 ## Results
@@ -102,7 +123,7 @@ extracted, with its wiring's capacitance. Every row of the project with its valu
 | code error, 6 DC inputs, endpoint fit (LSB) | adc_dc | <= 2 | 0.4 | 0.0 | 0.0 | 0.6 |
 | comparator offset, mean +- 3 sigma of 40 seeds (mV) | comp_offset | within +-6 (stretch +-4) | -2.27 to +2.07 | | | |
 | decision time, 1 mV overdrive (ns) | comp_decide | <= 20 | 0.82 | 1.54 | 1.71 | 0.62 |
-| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | 55.9 | | | |
+| supply current at 500 kS/s, logic on transistors (uA) | adc_power | <= 160 | at least 55.9 (the logic's share a lower bound: Supply current) | | | |
 | model SNDR, -1 dBFS at 249.88 kHz, 20 draws (dB) | model_sndr | >= 58 (stretch 60) | 61.29 to 61.49 | 61.17 to 61.57 | 61.17 to 61.42 | 61.15 to 61.32 |
 | model DNL, worst of 20 draws (LSB) | model_dnl | <= 0.9 | 0.35 | | | |
 | model missing codes, 20 draws | model_dnl | 0 | 0 | | | |
@@ -209,7 +230,7 @@ At 500 kS/s, tt (adc_power on naksar_top_gates and preamp_iq, in the CI run name
 | bias into ibias | 10.0 | the bench's bias source |
 | DAC reference (vref) | 7.7 | adc_power's i_vref_ua (the drawn array's bottom-plate wiring: The drawn core) |
 | latch, sampling switches and DAC pre-drivers | 2.7 | the rest of the analog core's vdd (adc_power's i_core_ua, 26.7, less the preamp's 24.0) |
-| total | 55.9 | adc_power's i_supply_ua (limit 160) |
+| total | at least 55.9 | adc_power's i_supply_ua (limit 160); a lower bound, because the logic's row is one |
 
 ## The drawn core
 

@@ -782,8 +782,11 @@ design's figures are in the README's table of results.
   that time, so no design attempt was made on the switch.
 - Scan (a scratch configuration including naksar.toml, sw_stress at rsrc 1.4, 1.6 and 1.8 kohm,
   ss_hot and ss_cold): 0.0225 / 0.0635 / 0.1535 LSB at ss_hot, 0.0115 / 0.041 / 0.1105 at
-  ss_cold. Up to 1.6 kohm the drawn core settles at every corner (tt and ff_hot settle at 2 kohm).
-  sw_settle_source_max stays at 2 kohm and pending; the datasheet and README give both figures.
+  ss_cold: one input's error after its 1.1 V step. A full-scale differential step moves both
+  inputs and the code errs by the sum, twice these, so 1.6 kohm does not settle the code within
+  0.1 LSB at ss_hot (2 x 0.0635); 1 kohm does at every corner (2 x sw_settle's 0.017 at worst).
+  sw_settle_source_max stays at 2 kohm and pending; the datasheet and README give 1 kohm and the
+  doubled figures.
 
 ## naksar_cdac drawn: the units by the dummy ring are not the units inside
 - Seen: the CI run of 0a8fefe: model_sndr 60.51 dB at its worst (ff_hot), a margin of 4.3% on

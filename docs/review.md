@@ -1,13 +1,13 @@
 # naksar review table
 
-The findings of the design review of the plan (R1 to R6), of the second review of the plan (issue
-4, case S1) and of the review of the first cut (C1 to C6, below), each with the test or run that
-answers it in the project and its result, then the review of issues 6 and 7 (D1 to D6, last).
-Every result names its bench. The tables of R, S and C give the figures of the CI run of 4612349
-(`signoff run signoff/naksar.toml`, the comparator's cells extracted from their drawing, the switch
-and the DAC as schematics), the run in which they were answered; the circuit has changed since
-(the switch redrawn, the comparator assembled and its preamp resized), and the D table and
-docs/results.md give the figures of the current run.
+The findings of the design review of the plan (R1 to R6), of the second review of the plan (issue 4,
+case S1) and of the review of the first cut (C1 to C6, below), each with the test or run that
+answers it in the project and its result, then the review of issues 6 and 7 (D1 to D6), and last the
+documents' corrections of issue 20 (E1). Every result names its bench. The tables of R, S and C give
+the figures of the CI run of 4612349 (`signoff run signoff/naksar.toml`, the comparator's cells
+extracted from their drawing, the switch and the DAC as schematics), the run in which they were
+answered; the circuit has changed since (the switch redrawn, the comparator assembled and its preamp
+resized), and the D table and docs/results.md give the figures of the current run.
 
 | finding | what it was | test or run | row (naksar.toml) | result |
 |---|---|---|---|---|
@@ -72,3 +72,9 @@ drawing, the DAC as a schematic; every row's values are in docs/results.md.
 | D4 | the comparator's output went straight to about ten flip-flops | sar_ctrl captures cmp in one flip-flop, dec, and every use reads it (rtl/sar_ctrl.sv); flow/cmp_flops.py counts the flip-flops that cmp reaches in the synthesized and the routed netlists; RTL case cmp_at_edge (cmp turns 1 to 3 ps before, on and after the edge, both ways); gate-level bench, flow and adc_power re-run | logic_cmp_flops, flow_cmp_flops (1), logic_failures, logic_gates_failures, power_gate_code_error | met: 1 flip-flop in both netlists; RTL and gate benches 0 and 0 failures; routed setup slack 7.08 ns, hold 0.107 ns; adc_power 0 LSB code error |
 | D5 | the switch's turn-off was a race (CK's kick on px against MQA, which joined px to q) | removed by design: MQB, which joins q to bb, is gated by sample itself, so q is cut from bb three stages before the kick, and MCQ is gone, so the kick meets only q's few fF (scratch: with MQC and MQP both removed the switch still turned off at every corner); the switch alone held off in hold on the extraction, and with 20 mismatch draws a corner | sw_hold_off_mismatch (naksar.toml), switch_hold_off (drawn.toml) | met at every corner: gate at most 0.014 V in hold over 80 draws, vin 0.3-1.5 V (<= 0.1); 0.012 V on the drawn switch alone; turn-off 1.26 / 1.77 / 1.63 / 0.95 ns. sample_qv keeps its time points through the turn-off, now for the turn-off's charge at the model's 1 ns step (without them model_sndr fell by up to 0.3 dB at ss_cold); adc_power dropped its (the same codes, supply within 0.04%; docs/failures.md) |
 | D6 | README and datasheet told how the work went and cited runs other than the head's | README: what the IP is, the block diagram, the specification's rows, the main project rows, the tightest margins, known limits, use; every row's values in docs/results.md, written by docs/results_table.py from the CI run; `make demo` runs adc_dc once at tt with `--samples 0` and says what it runs while it runs | none (documents) | README, datasheet and this table name the CI run of e89f390; `make demo` took 3 minutes at tt on one core |
+
+## Documents (issue 20)
+
+| item | what it was | test or run | row | result |
+|---|---|---|---|---|
+| E1 | settling, supply and en overstated | documents | none | settling and hold are one input's figures (a full-scale step, twice); 1 kohm settles the code; supply at least 55.9 uA; en low through power-up, and the logic draws while clocked |
