@@ -93,18 +93,18 @@ isolated p-well stays within 0.10 V and 0.15 V of forward bias (rows sw_well_for
 sw_well_forward, limit 0.3 V: its parasitic bipolar into the deep n-well stays off), and no device
 of the switch sees more than 1.93 V (1.95 V rating; vdd itself is 1.9 V at ff_hot). The input tracks
 onto the drawn array's top plate, 12.4 pF at tt and 13.7 pF at the MIM's high corner, for the 250 ns
-of sampling. The switch's settling and hold figures are one input's: |vout - source| at the end of tracking after a
-1.1 V step of that input (sw_stress). The code follows the difference of the two inputs, and a
-full-scale step (-1.1 V to +1.1 V) moves each input 1.1 V, the other way each, so the code errs by
-the sum of both errors, twice the one-input figure. Through 1 kohm one input settles within 0.017
-LSB at every corner (sw_settle), the code within 0.034 LSB. Through 2 kohm one input settles within
-0.062 LSB at tt and 0.048 at ff_hot, but not at ss_cold and ss_hot, 0.25 and 0.32 LSB
-(sw_settle_source_max, limit 0.1 LSB, pending); the code's error is twice these, 0.12 (tt), 0.096
-(ff_hot), 0.50 (ss_cold) and 0.64 LSB (ss_hot), over 0.1 LSB at tt too. In hold, the drawn switch
-couples vin to vout by 1.65 fF: a 1.1 V move of one input's source moves that input's held sample by
-at most 0.089 LSB (sw_hold_off) and 0.092 LSB over 1.75 us of hold (sw_droop, both at ff_hot); a
-full-scale move of the differential source moves the held differential sample by twice as much, up
-to 0.18 LSB.
+of sampling. The switch's settling and hold figures are one input's, for a 1.1 V step or move of
+that input: settling is |vout - source| at the end of tracking after the step (sw_stress). The code
+follows the difference of the two inputs, and a full-scale step (-1.1 V to +1.1 V) moves each input
+1.1 V, the other way each, so the code errs by the sum of both errors, twice the one-input figure.
+Through 1 kohm one input settles within 0.017 LSB at every corner (sw_settle), the code within 0.034
+LSB. Through 2 kohm one input settles within 0.062 LSB at tt and 0.048 at ff_hot, but not at ss_cold
+and ss_hot, 0.25 and 0.32 LSB (sw_settle_source_max, limit 0.1 LSB, pending); the code's error is
+twice these, 0.12 (tt), 0.096 (ff_hot), 0.50 (ss_cold) and 0.64 LSB (ss_hot), over 0.1 LSB at tt
+too. In hold, the drawn switch couples vin to vout by 1.65 fF: a 1.1 V move of one input's source
+moves that input's held sample by at most 0.089 LSB (sw_hold_off) and 0.092 LSB over 1.75 us of hold
+(sw_droop, both at ff_hot); a full-scale move of the differential source moves the held differential
+sample by twice as much, up to 0.18 LSB.
 The benches of the whole converter drive each input through 1 kohm.
 
 ## Results
